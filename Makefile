@@ -1,0 +1,35 @@
+# cistern-wake
+
+CORNER ?= typ
+SEEDS ?= 20
+CONFIG := signoff/cistern_wake.toml
+SIGNOFF := signoff
+
+.PHONY: all sim test test-tcl signoff clean
+
+all: logic
+
+include mk/logic.mk
+
+# Whole-receiver benches at one corner
+sim: logic
+	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) rx --corner $(CORNER)
+
+# Measurement script tests
+test-tcl:
+	@for file in tests/*.test; do tclsh $$file || exit 1; done
+
+# Sign off every configuration
+signoff: all
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# Build, test and sign off
+test:
+	tclsh scripts/check.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+cistern-wake trim time and residual offset
+
+.include $ROOT/benches/coil.sp
+.include $ROOT/blocks/offset_core.sp
+.include $ROOT/blocks/cistern_wake.sp
+.param l_in=8n l_load=10n ramp_gain=90n
+
+* supply with board decoupling
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 0.2
+Cboard vdd 0 10n
+
+* clock, 8 MHz with 0.5 ns edges from a 50 ohm driver
+Vclk clk_drive 0 PULSE(0 {vdd} 125n 0.5n 0.5n 62n 125n)
+Rclk clk_drive clk 50
+
+* enable between clock edges
+Ven en_drive 0 PWL(0 0 0.56u 0 0.562u {vdd})
+Ren en_drive en 1k
+
+* RF port terminated through the off-core coils
+Rport port 0 50
+Xlin port rf_in coil l={l_in}
+Xlload vdd rf_load coil l={l_load}
+
+* current into det_sig after trim: hold, down, up, down
+Vramp ramp 0 PWL(0 0 16u 0 17u -1 30.5u 1 44u -1)
+Ginj 0 det_sig ramp 0 {ramp_gain}
+
+* receiver with thr tied low
+Xdut vdd 0 rf_in rf_load en clk 0 0 0 0 rx_data trim_done tc6 tc5 tc4 tc3 tc2 tc1 tc0
++ det_sig det_ref cistern_wake
+
+* always-on domain inputs
+Xload1 rx_in rx_data vdd 0 sg13g2_buf_1
+Xload2 done_in trim_done vdd 0 sg13g2_buf_1
+Ctc6 tc6 0 5f
+Ctc5 tc5 0 5f
+Ctc4 tc4 0 5f
+Ctc3 tc3 0 5f
+Ctc2 tc2 0 5f
+Ctc1 tc1 0 5f
+Ctc0 tc0 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+option interp
+save v(en) v(trim_done) v(clk) v(det_sig) v(det_ref) v(xdut.dec) v(ramp)
+tran 5n 44u
+let en = v(en)
+let done = v(trim_done)
+let clk = v(clk)
+let sig = v(det_sig)
+let ref = v(det_ref)
+let dec = v(xdut.dec)
+let ramp = v(ramp)
+wrdata trim_wave.txt en done clk sig ref dec ramp
+.endc
+.end

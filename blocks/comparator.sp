@@ -1,0 +1,42 @@
+* StrongARM comparator
+
+.subckt comparator inp inn clk dec vdd vss
+
+* tail switch
+Xm0 t clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.84p ad=0.6p ps=5.3u pd=3.2u
+
+* input pair, 2 um2 each; kept small to hold kickback into the 47 kohm baseband loads low
+Xm1 x1 inp t vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.84p ad=0.6p ps=5.3u pd=3.2u
+Xm2 x2 inn t vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.84p ad=0.6p ps=5.3u pd=3.2u
+
+* regenerative pair
+Xm3 on op x1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xm4 op on x2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xm5 on op vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+Xm6 op on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+
+* precharge while clk is low
+Xr1 on clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xr2 op clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xr3 x1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xr4 x2 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xw1 on vss cparasitic c=2f
+Xw2 op vss cparasitic c=2f
+
+* NAND latch, set when on falls
+Xa1 q on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xa2 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xa3 q on na vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xa4 na qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xb1 qb op vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xb2 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xb3 qb op nb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xb4 nb q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+* output inverter, with a matching dummy on q to balance the latch
+Xo1 dec qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+Xo2 dec qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xo3 qd q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+Xo4 qd q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+.ends comparator

@@ -1,0 +1,40 @@
+* Envelope detector pair
+
+.subckt det_pair rf_load det_sig det_ref vbn vdd vss
+
+* gate bias generator
+* mirror 2 uA from vbn into a PMOS diode and back out into the stack
+Xmb1 pg vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+Xmp1 pg pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+Xmp2 vgb pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+* half-width replica of a follower at half its current, so vgb sits one follower Vgs above x
+Xmr vgb vgb x vss sg13_lv_nmos w=10u l=1u ng=2 as=1.7p ad=1.8p ps=11.4u pd=10.7u
+* this diode sets the output level, about 0.38 V at typ and falling with temperature, which keeps the baseband tail and cascodes in saturation at every corner
+Xmd x x vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XCb vgb vss cap_cmim w=18u l=18u
+Xw1 vgb vss cparasitic c=5f
+
+* gate feeds, 100 kohm each: 0.5% load on a 500 ohm tank, 0.11 us with the coupling capacitor
+XRs vgb g_sig vss rppd w=0.5u l=196u b=0
+XRr vgb g_ref vss rppd w=0.5u l=196u b=0
+
+* coupling, 1 pF each
+* the reference gate is coupled to vdd, not vss, so a supply step reaches both gates alike
+XCs rf_load g_sig cap_cmim w=25.82u l=25.82u
+XCr vdd g_ref cap_cmim w=25.82u l=25.82u
+Xw2 g_sig vss cparasitic c=4f
+Xw3 g_ref vss cparasitic c=4f
+
+* followers, matched pair in weak inversion
+Xms vdd g_sig det_sig vss sg13_lv_nmos w=20u l=1u ng=4 as=3.6p ad=3.6p ps=22.2u pd=21.4u
+Xmf vdd g_ref det_ref vss sg13_lv_nmos w=20u l=1u ng=4 as=3.6p ad=3.6p ps=22.2u pd=21.4u
+
+* sinks, 4 uA each from vbn; long devices keep the current match near 1%
+Xns det_sig vbn vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
+Xnf det_ref vbn vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
+
+* output filters, 2 pF each
+XFs det_sig vss cap_cmim w=36.5u l=36.5u
+XFr det_ref vss cap_cmim w=36.5u l=36.5u
+
+.ends det_pair

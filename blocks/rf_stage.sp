@@ -1,0 +1,26 @@
+* RF cascode stage
+
+.subckt rf_stage rf_in rf_load vb_cs vb_cg vdd vss
+
+* input DC block
+XCdc rf_in g cap_cmim w=57.7u l=57.7u
+
+* L-match shunt arm with the input coil
+XCsh g vss cap_cmim w=10.6u l=10.6u
+XRf vb_cs g vss rppd w=2u l=2.6u b=0
+Xw1 g vss cparasitic c=10f
+
+* cascode, 16x the replica and its cascode copy
+Xmi x g vss vss sg13_lv_nmos w=128u l=0.3u ng=32 as=25.5p ad=24.3p ps=149u pd=140u
+Xmc rf_load vb_cg x vss sg13_lv_nmos w=128u l=0.3u ng=32 as=25.5p ad=24.3p ps=149u pd=140u
+Xw2 x vss cparasitic c=8f
+
+* tank de-Q
+XRq rf_load vdd vss rppd w=2u l=11.6u b=0
+Xw3 rf_load vss cparasitic c=15f
+
+* bias decoupling
+XCcs vb_cs vss cap_cmim w=52u l=52u
+XCcg vb_cg vss cap_cmim w=37u l=37u
+
+.ends rf_stage

@@ -1,0 +1,42 @@
+* RIC bias
+
+.subckt ric_bias en vb_cs vb_cg ib_core vdd vss
+
+* enable inverter
+Xinp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xinn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xw1 enb vss cparasitic c=2f
+
+* PMOS mirror, 1 um long to keep the branch ratio flat across the supply range
+Xpa vb_cg vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+Xpb vbp vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+Xpc ib_core vbp vdd vdd sg13_lv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
+Xw2 vbp vss cparasitic c=8f
+
+* replica branch: Rc lifts vb_cg over vb_cs so the replica drain sits where the input device drain does
+XRc vb_cg vb_cs vss rppd w=1u l=14.4u b=0
+Xca vb_cs vb_cg xa vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+Xra xa vb_cs vss vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+Xw3 vb_cs vss cparasitic c=6f
+Xw4 vb_cg vss cparasitic c=6f
+
+* degenerated branch, 4x replica; the cascode copy holds its drain near the replica drain
+Xcb vbp vb_cg xb vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+Xrb xb vb_cs sb vss sg13_lv_nmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
+XRs sb vss vss rppd w=2u l=8.3u b=0
+Xw5 sb vss cparasitic c=3f
+
+* start-up
+* Mk holds st low once vb_cs is up; with vb_cs at zero the weak pull-up lets Ms sink vbp into vb_cs.
+Xsu st enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+Xsk st vb_cg vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xss vbp st vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xw6 st vss cparasitic c=2f
+
+* power-down switches
+Xoffp vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xoffs vb_cs enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xoffg vb_cg enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xoffk st enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+.ends ric_bias

@@ -1,0 +1,76 @@
+* Offset trim DAC
+
+.subckt trim_dac d6 d5 d4 d3 d2 d1 d0 half outp outn vbn vdd vss
+
+* reference, 1 uA from vbn turned around by a PMOS mirror
+Xr1 rp vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xr2 rp rp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+Xr3 vdac rp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+Xw1 rp vss cparasitic c=3f
+
+* unit diode, 30 fingers of 0.8 um by 8 um
+* every source below uses the same finger, so the ratios hold in weak inversion, where the narrow-width effect is strong
+Xrd vdac vdac vss vss sg13_lv_nmos w=24u l=8u ng=30 as=4.35p ad=4.08p ps=23.7u pd=22.2u
+XCd vdac vss cap_cmim w=25.82u l=25.82u
+Xw2 vdac vss cparasitic c=20f
+
+* bit complements
+Xi6p d6b d6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xi6n d6b d6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xi5p d5b d5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xi5n d5b d5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xi4p d4b d4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xi4n d4b d4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xi3p d3b d3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xi3n d3b d3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xi2p d2b d2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xi2n d2b d2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xi1p d1b d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xi1n d1b d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xi0p d0b d0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xi0n d0b d0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+
+* binary sources, 2^k fingers each
+Xu6 s6 vdac vss vss sg13_lv_nmos w=51.2u l=8u ng=64 as=8.98p ad=8.7p ps=48.8u pd=47.4u
+Xu5 s5 vdac vss vss sg13_lv_nmos w=25.6u l=8u ng=32 as=4.62p ad=4.35p ps=25.2u pd=23.7u
+Xu4 s4 vdac vss vss sg13_lv_nmos w=12.8u l=8u ng=16 as=2.45p ad=2.18p ps=13.3u pd=11.8u
+Xu3 s3 vdac vss vss sg13_lv_nmos w=6.4u l=8u ng=8 as=1.36p ad=1.09p ps=7.4u pd=5.92u
+Xu2 s2 vdac vss vss sg13_lv_nmos w=3.2u l=8u ng=4 as=0.816p ad=0.544p ps=4.44u pd=2.96u
+Xu1 s1 vdac vss vss sg13_lv_nmos w=1.6u l=8u ng=2 as=0.544p ad=0.272p ps=2.96u pd=1.48u
+Xu0 s0 vdac vss vss sg13_lv_nmos w=0.8u l=8u ng=1 as=0.272p ad=0.272p ps=1.48u pd=1.48u
+
+* steering, a set bit sinks from outp
+Xp6 outp d6 s6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xn6 outn d6b s6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xp5 outp d5 s5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xn5 outn d5b s5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xp4 outp d4 s4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xn4 outn d4b s4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xp3 outp d3 s3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xn3 outn d3b s3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xp2 outp d2 s2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xn2 outn d2b s2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xp1 outp d1 s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xn1 outn d1b s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xp0 outp d0 s0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xn0 outn d0b s0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+
+* centring unit
+* the seven bits always sink 127 units in all, so one more unit into outn puts the zero at code 64
+Xuc sc vdac vss vss sg13_lv_nmos w=0.8u l=8u ng=1 as=0.272p ad=0.272p ps=1.48u pd=1.48u
+Xsc outn vdd sc vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+
+* half-step unit
+* one unit is half a step because a code step moves two units across; with half low it is dumped to vdd
+Xi7p halfb half vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+Xi7n halfb half vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xuh sh vdac vss vss sg13_lv_nmos w=0.8u l=8u ng=1 as=0.272p ad=0.272p ps=1.48u pd=1.48u
+Xsh outn half sh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xdh vdd halfb sh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+
+* wire loads
+Xw3 d6b vss cparasitic c=2f
+Xw4 s6 vss cparasitic c=4f
+Xw5 s5 vss cparasitic c=2f
+
+.ends trim_dac

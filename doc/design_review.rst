@@ -1,0 +1,84 @@
+Design review
+=============
+
+The architecture was reviewed before design work began, by reviewers who had only the specification, the locked limits and the plan. Each finding below is a failing case they worked through the plan. The fix is in the design, and the last column names the run or test that covers it. A second reading of the plan later added cases R1 to R3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The input coil is a DC path from rf_in to the 50 ohm source at 0 V. The gate feed divides the replica's gate voltage down to about 60 mV, the loop loses its current and the input device is off at every corner.
+     - critical
+     - A cap_cmim DC block (5 pF) sits inside rf_stage between rf_in and the gate node.
+     - start bench with both coils and the 50 ohm port (ric_startup); rf and rx benches
+   * - DR2
+     - The DAC step referred to the detector output goes as n U_T when one bias feeds the baseband pair and the DAC units, so it moves 1.54 to 1 over temperature. No 7-bit step gives 16 mV at -40 C and a 250 uV residual at 85 C.
+     - critical
+     - The range is held at the typical corner, where the specification states it. Every sample's offset is covered at every corner by residual_offset. The step must stay at or below 0.31 mV at fast_hot.
+     - trim_range at typ; trim_range_corners (stretch, every corner); residual_offset
+   * - DR3
+     - A half-step cell added in the sense of the code makes the search end at floor(x - 0.5), so the residual is +0.5 to +1.5 steps.
+     - major
+     - The half-step cell takes half a step off the correction during the search only.
+     - logic/tb_trim_sar.sv cases at k+0.4 and k+0.6 steps, both signs, both orders; residual_offset
+   * - DR4
+     - The detector law was written as V_pk^2/(4 n U_T) instead of V_pk^2/(4 n^2 U_T), so the -46 dBm step at 85 C is 1.5 mV and a model on the wrong law reads 50% high.
+     - major
+     - The law is U_T ln I0(V_pk/(n U_T)). The gain floor is 23.5 dB at every corner (26 dB typical).
+     - rf_gain_lowest; rx_46dbm (stretch); model_agreement (pending, model not built yet)
+   * - DR5
+     - A source-follower detector with a 200 ns filter falls too slowly, and the 0 in 101 is read as 1 in the middle half of the bit.
+     - critical
+     - C U_T / I is at most 90 ns at every corner. Bit edges fall on clock edges and each bit is judged on five decisions.
+     - rx_typ, rx_40dbm, rx_44dbm; tests/bits.test (five decisions a bit)
+   * - DR6
+     - With the threshold word applied, a ramp finds the slicing level instead of the residual, and a one-way ramp never flips in half the samples.
+     - major
+     - The trim bench ties thr to 0 and sweeps down, up and down across the flip. A run with no flip prints no figure and fails.
+     - residual_offset; tests/residual.test
+   * - DR7
+     - ngspice's default bridges assume a 3.3 V logic supply, so the 1.2 V clock, enable and comparator output are never read as 1.
+     - major
+     - The receiver netlist declares its own adc_bridge (threshold at vdd/2) and dac_bridge (out_high at vdd, 100 ps edges).
+     - trim_time, residual_offset, rx rows
+   * - DR8
+     - From code 64 there are 63 steps up, so the range needs a step of at least 0.254 mV, and code plus thr saturates at 127.
+     - minor
+     - Step 0.26 mV at typical. The datasheet states that the full threshold holds for offsets up to 16 mV less thr steps.
+     - trim_range; logic/tb_trim_sar.sv saturation cases
+   * - DR9
+     - A 64-clock wait leaves no margin for a slow RIC start at slow_cold, and a wrong MSB is never undone.
+     - major
+     - The logic waits 96 clocks. The detector gate feed time constant is at most 1 us. The trim bench counts trim done only once the detectors have settled.
+     - trim_time; residual_offset at slow_cold; tests/residual.test (late settling)
+   * - DR10
+     - The CPU budget did not close with 15-minute rx runs and faults aimed at long rows.
+     - major
+     - Each rx run stays within 12 CPU-minutes and each trim run within 1. Planted faults aim at short rows.
+     - README, CPU time of each bench; CI time of .ci/run
+   * - DR11
+     - The gain spread had no line for tank detuning or for the replica's gm error with its drain at its own gate voltage.
+     - minor
+     - Loaded Q at most 4. The replica is cascoded by a copy of the common-gate device on the same gate.
+     - rf_gain_spread_db goal
+   * - R1
+     - A 5 mV supply step reaches only the signal detector, through the load coil and its coupling capacitor, and is sliced as about 1.6 us of false ones.
+     - major
+     - The reference detector's coupling capacitor returns to vdd, so both gates see the step alike.
+     - rx_supply_step (receive run with supply steps)
+   * - R2
+     - The DAC step follows n U_T while a threshold offset does not, so a part trimmed at 27 C and warmed to 67 C slices below the no-carrier level.
+     - major
+     - Not built yet. The datasheet must state the temperature change after which en is cycled, from runs that hold the code found at 27 C.
+     - pending (cistern_wake:retrim_temperature)
+   * - R3
+     - The logic has no reset of its own, so a supply that rises with en already high leaves the flip-flops in any state, for example done with code 20.
+     - major
+     - The logic resets asynchronously while en is low. The port table requires en low until vdd is in range.
+     - logic/tb_reset.sv; logic_reset

@@ -1,0 +1,103 @@
+// Trim logic reset test
+
+`timescale 1ns / 1ps
+
+module tb_reset;
+
+    localparam real ClockPeriod = 125.0;
+    localparam int ResetClocks = 8;
+    localparam int SearchClocks = 140;
+
+    logic       clk;
+    logic       en;
+    logic       dec;
+    logic [3:0] thr;
+    logic [6:0] code;
+    logic       half;
+    logic       done;
+    logic       rx_data;
+
+    int offset_tenths;
+    int samples = 0;
+    int unknowns = 0;
+
+    trim_sar dut (
+        .clk    (clk),
+        .en     (en),
+        .dec    (dec),
+        .thr    (thr),
+        .code   (code),
+        .half   (half),
+        .done   (done),
+        .rx_data(rx_data)
+    );
+
+    // Model the StrongARM
+    always @(posedge clk)
+        dec <= offset_tenths > 10 * (int'(code) - 64) - 5 * int'(half);
+
+    // Count every output bit that is not 0 or 1, listing the first few
+    task automatic sample(input string phase);
+        logic [9:0] outputs;
+        int bad;
+
+        outputs = {code, half, done, rx_data};
+        bad = 0;
+        for (int index = 0; index < 10; index++)
+            if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1)
+                bad++;
+        if (bad != 0 && unknowns < 40)
+            $display("unknown  %s at %0t ns: code %b half %b done %b rx_data %b",
+                     phase, $time, code, half, done, rx_data);
+        samples++;
+        unknowns += bad;
+    endtask
+
+    initial begin
+        $display("tb_reset: outputs sampled through reset, wait, search and trim_done");
+        clk = 1'b0;
+        thr = 4'd3;
+        offset_tenths = 54;
+
+        // Pull en low before the first clock edge
+        #5;
+        en = 1'b0;
+        #5;
+        sample("en low, no clock yet");
+
+        // Hold en low while the clock runs
+        fork
+            forever #(ClockPeriod / 2.0) clk = ~clk;
+        join_none
+        repeat (ResetClocks) begin
+            @(negedge clk);
+            sample("en low");
+        end
+
+        // Run the wait and the search past trim_done
+        #20;
+        en = 1'b1;
+        repeat (SearchClocks) begin
+            @(negedge clk);
+            sample(done === 1'b1 ? "after trim_done" : "wait and search");
+        end
+
+        // Drop en during a second search
+        en = 1'b0;
+        #20;
+        sample("en low again");
+        en = 1'b1;
+        repeat (100) @(negedge clk);
+        #20;
+        en = 1'b0;
+        #1;
+        sample("en low during the search");
+
+        $display("tb_reset: %0d samples of 10 output bits", samples);
+        $display("unknowns = %0d", unknowns);
+        if (unknowns != 0)
+            $fatal(1, "tb_reset: %0d unknown output bits", unknowns);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,93 @@
+# Trim logic build and tests
+
+IVERILOG ?= iverilog
+VVP ?= vvp
+VERILATOR ?= verilator
+NGSPICE ?= ngspice
+YOSYS ?= yosys
+
+LOGIC_BUILD := build/logic
+LOGIC_RTL := logic/trim_sar.sv
+LOGIC_COSIM_SOURCES := logic/trim_sar_cosim.sv $(LOGIC_RTL)
+LOGIC_COSIM_LIB := $(LOGIC_BUILD)/trim_sar_cosim.so
+LOGIC_SMOKE_DECK := tests/cases/cosim_smoke.sp
+
+.PHONY: logic logic-test logic-test-verilator logic-lint logic-synth logic-smoke
+
+logic: $(LOGIC_COSIM_LIB)
+
+# Build the d_cosim library with vlnggen in a fresh folder. vlnggen names
+# its output after the first argument that ends in .v, so with .sv sources
+# it writes a bare ".so", which is renamed here. It also exits 0 when
+# Verilator fails, so the file is tested before it is moved.
+$(LOGIC_COSIM_LIB): $(LOGIC_COSIM_SOURCES) mk/logic.mk
+	rm -rf $(LOGIC_BUILD)/vlnggen $@
+	mkdir -p $(LOGIC_BUILD)/vlnggen
+	cd $(LOGIC_BUILD)/vlnggen && $(NGSPICE) vlnggen -- --top-module trim_sar_cosim \
+		$(abspath $(LOGIC_COSIM_SOURCES)) > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	@test -f $(LOGIC_BUILD)/vlnggen/.so \
+		|| { cat $(LOGIC_BUILD)/vlnggen/vlnggen.log; echo "vlnggen made no library"; exit 1; }
+	mv $(LOGIC_BUILD)/vlnggen/.so $@
+	@echo "built $@"
+
+$(LOGIC_BUILD)/tb_trim_sar.vvp: logic/tb_trim_sar.sv $(LOGIC_RTL)
+	@mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -o $@ $^
+
+$(LOGIC_BUILD)/tb_reset.vvp: logic/tb_reset.sv $(LOGIC_RTL)
+	@mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -o $@ $^
+
+# Plant a fault in a copy of trim_sar.sv and require tb_reset to fail on
+# it. The copy and its log stay in a temporary folder, and the planted
+# run's count is reworded so that it is never read as the figure.
+#   $(1) name, $(2) sed script
+define logic_planted_reset
+	@echo "planted fault $(1): running tb_reset on a faulty copy"
+	@scratch=$$(mktemp -d) && trap 'rm -rf "$$scratch"' EXIT && \
+	sed -e $(2) $(LOGIC_RTL) > "$$scratch/trim_sar.sv" && \
+	if cmp -s $(LOGIC_RTL) "$$scratch/trim_sar.sv"; then \
+		echo "planted fault $(1): the edit did not apply"; exit 1; fi && \
+	$(IVERILOG) -g2012 -o "$$scratch/tb_reset.vvp" $(abspath logic/tb_reset.sv) "$$scratch/trim_sar.sv" && \
+	if (cd "$$scratch" && $(VVP) -n tb_reset.vvp > run.log 2>&1); then \
+		echo "planted fault $(1): tb_reset passed a faulty design"; exit 1; fi && \
+	count=$$(sed -n 's/^unknowns = \([0-9][0-9]*\)$$/\1/p' "$$scratch/run.log") && \
+	if [ -z "$$count" ] || [ "$$count" -eq 0 ]; then \
+		cat "$$scratch/run.log"; echo "planted fault $(1): tb_reset failed without counting unknowns"; exit 1; fi && \
+	echo "planted fault $(1): tb_reset failed as it must, with $$count unknown bits"
+endef
+
+logic-test: $(LOGIC_BUILD)/tb_trim_sar.vvp $(LOGIC_BUILD)/tb_reset.vvp
+	$(VVP) -n $(LOGIC_BUILD)/tb_trim_sar.vvp
+	$(VVP) -n $(LOGIC_BUILD)/tb_reset.vvp
+	$(call logic_planted_reset,rx_data undriven,'s/^\([[:space:]]*\)rx_data <= .*;/\1;/')
+	$(call logic_planted_reset,half not reset,"/half <= 1'b0;/d")
+
+$(LOGIC_BUILD)/verilator/Vtb_trim_sar: logic/tb_trim_sar.sv $(LOGIC_RTL)
+	rm -rf $(LOGIC_BUILD)/verilator
+	$(VERILATOR) --binary --timing -Wall -Wno-DECLFILENAME --top-module tb_trim_sar \
+		--Mdir $(LOGIC_BUILD)/verilator $^ > $(LOGIC_BUILD)/verilator.log 2>&1 \
+		|| { cat $(LOGIC_BUILD)/verilator.log; exit 1; }
+
+logic-test-verilator: $(LOGIC_BUILD)/verilator/Vtb_trim_sar
+	$<
+
+logic-lint:
+	$(VERILATOR) --lint-only -Wall --top-module trim_sar_cosim $(LOGIC_COSIM_SOURCES)
+
+logic-synth:
+	@mkdir -p $(LOGIC_BUILD)
+	$(YOSYS) -q -l $(LOGIC_BUILD)/synth.log -p "read_slang $(LOGIC_RTL); synth -top trim_sar; stat"
+	@if grep -E '[$$]_?(DLATCH|dlatch)' $(LOGIC_BUILD)/synth.log; then echo "latch inferred"; exit 1; fi
+	@grep -E '^ +[0-9]+ +cells$$' $(LOGIC_BUILD)/synth.log | tail -1
+
+# Run the smoke deck from its own folder, with $ROOT written in as signoff does
+logic-smoke: $(LOGIC_COSIM_LIB) $(LOGIC_SMOKE_DECK)
+	rm -rf $(LOGIC_BUILD)/smoke
+	mkdir -p $(LOGIC_BUILD)/smoke
+	sed -e 's|$$ROOT|$(CURDIR)|g' $(LOGIC_SMOKE_DECK) > $(LOGIC_BUILD)/smoke/cosim_smoke.sp
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(LOGIC_BUILD)/smoke/
+	cd $(LOGIC_BUILD)/smoke && PDK=ihp-sg13g2 $(NGSPICE) -b cosim_smoke.sp > run.log 2>&1 \
+		|| { cat run.log; exit 1; }
+	@cat $(LOGIC_BUILD)/smoke/run.log

@@ -1,0 +1,124 @@
+# Waveform tables from ngspice wrdata
+
+namespace eval wave {}
+
+# Read a wrdata table written with wr_singlescale and wr_vecnames
+proc wave::read {path} {
+    if {![file readable $path]} {
+        error "wave: no file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [::read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 3} {
+        error "wave: $path holds fewer than two rows"
+    }
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $names 0] ne "time"} {
+        error "wave: $path has no header starting with time"
+    }
+    set width [llength $names]
+    set columns [lrepeat $width {}]
+    set number 1
+    set previous -Inf
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "wave: $path line $number has [llength $fields] fields, expected $width"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "wave: $path line $number has a field that is no number: $field"
+            }
+        }
+        set time [lindex $fields 0]
+        if {$time <= $previous} {
+            error "wave: $path line $number: time does not increase"
+        }
+        set previous $time
+        for {set i 0} {$i < $width} {incr i} {
+            lset columns $i end+1 [lindex $fields $i]
+        }
+    }
+    set table [dict create]
+    foreach name $names column $columns {
+        dict set table $name $column
+    }
+    return $table
+}
+
+# Return one column, by name
+proc wave::column {table name} {
+    if {![dict exists $table $name]} {
+        error "wave: no column $name (have [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# Interpolate a column linearly at a time
+proc wave::at {table name time} {
+    set times [column $table time]
+    set values [column $table $name]
+    set last [expr {[llength $times] - 1}]
+    if {$time < [lindex $times 0] || $time > [lindex $times $last]} {
+        error "wave: time $time lies outside the table"
+    }
+    set low 0
+    set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# List the times at which a column crosses a level (rise or fall)
+proc wave::crossings {table name level direction} {
+    if {$direction ni {rise fall}} {
+        error "wave: direction must be rise or fall"
+    }
+    set times [column $table time]
+    set values [column $table $name]
+    set found {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set rising [expr {$v0 < $level && $v1 >= $level}]
+        set falling [expr {$v0 > $level && $v1 <= $level}]
+        if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
+            lappend found [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $found
+}
+
+# Give the midpoint between the extremes of a logic column
+proc wave::threshold {table name} {
+    set values [column $table $name]
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    if {$high - $low < 0.3} {
+        error "wave: $name never switches (swing [expr {$high - $low}] V)"
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Read a logic column as 0 or 1 at a time, against a level
+proc wave::bit {table name time level} {
+    expr {[at $table $name $time] > $level ? 1 : 0}
+}
