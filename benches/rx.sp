@@ -4,7 +4,7 @@ cistern-wake receive 101100
 .include $ROOT/blocks/offset_core.sp
 .include $ROOT/blocks/cistern_wake.sp
 .param pin_dbm=-40 step_mv=0
-.param l_in=8n l_load=10n f0=2.45g
+.param l_in=8n l_load=24n f0=2.45g
 .param emf={sqrt(400*1e-3*10^(pin_dbm/10))}
 
 * supply with board decoupling, stepped during bits 1 to 3 when step_mv is set

@@ -31,14 +31,17 @@ set wr_singlescale
 set wr_vecnames
 save v(en) v(vdd) vprobe#branch
 
+* Run 20 us past each event, so that a slow start is measured and fails on
+* its figure instead of ending the run before the current settles.
+
 * enable edge from the powered-down operating point
-tran 2n 11u 0 10n
+tran 2n 21u 0 10n
 wrdata start_enable.dat v(en) vprobe#branch
 
 * supply ramp with every node at zero
 alterparam ramp=1
 reset
-tran 2n 10u 0 10n uic
+tran 2n 20u 0 10n uic
 wrdata start_ramp.dat v(vdd) vprobe#branch
 .endc
 .end

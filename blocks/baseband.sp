@@ -1,6 +1,6 @@
 * Baseband differential stage
 
-.subckt baseband inp inn outp outn ib_core vbn vdd vss
+.subckt baseband inp inn outp outn ib_core vbn vcas vdd vss
 
 * core bias diode
 Xdio ib_core ib_core vss vss sg13_lv_nmos w=10u l=4u ng=2 as=1.8p ad=1.7p ps=12.6u pd=10.7u
@@ -41,5 +41,10 @@ Xw6 vcas vss cparasitic c=4f
 * loads
 XRa vdd outn vss rppd w=1u l=180u b=0
 XRb vdd outp vss rppd w=1u l=180u b=0
+
+* output filter, 250 fF a side, 12 ns with the loads
+* it holds the comparator's kickback to a few tens of mV
+XCa outn vss cap_cmim w=12.9u l=12.9u
+XCb outp vss cap_cmim w=12.9u l=12.9u
 
 .ends baseband

@@ -27,7 +27,8 @@ XRs sb vss vss rppd w=2u l=8.3u b=0
 Xw5 sb vss cparasitic c=3f
 
 * start-up
-* Mk holds st low once vb_cs is up; with vb_cs at zero the weak pull-up lets Ms sink vbp into vb_cs.
+* While vb_cg sits near zero, the weak pull-up Xsu lifts st and Xss pulls vbp down to start the mirror.
+* Once vb_cg is up, Xsk overpowers Xsu and holds st low.
 Xsu st enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 Xsk st vb_cg vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xss vbp st vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

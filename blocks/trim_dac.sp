@@ -1,6 +1,6 @@
 * Offset trim DAC
 
-.subckt trim_dac d6 d5 d4 d3 d2 d1 d0 half outp outn vbn vdd vss
+.subckt trim_dac d6 d5 d4 d3 d2 d1 d0 half outp outn vbn vcas vdd vss
 
 * reference, 1 uA from vbn turned around by a PMOS mirror
 Xr1 rp vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
@@ -40,33 +40,45 @@ Xu1 s1 vdac vss vss sg13_lv_nmos w=1.6u l=8u ng=2 as=0.544p ad=0.272p ps=2.96u p
 Xu0 s0 vdac vss vss sg13_lv_nmos w=0.8u l=8u ng=1 as=0.272p ad=0.272p ps=1.48u pd=1.48u
 
 * steering, a set bit sinks from outp
-Xp6 outp d6 s6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-Xn6 outn d6b s6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-Xp5 outp d5 s5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-Xn5 outn d5b s5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-Xp4 outp d4 s4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-Xn4 outn d4b s4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-Xp3 outp d3 s3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-Xn3 outn d3b s3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-Xp2 outp d2 s2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-Xn2 outn d2b s2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-Xp1 outp d1 s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-Xn1 outn d1b s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-Xp0 outp d0 s0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-Xn0 outn d0b s0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xp6 sump d6 s6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xn6 sumn d6b s6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xp5 sump d5 s5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xn5 sumn d5b s5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xp4 sump d4 s4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xn4 sumn d4b s4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xp3 sump d3 s3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xn3 sumn d3b s3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xp2 sump d2 s2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xn2 sumn d2b s2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xp1 sump d1 s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xn1 sumn d1b s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xp0 sump d0 s0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xn0 sumn d0b s0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 
 * centring unit
 * the seven bits always sink 127 units in all, so one more unit into outn puts the zero at code 64
 Xuc sc vdac vss vss sg13_lv_nmos w=0.8u l=8u ng=1 as=0.272p ad=0.272p ps=1.48u pd=1.48u
-Xsc outn vdd sc vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xsc sumn vdd sc vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 
 * half-step unit
 * one unit is half a step because a code step moves two units across; with half low it is dumped to vdd
 Xi7p halfb half vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 Xi7n halfb half vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 Xuh sh vdac vss vss sg13_lv_nmos w=0.8u l=8u ng=1 as=0.272p ad=0.272p ps=1.48u pd=1.48u
-Xsh outn half sh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xsh sumn half sh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 Xdh vdd halfb sh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+
+* output cascodes on the baseband's cascode bias
+* the MSB source's drain is tens of fF and goes to whichever side its bit selects, so without
+* these the comparator's kickback met a code-dependent load and the search missed by steps
+Xkp outp vcas sump vss sg13_lv_nmos w=10u l=0.5u ng=2 as=1.8p ad=1.7p ps=11.8u pd=10.7u
+Xkn outn vcas sumn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=1.8p ad=1.7p ps=11.8u pd=10.7u
+Xw6 sump vss cparasitic c=10f
+Xw7 sumn vss cparasitic c=10f
+
+* bleed, 8 units a side, keeps both cascodes conducting at codes 0 and 127
+Xbp sump vdac vss vss sg13_lv_nmos w=6.4u l=8u ng=8 as=1.36p ad=1.09p ps=7.4u pd=5.92u
+Xbn sumn vdac vss vss sg13_lv_nmos w=6.4u l=8u ng=8 as=1.36p ad=1.09p ps=7.4u pd=5.92u
 
 * wire loads
 Xw3 d6b vss cparasitic c=2f

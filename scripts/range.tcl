@@ -1,0 +1,129 @@
+# Trim DAC range
+
+namespace eval range {
+    variable codes {0 64 127}
+}
+
+# Read the dac bench table: the swept current, then diff and out for each code
+proc range::read {path} {
+    variable codes
+    if {![file readable $path]} {
+        error "range: no file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [::read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 3} {
+        error "range: $path holds fewer than two rows"
+    }
+
+    # check the header
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach code $codes {
+        foreach name [list diff$code out$code] {
+            if {$name ni $names} {
+                error "range: $path has no column $name"
+            }
+        }
+    }
+    set names [lreplace $names 0 0 sweep]
+    set width [llength $names]
+
+    # collect the rows
+    set columns [lrepeat $width {}]
+    set number 1
+    set previous -Inf
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "range: $path line $number has [llength $fields] fields, expected $width"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "range: $path line $number has a field that is no number: $field"
+            }
+        }
+        if {[lindex $fields 0] <= $previous} {
+            error "range: $path line $number: the sweep does not increase"
+        }
+        set previous [lindex $fields 0]
+        for {set i 0} {$i < $width} {incr i} {
+            lset columns $i end+1 [lindex $fields $i]
+        }
+    }
+    set table [dict create]
+    foreach name $names column $columns {
+        dict set table $name $column
+    }
+    return $table
+}
+
+# Read the detector difference where one code's baseband output crosses zero
+proc range::zero {table code} {
+    set differences [dict get $table diff$code]
+    set outputs [dict get $table out$code]
+    set found {}
+    set d0 [lindex $differences 0]
+    set v0 [lindex $outputs 0]
+    foreach d1 [lrange $differences 1 end] v1 [lrange $outputs 1 end] {
+        if {($v0 < 0 && $v1 >= 0) || ($v0 > 0 && $v1 <= 0)} {
+            lappend found [expr {$d0 + ($d1 - $d0) * $v0 / ($v0 - $v1)}]
+        }
+        set d0 $d1
+        set v0 $v1
+    }
+    if {[llength $found] == 0} {
+        error "range: at code $code the baseband output never crosses zero"
+    }
+    if {[llength $found] > 1} {
+        error "range: at code $code the baseband output crosses zero [llength $found] times"
+    }
+    return [lindex $found 0]
+}
+
+# Work out the range each way and the mean step
+proc range::measure {table} {
+    variable codes
+    foreach code $codes {
+        set reading($code) [zero $table $code]
+        puts [format "range: code %d flips at %.4f mV" $code [expr {$reading($code) * 1e3}]]
+    }
+    set up [expr {$reading(127) - $reading(64)}]
+    set down [expr {$reading(64) - $reading(0)}]
+    if {$up <= 0} {
+        error "range: code 127 does not read above code 64"
+    }
+    if {$down <= 0} {
+        error "range: code 0 does not read below code 64"
+    }
+    return [dict create \
+        range_mv [expr {min($up, $down) * 1e3}] \
+        up_mv [expr {$up * 1e3}] \
+        down_mv [expr {$down * 1e3}] \
+        step_mv [expr {($up + $down) / 127.0 * 1e3}]]
+}
+
+# Print the figures of one dac run
+proc range::main {path} {
+    puts "range: reading $path"
+    set figures [measure [read $path]]
+    foreach name {range_mv up_mv down_mv step_mv} {
+        puts [format "%s = %.4g" $name [dict get $figures $name]]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] == 1} {
+        set path [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) dac_sweep.txt]
+    } else {
+        puts stderr "usage: tclsh range.tcl TABLE (or set SIGNOFF_DIR)"
+        exit 2
+    }
+    if {[catch {range::main $path} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
