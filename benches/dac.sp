@@ -72,6 +72,8 @@ set wr_vecnames
 save v(det_sig) v(det_ref) v(xcore.bb_p) v(xcore.bb_n)
 
 * sweep each code across its zero crossing
+* The top of the sweep passes the detector sink current at slow_cold (about 2.8 uA), where
+* det_sig leaves its range. Only the crossing is read, and fast_hot needs 2.2 uA to reach it.
 dc iinj -5u 3.5u 10n
 let diff = v(det_sig) - v(det_ref)
 let out = v(xcore.bb_p) - v(xcore.bb_n)

@@ -46,10 +46,12 @@ Ctc0 tc0 0 5f
 Cdet1 det_sig 0 5f
 Cdet2 det_ref 0 5f
 
+* The header's reltol of 1e-4 doubles the run time of the whole receiver; see trim.sp.
+.option reltol=1e-3
+
 .control
 set wr_singlescale
 set wr_vecnames
-option interp
 save v(clk) v(rx_data) v(env) v(trim_done) v(supply) i(vsupply)
 tran 5n 22.2u
 meas tran supply_current avg i(vsupply) from=16u to=22u

@@ -3,7 +3,7 @@ cistern-wake trim time and residual offset
 .include $ROOT/benches/coil.sp
 .include $ROOT/blocks/offset_core.sp
 .include $ROOT/blocks/cistern_wake.sp
-.param l_in=8n l_load=24n ramp_gain=55n
+.param l_in=8n l_load=24n ramp_gain=46n
 
 * supply with board decoupling
 Vsupply supply 0 {vdd}
@@ -24,7 +24,7 @@ Xlin port rf_in coil l={l_in}
 Xlload vdd rf_load coil l={l_load}
 
 * current into det_sig after trim: hold, down, up, down
-Vramp ramp 0 PWL(0 0 14.75u 0 15.25u -1 25.25u 1 35.25u -1)
+Vramp ramp 0 PWL(0 0 14.75u 0 15.25u -1 23.5u 1 31.75u -1)
 Ginj 0 det_sig ramp 0 {ramp_gain}
 
 * receiver with thr tied low
@@ -42,12 +42,15 @@ Ctc2 tc2 0 5f
 Ctc1 tc1 0 5f
 Ctc0 tc0 0 5f
 
+* The header's reltol of 1e-4 doubles the run time here. The residual moved by less than
+* 0.1 uV at 1e-3, so the looser tolerance is kept for this bench alone.
+.option reltol=1e-3
+
 .control
 set wr_singlescale
 set wr_vecnames
-option interp
 save v(en) v(trim_done) v(clk) v(det_sig) v(det_ref) v(xdut.dec) v(ramp)
-tran 5n 35.25u
+tran 5n 31.75u 0 20n
 let en = v(en)
 let done = v(trim_done)
 let clk = v(clk)

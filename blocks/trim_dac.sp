@@ -2,8 +2,11 @@
 
 .subckt trim_dac d6 d5 d4 d3 d2 d1 d0 half outp outn vbn vcas vdd vss
 
-* reference, 1 uA from vbn turned around by a PMOS mirror
-Xr1 rp vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+* reference, about 1 uA from vbn turned around by a PMOS mirror
+* Xr1 is long on purpose. Its threshold sits 10 to 18 mV under that of the 4 um core diode (least
+* at fast_hot), so the unit current falls against the baseband tail as temperature rises and cancels
+* most of the n U_T growth of the step. Its 5 um width matches the diode's fingers.
+Xr1 rp vbn vss vss sg13_lv_nmos w=5u l=32u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 Xr2 rp rp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 Xr3 vdac rp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 Xw1 rp vss cparasitic c=3f

@@ -43,6 +43,9 @@ proc read_wave {path} {
             if {![string is double -strict $value]} {
                 fail "$path line $number: '$value' is not a number"
             }
+            if {[catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+                fail "$path line $number: '$value' is not a finite number"
+            }
         }
         lassign $line t s i
         if {[llength $times] > 0 && $t <= [lindex $times end]} {
@@ -158,7 +161,7 @@ if {$final < $current_min || $final > $current_max} {
 set ramp_final [end_value $ramp_file $ramp_times $ramp_current]
 puts "settle: ramp case ends at [format %.4f [expr {$ramp_final * 1e3}]] mA"
 if {abs($ramp_final - $final) > $band * $final} {
-    fail "ramp case ends [format %.4f [expr {$ramp_final * 1e3}]] mA, not within [expr {$band * 100}]% of the enable case"
+    fail "ramp case ends [format %.4f [expr {$ramp_final * 1e3}]] mA, not within [format %g [expr {$band * 100}]]% of the enable case"
 }
 
 # Measure both cases before printing either
