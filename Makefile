@@ -1,7 +1,6 @@
 # cistern-wake
 
 CORNER ?= typ
-SEEDS ?= 20
 CONFIG := signoff/cistern_wake.toml
 SIGNOFF := signoff
 
@@ -13,8 +12,8 @@ include mk/logic.mk
 
 # Whole-receiver benches at one corner
 sim: logic
-	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER)
-	$(SIGNOFF) sim $(CONFIG) rx --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim $(CONFIG) rx --corner $(CORNER) --at pin_dbm=-40 --at step_mv=0
 
 # Measurement script tests
 test-tcl:

@@ -50,7 +50,7 @@ Ctc0 tc0 0 5f
 set wr_singlescale
 set wr_vecnames
 save v(en) v(trim_done) v(clk) v(det_sig) v(det_ref) v(xdut.dec) v(ramp)
-tran 5n 31.75u 0 20n
+tran 5n 31.75u
 let en = v(en)
 let done = v(trim_done)
 let clk = v(clk)

@@ -60,7 +60,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
    * - DR10
      - The CPU budget did not close with 15-minute rx runs and faults aimed at long rows.
      - major
-     - Each rx run stays within 12 CPU-minutes and each trim run within 1. Planted faults aim at short rows.
+     - Each rx run stays within 12 CPU-minutes and each trim run within 1. Planted faults aim at short rows. An rx run now takes 6.2 CPU-minutes at typical, but a trim run takes about 80 CPU-seconds, so the trim budget is not met yet and is listed as pending.
      - README, CPU time of each bench; CI time of .ci/run
    * - DR11
      - The gain spread had no line for tank detuning or for the replica's gm error with its drain at its own gate voltage.
@@ -70,8 +70,8 @@ The architecture was reviewed before design work began, by reviewers who had onl
    * - R1
      - A 5 mV supply step reaches only the signal detector, through the load coil and its coupling capacitor, and is sliced as about 1.6 us of false ones.
      - major
-     - The reference detector's coupling capacitor returns to vdd, so both gates see the step alike.
-     - rx_supply_step (receive run with supply steps)
+     - The reference detector's coupling capacitor returns to vdd, so both gates see the step alike. A run of the RIC, RF stage and detector pair with a 5 mV supply step in 50 ns (schematic, typical) gave 2.97 mV between the detector outputs, decaying within about 0.4 us, with the capacitor to ground, and 2.7 uV with it to vdd.
+     - rx_supply_step (receive run with a 5 mV supply step during bits 1 to 3)
    * - R2
      - The DAC step follows n U_T while a threshold offset does not, so a part trimmed at 27 C and warmed to 67 C slices below the no-carrier level.
      - major
@@ -80,5 +80,5 @@ The architecture was reviewed before design work began, by reviewers who had onl
    * - R3
      - The logic has no reset of its own, so a supply that rises with en already high leaves the flip-flops in any state, for example done with code 20.
      - major
-     - The logic resets asynchronously while en is low. The port table requires en low until vdd is in range.
-     - logic/tb_reset.sv; logic_reset
+     - The logic resets asynchronously while en is low. The port table of the datasheet requires en low until vdd is in range.
+     - logic/tb_reset.sv; logic_reset; planted fault logic_rx_data_not_reset

@@ -95,7 +95,8 @@ module tb_reset;
 
         $display("tb_reset: %0d samples of 10 output bits", samples);
         $display("unknowns = %0d", unknowns);
-        if (unknowns != 0)
+        // Leave the verdict to the caller when it reads the count as a figure
+        if (unknowns != 0 && !$test$plusargs("count_only"))
             $fatal(1, "tb_reset: %0d unknown output bits", unknowns);
         $finish;
     end

@@ -1,0 +1,79 @@
+# cistern-wake
+
+cistern-wake is a 2.45 GHz on-off-keyed wake-up receiver, delivered as hard IP for the always-on domain of a low-power microcontroller on IHP SG13G2. It runs from one 1.2 V rail (1.08 to 1.32 V, -40 to 85 C), uses sg13_lv devices only, and hands over sliced data at 1 Mb/s. Its RF stage is biased by the common-rail reliability improving circuit (RIC), a threshold-tracking replica fed from the supply rail, closed here in a constant-gm loop so that the gain is a ratio of two rppd resistors. doc/datasheet.md describes its use and what moved from the published RIC.
+
+```
+          off-core coils                                 offset core
+ 50 ohm    +-----+ rf_in +----------+ rf_load  +------------+ det_sig +-----------+ bb_p  +-----------+ dec
+ source -->| Lin |------>| RF stage |----+---->| signal det |-------->| baseband  |------>| StrongARM |-----+
+           +-----+       |  CS / CG |    |     | ref det    |-------->| + 7b DAC  |------>| compar.   |     |
+                         +----^-----+   Ld     +------------+ det_ref +-----^-----+ bb_n  +-----^-----+     |
+                              | vb_cs, vb_cg                                | code, half        | clk      v
+                         +----+-----+   vdd                           +-----+-----------------------+  rx_data
+                         | RIC bias |                                 | trim logic (SystemVerilog)  |  trim_done
+                         +----------+                                 +-----------------------------+  trim_code
+```
+
+## Results
+
+Every figure is from the schematic: transistors with junction areas and estimated wire loads, the kit's rppd and cap_cmim, and the trim logic co-simulated through d_cosim. No block is drawn yet, so no figure is from an extracted layout, and the real-number model is not built yet. Each figure comes from `signoff run signoff/cistern_wake.toml` (run of @RUNDATE@), and the bench and corner are named beside it.
+
+@RESULTS@
+
+Rows that are not met or not built yet are listed in signoff/pending, which CI prints.
+
+## Getting started
+
+The project needs these tools on PATH: `signoff` (the project's sign-off tool, described below), ngspice 45 with the kit's OSDI models, Verilator, Icarus Verilog, Yosys, tclsh 8.6 with tcllib, make and patch. PDK_ROOT must point at the folder that holds ihp-sg13g2 (default /opt/pdk).
+
+Run the main job, the trim and receive benches at one corner:
+
+```
+make sim CORNER=typ
+```
+
+Run every test and sign off every configuration (this is what CI runs):
+
+```
+make test
+```
+
+`make test` builds the trim logic's d_cosim library from source with `ngspice vlnggen`, runs the Tcl measurement tests (tcltest), the logic testbenches in Icarus, `signoff run` on each configuration in signoff/, prints signoff/pending and ends with a line "N passed, N failed". .ci/run installs the system packages first and then calls `make test`.
+
+## Sign-off
+
+`signoff` is a tool that the project needs and does not contain. It runs the project's benches at the corners and mismatch samples that the locked limits (signoff/cistern_wake.limits.toml, a copy that is never edited) name, holds each figure to its row, and plants the faults listed in the configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+To run one bench at one corner while you work:
+
+```
+signoff sim signoff/cistern_wake.toml rf --corner typ
+signoff sim signoff/cistern_wake.toml trim --corner typ --samples 0
+```
+
+## CPU time
+
+Single-thread CPU time of one run at the typical corner, from `signoff sim` (user time).
+
+| Bench | CPU time | Budget |
+|---|---|---|
+| rf | 1.3 s | 2 min |
+| start | 2.3 s | 2 min |
+| dac | 7 s | 2 min |
+| logic | @LOGICTIME@ | 2 min |
+| trim | 93 s | 1 min |
+| rx | 373 s | 12 min |
+
+The trim run is over its budget of one minute. doc/design_notes.md records what was tried, and the item is listed in signoff/pending. A whole `signoff run` took @FULLTIME@ on 8 cores.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| blocks/ | One hand-written SPICE subcircuit a block, and the receiver top (cistern_wake.sp) |
+| benches/ | ngspice decks of the benches, and the lumped off-core coil |
+| logic/ | The trim logic, its d_cosim wrapper and its testbenches |
+| scripts/ | Tcl measurements that read the benches' waveforms, and the test runner |
+| tests/ | tcltest files, test inputs (cases/) and planted faults (faults/) |
+| signoff/ | The sign-off configuration, the copy of the locked limits, and the pending list |
+| doc/ | Datasheet, design review, design notes and the crossings of the RF stage |

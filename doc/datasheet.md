@@ -1,0 +1,73 @@
+# cistern-wake datasheet
+
+cistern-wake is a 2.45 GHz on-off-keyed wake-up receiver for the always-on domain of a low-power microcontroller on IHP SG13G2. It runs from one 1.2 V rail, uses sg13_lv devices only and delivers sliced data at 1 Mb/s on rx_data, one comparator decision per 8 MHz clock.
+
+A cascode RF stage, biased by the common-rail reliability improving circuit (RIC), drives a pair of subthreshold source-follower envelope detectors. The signal detector sees the carrier and the reference detector sees none, so their difference is the envelope. A resistively loaded differential stage amplifies the difference, a 7-bit current DAC cancels the path's offset, and a StrongARM comparator slices it. When en rises, the trim logic searches the DAC code that nulls the offset with no carrier present, then adds the threshold word thr, which sets the slicing level.
+
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads) and names the run that made it. No block is drawn yet, so no figure comes from an extracted layout, and none comes from the model, which is not built yet.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V rail and ground |
+| rf_in | input | RF input. The off-chip input coil (8 nH, Q = 10) joins it to the 50 ohm antenna port. A 5 pF DC block inside the IP separates it from the gate |
+| rf_load | inout | RF stage output. The off-chip load coil (24 nH, Q = 10) joins it to vdd |
+| en | input | Enable. Low powers every block down and resets the trim logic |
+| clk | input | 8 MHz clock for the comparator and the trim logic |
+| thr[3:0] | input | Slicing threshold in DAC steps above the found code |
+| rx_data | output | Sliced data, registered one clock after the comparator's decision |
+| trim_done | output | High once the offset search has finished |
+| trim_code[6:0] | output | Code applied to the DAC (pins tc6 to tc0) |
+| det_sig, det_ref | test | Detector outputs, for offset measurement only |
+
+en must be held low until vdd is within its range. The trim logic has no power-on reset of its own. It is reset asynchronously while en is low, so a supply that rises with en already high leaves its state undefined.
+
+## Operation
+
+1. Raise en between two clock edges, with the RF input quiet (no carrier).
+2. The RIC starts within about 1.2 us. The logic waits 96 clocks (12 us) for the bias and the detectors to settle.
+3. The search takes 14 clocks, two per bit, MSB first. A half-step cell is on during the search, so the found code is the rounded one.
+4. The logic applies the found code plus thr, saturated to 127, and raises trim_done. It stays in this state until en falls.
+5. rx_data then follows the comparator with a latency of one clock.
+
+The full threshold holds for offsets up to 16 mV less thr steps, because code plus thr saturates at 127.
+
+## Characteristics
+
+Runs are `signoff sim signoff/cistern_wake.toml BENCH --corner CORNER` on the schematic. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs).
+
+| Figure | typ | slow_cold | fast_hot | Limit | Bench |
+|---|---|---|---|---|---|
+| RF gain into the detector gate at 2.45 GHz (dB) | 27.57 | 27.47 | 27.56 | spread at most 2.5 | rf |
+| S11 at 2.45 GHz (dB) | -20.0 | -19.7 | -19.0 | at most -8 | rf |
+| Stability factor mu, least over 0.1 to 10 GHz | 1.095 | 1.085 | 1.104 | at least 1 | rf |
+| RF stage current settled within 2% after en (us) | 0.24 | 0.34 | 0.18 | at most 5 | start |
+| The same after a supply ramp from zero, en high (us) | 0.99 | 1.15 | 0.96 | at most 5 | start |
+| Trim range, lesser direction (mV) | 16.95 | 17.34 | 17.92 | at least 16 at typ | dac |
+| DAC step referred to the detector output (mV) | 0.269 | 0.276 | 0.284 | at most 0.31 | dac |
+| Enable to trim done, detectors settled (us) | 13.69 | | | at most 20 | trim |
+| Residual offset after trim (uV) | 28 | | | at most 250 | trim |
+| Bit errors in 101100 at -40 dBm | 0 | | | 0 | rx |
+| Receive power at -40 dBm (mW) | 1.60 | | | at most 3 at typ | rx |
+
+The gain over six more crossings of process, supply, temperature and passives is listed in doc/crossings.md. It lies between 26.85 and 27.83 dB.
+
+The start-up sense branch of the RIC (Xsu and Xsk) keeps drawing 4 to 7 uA after start-up, depending on the corner. The start-up injection itself (Xss) is off once the loop has started.
+
+## Not yet characterised
+
+- Residual offset over mismatch samples and the trim bench at slow_cold and fast_hot, which CI runs (see the README for the latest results).
+- Untrimmed offset sigma (make mc), noise of the clocked path and the noise-limited sensitivity, which will be estimates from .noise.
+- The temperature change after which en must be cycled to trim again. The DAC step follows n U_T while a threshold offset does not, so a trim made at one temperature drifts as the chip warms. This figure will come from runs that hold the code found at 27 C at other temperatures.
+- The offset core is not drawn yet, so every figure is from the schematic.
+
+## What moved from the published RIC
+
+The published circuit (Discrete Modeling and Common Rail Powered Reliability Improving Techniques for Nanoscale CMOS Transceiver Circuits, chapter 3, sections 3.2 and 3.3.1) biases a 90 nm cascode from the supply rail through a resistor-fed diode replica, and also steers the substrate of the core devices. Three things changed in moving it to sg13_lv at 1.2 V.
+
+- The lv NMOS devices share one substrate, so there is no substrate steering. Threshold tracking rests on the replica alone.
+- A resistor-fed replica lets its current follow the supply by about 20% over 1.08 to 1.32 V. The replica is therefore closed in a constant-gm loop with an rppd source resistor, so the input device's gm follows 1/R of an rppd of the same kind as the load, and the gain is a ratio of two resistors. The loop needs a start-up branch, which the published circuit did not.
+- The common-gate device's gate no longer sits at the rail. It comes from the replica branch, which is cascoded by a copy of the common-gate device, so the input device's drain follows its replica at every supply instead of the supply itself.
+
+The measured effect is a gain spread of 0.10 dB over the three sign-off corners and 0.98 dB over all nine corners of doc/crossings.md (rf bench, schematic).
