@@ -1,5 +1,7 @@
 # Trim DAC range
 
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
 namespace eval range {
     variable codes {0 64 127}
 }
@@ -7,54 +9,13 @@ namespace eval range {
 # Read the dac bench table: the swept current, then diff and out for each code
 proc range::read {path} {
     variable codes
-    if {![file readable $path]} {
-        error "range: no file $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [::read $channel]] \n]
-    close $channel
-    if {[llength $lines] < 3} {
-        error "range: $path holds fewer than two rows"
-    }
-
-    # check the header
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set table [wave::read $path sweep]
     foreach code $codes {
         foreach name [list diff$code out$code] {
-            if {$name ni $names} {
+            if {![dict exists $table $name]} {
                 error "range: $path has no column $name"
             }
         }
-    }
-    set names [lreplace $names 0 0 sweep]
-    set width [llength $names]
-
-    # collect the rows
-    set columns [lrepeat $width {}]
-    set number 1
-    set previous -Inf
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $width} {
-            error "range: $path line $number has [llength $fields] fields, expected $width"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "range: $path line $number has a field that is no number: $field"
-            }
-        }
-        if {[lindex $fields 0] <= $previous} {
-            error "range: $path line $number: the sweep does not increase"
-        }
-        set previous [lindex $fields 0]
-        for {set i 0} {$i < $width} {incr i} {
-            lset columns $i end+1 [lindex $fields $i]
-        }
-    }
-    set table [dict create]
-    foreach name $names column $columns {
-        dict set table $name $column
     }
     return $table
 }

@@ -3,7 +3,9 @@
 namespace eval wave {}
 
 # Read a wrdata table written with wr_singlescale and wr_vecnames
-proc wave::read {path} {
+# A DC sweep's scale is named after its source, so any other scale name
+# is accepted and its column is stored under that name instead.
+proc wave::read {path {scale time}} {
     if {![file readable $path]} {
         error "wave: no file $path"
     }
@@ -15,9 +17,10 @@ proc wave::read {path} {
     }
 
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} {
+    if {$scale eq "time" && [lindex $names 0] ne "time"} {
         error "wave: $path has no header starting with time"
     }
+    set names [lreplace $names 0 0 $scale]
     set width [llength $names]
     set columns [lrepeat $width {}]
     set number 1
@@ -33,11 +36,11 @@ proc wave::read {path} {
                 error "wave: $path line $number has a field that is no number: $field"
             }
         }
-        set time [lindex $fields 0]
-        if {$time <= $previous} {
-            error "wave: $path line $number: time does not increase"
+        set point [lindex $fields 0]
+        if {$point <= $previous} {
+            error "wave: $path line $number: $scale does not increase"
         }
-        set previous $time
+        set previous $point
         for {set i 0} {$i < $width} {incr i} {
             lset columns $i end+1 [lindex $fields $i]
         }

@@ -93,7 +93,7 @@ test range-9 "fails when a sweep crosses zero twice" -body {
 
 test range-10 "fails on a missing table" -body {
     range::main [file join $scratch absent.txt]
-} -returnCodes error -match glob -result "range: no file*"
+} -returnCodes error -match glob -result "wave: no file*"
 
 test range-11 "fails on a garbled line" -body {
     range::main [file join $here cases range_garbled.txt]
