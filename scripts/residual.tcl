@@ -83,6 +83,9 @@ proc residual::measure {table} {
     if {!($start <= $bottom && $bottom < $peak && $peak < $end)} {
         error "residual: the ramp is not down, up, down"
     }
+    if {[lindex [wave::column $table ramp] end] > [lindex $ramps $bottom] + 0.01 * $swing} {
+        error "residual: the table ends before the last ramp is back at its low end"
+    }
 
     # take the settled difference before the ramp
     set hold [expr {$start - 1}]

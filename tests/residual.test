@@ -22,7 +22,7 @@ proc trim_difference {t tau} {
 }
 
 # Write a trim run: offsets in volts at which the decision flips up and down
-proc trim_table {name up down {tau 2e-6} {done_at 14e-6}} {
+proc trim_table {name up down {tau 2e-6} {done_at 14e-6} {stop 43e-6}} {
     set body [string map [list @UP@ $up @DOWN@ $down @TAU@ $tau @DONE@ $done_at] {
         set period 125e-9
         set en [expr {$time > 0.5e-6 ? 1.2 : 0.0}]
@@ -35,7 +35,7 @@ proc trim_table {name up down {tau 2e-6} {done_at 14e-6}} {
         set dec [expr {[trim_difference $edge @TAU@] > $flip ? 1.2 : 0.0}]
         list $en $done $clk $sig 0.3 $dec $ramp
     }]
-    wavegen::write [file join $::scratch $name] {en done clk sig ref dec ramp} 43e-6 5e-9 $body
+    wavegen::write [file join $::scratch $name] {en done clk sig ref dec ramp} $stop 5e-9 $body
 }
 
 test residual-1 "reads a positive offset" -body {
@@ -86,6 +86,10 @@ test residual-9 "fails on a missing table" -body {
 test residual-10 "fails on a garbled table" -body {
     residual::main [file join $here cases garbled_wave.txt]
 } -returnCodes error -match glob -result "*no number*"
+
+test residual-11 "fails on a run that stopped during the last ramp, after its flip" -body {
+    residual::measure [wave::read [trim_table short.txt 120e-6 120e-6 2e-6 14e-6 36e-6]]
+} -returnCodes error -match glob -result "*ends before the last ramp*"
 
 removeDirectory residual_scratch
 cleanupTests

@@ -16,9 +16,26 @@ cistern-wake is a 2.45 GHz on-off-keyed wake-up receiver, delivered as hard IP f
 
 ## Results
 
-Every figure is from the schematic: transistors with junction areas and estimated wire loads, the kit's rppd and cap_cmim, and the trim logic co-simulated through d_cosim. No block is drawn yet, so no figure is from an extracted layout, and the real-number model is not built yet. Each figure comes from `signoff run signoff/cistern_wake.toml` (run of @RUNDATE@), and the bench and corner are named beside it.
+Every figure is from the schematic: transistors with junction areas and estimated wire loads, the kit's rppd and cap_cmim, and the trim logic co-simulated through d_cosim. No block is drawn yet, so no figure is from an extracted layout, and the real-number model is not built yet. Each figure comes from `signoff run signoff/cistern_wake.toml` (the run of 2026-12-24 on a clean clone), and the bench and corner are named beside it.
 
-@RESULTS@
+| Figure | Value | Row limit | Bench and corner |
+|---|---|---|---|
+| Bit errors in 101100 at -40 dBm | 0 at every corner | 0 | rx, typ, slow_cold, fast_hot |
+| Bit errors at -44 dBm | 0 | 0 | rx, typ |
+| Bit errors at -46 dBm (stretch) | 0 at every corner | 0 | rx, typ, slow_cold, fast_hot |
+| Bit errors at -40 dBm with a 5 mV supply step | 0 | 0 (own row) | rx, typ |
+| Receive power at -40 dBm | 1.59 mW (0.97 at slow_cold, 2.55 at fast_hot) | at most 3 mW at typ | rx |
+| RF gain into the detector at 2.45 GHz | 27.47 to 27.57 dB, spread 0.10 dB | spread at most 2.5 dB | rf, three corners |
+| S11 at 2.45 GHz | -19.0 dB worst (fast_hot) | at most -8 dB | rf |
+| Stability factor mu, 0.1 to 10 GHz | 1.085 least (slow_cold) | at least 1 | rf |
+| RIC settling after en or a supply ramp | 1.15 us worst (slow_cold, ramp) | at most 5 us | start |
+| Enable to trim done, detectors settled | 13.69 us at every corner | at most 20 us | trim |
+| Residual offset after trim, nominal | 28, 103 and 19 uV (typ, slow_cold, fast_hot) | at most 250 uV | trim |
+| Residual offset after trim, mismatch samples | at most 156 uV in the 51 of 60 runs that finished | at most 250 uV | trim, 20 samples a corner |
+| Trim range, lesser direction | 16.95 mV (17.34 slow_cold, 17.92 fast_hot) | at least 16 mV at typ | dac |
+| DAC step at the detector output | 0.269 mV (0.276, 0.284) | plan: at most 0.31 mV | dac |
+
+Nine of the 60 mismatch runs of the trim bench stop in ngspice with "timestep too small" at a clock edge, so residual_offset is not signed off yet. doc/design_notes.md records what was traced and tried.
 
 Rows that are not met or not built yet are listed in signoff/pending, which CI prints.
 
@@ -60,11 +77,11 @@ Single-thread CPU time of one run at the typical corner, from `signoff sim` (use
 | rf | 1.3 s | 2 min |
 | start | 2.3 s | 2 min |
 | dac | 7 s | 2 min |
-| logic | @LOGICTIME@ | 2 min |
-| trim | 93 s | 1 min |
+| logic | under 1 s | 2 min |
+| trim | 80 s | 1 min |
 | rx | 373 s | 12 min |
 
-The trim run is over its budget of one minute. doc/design_notes.md records what was tried, and the item is listed in signoff/pending. A whole `signoff run` took @FULLTIME@ on 8 cores.
+The trim run is over its budget of one minute. doc/design_notes.md records what was tried, and the item is listed in signoff/pending. A whole `make test` took 23 minutes on 8 cores (142 CPU-minutes), most of it in the 63 trim runs and 8 rx runs of `signoff run`.
 
 ## Files
 

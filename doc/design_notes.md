@@ -39,3 +39,21 @@ Three other changes were tried and dropped. A largest time step of 20 ns saved 1
 ## A start-up fault that stops the loop is not a caught fault
 
 The first planted start-up fault sensed the wrong node, so the RIC never started at typical and slow_cold. The start post script then exits non-zero and the run gives no value, which signoff reports as an error rather than a row that went from pass to fail. The planted fault is therefore a start-up pull-down drawn too weak, which slows the start past 5 us at slow_cold.
+
+## Mismatch runs stop at a clock edge
+
+In the whole `signoff run`, 9 of the 60 mismatch runs of the trim bench stopped with "timestep too small" (timestep 6e-21 s), each at a clock edge, so residual_offset has no value for those samples. The 51 runs that finished gave at most 121 uV (typ), 134 uV (slow_cold) and 156 uV (fast_hot).
+
+Cause, as far as it was traced: the stop needs an XSPICE dac_bridge output driving a kit buffer. In the shortest failing case (a fast_hot sample that stops at the second clock edge, 0.25 us, with en still low and no logic output changing) the run passes when the bridges are removed, or when the bridge of code bit 6 drives a resistor instead of its buffer, but still stops with a 500 ohm resistor between bridge and buffer, with slower bridge edges, with a longer d_cosim delay, and with a band between the adc_bridge thresholds.
+
+Settings tried on the 18 samples that had stopped in the first two runs, each to the end of the bench:
+
+| Setting | Runs that stopped | CPU per run |
+|---|---|---|
+| gear, reltol 3e-4 | 3 of 18 | 110 s |
+| gear, reltol 1e-3, 1 ns clock edges | 4 of 18 | 100 s |
+| gear, reltol 1e-3, chgtol 1e-15 | 3 of 18 | 135 s |
+| gear, reltol 1e-3, abstol 1e-13 | 7 of 18 | 95 s |
+| gear, reltol 1e-4 (the header's setting) | 1 of 18 | 150 s |
+
+Trapezoidal integration, itl4 = 60, rshunt and gmin also left runs stopping. No setting removes the stop, so the bench keeps reltol 1e-3 and the row stays on the pending list until the bridge and buffer interaction is resolved.
