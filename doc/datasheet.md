@@ -35,7 +35,7 @@ The full threshold holds for offsets up to 16 mV less thr steps, because code pl
 
 ## Characteristics
 
-Runs are `signoff sim signoff/cistern_wake.toml BENCH --corner CORNER` on the schematic. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs).
+Figures come from `signoff run signoff/cistern_wake.toml` on a clean clone (2026-12-24), on the schematic. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs).
 
 | Figure | typ | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
@@ -45,11 +45,15 @@ Runs are `signoff sim signoff/cistern_wake.toml BENCH --corner CORNER` on the sc
 | RF stage current settled within 2% after en (us) | 0.24 | 0.34 | 0.18 | at most 5 | start |
 | The same after a supply ramp from zero, en high (us) | 0.99 | 1.15 | 0.96 | at most 5 | start |
 | Trim range, lesser direction (mV) | 16.95 | 17.34 | 17.92 | at least 16 at typ | dac |
-| DAC step referred to the detector output (mV) | 0.269 | 0.276 | 0.284 | at most 0.31 | dac |
-| Enable to trim done, detectors settled (us) | 13.69 | | | at most 20 | trim |
-| Residual offset after trim (uV) | 28 | | | at most 250 | trim |
-| Bit errors in 101100 at -40 dBm | 0 | | | 0 | rx |
-| Receive power at -40 dBm (mW) | 1.60 | | | at most 3 at typ | rx |
+| DAC step referred to the detector output (mV) | 0.269 | 0.276 | 0.284 | design budget 0.31 | dac |
+| Enable to trim done, detectors settled (us) | 13.69 | 13.69 | 13.69 | at most 20 | trim |
+| Residual offset after trim, nominal (uV) | 28 | 103 | 19 | at most 250 | trim |
+| Residual offset, worst of the finished mismatch samples (uV) | 121 | 134 | 156 | at most 250 | trim, 20 samples |
+| Bit errors in 101100 at -40 dBm | 0 | 0 | 0 | 0 | rx |
+| Bit errors in 101100 at -46 dBm | 0 | 0 | 0 | stretch | rx |
+| Receive power at -40 dBm (mW) | 1.59 | 0.97 | 2.55 | at most 3 at typ | rx |
+
+At typical the pattern is also received with no error at -44 dBm, and at -40 dBm with a 5 mV supply step during the pattern. Of the 60 mismatch runs of the trim bench, 9 stopped in the simulator at a clock edge and gave no figure (see doc/design_notes.md), so the residual offset over samples covers the 51 that finished.
 
 The gain over six more crossings of process, supply, temperature and passives is listed in doc/crossings.md. It lies between 26.85 and 27.83 dB.
 
@@ -57,7 +61,7 @@ The start-up sense branch of the RIC (Xsu and Xsk) keeps drawing 4 to 7 uA after
 
 ## Not yet characterised
 
-- Residual offset over mismatch samples and the trim bench at slow_cold and fast_hot, which CI runs (see the README for the latest results).
+- Residual offset in the mismatch samples whose trim runs stop in the simulator.
 - Untrimmed offset sigma (make mc), noise of the clocked path and the noise-limited sensitivity, which will be estimates from .noise.
 - The temperature change after which en must be cycled to trim again. The DAC step follows n U_T while a threshold offset does not, so a trim made at one temperature drifts as the chip warms. This figure will come from runs that hold the code found at 27 C at other temperatures.
 - The offset core is not drawn yet, so every figure is from the schematic.
