@@ -71,16 +71,5 @@ proc bits::main {path} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] == 1} {
-        set path [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) rx_wave.txt]
-    } else {
-        puts stderr "usage: tclsh bits.tcl TABLE (or set SIGNOFF_DIR)"
-        exit 2
-    }
-    if {[catch {bits::main $path} message]} {
-        puts stderr $message
-        exit 1
-    }
+    wave::post bits.tcl rx_wave.txt bits::main
 }

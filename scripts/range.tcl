@@ -75,16 +75,5 @@ proc range::main {path} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] == 1} {
-        set path [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) dac_sweep.txt]
-    } else {
-        puts stderr "usage: tclsh range.tcl TABLE (or set SIGNOFF_DIR)"
-        exit 2
-    }
-    if {[catch {range::main $path} message]} {
-        puts stderr $message
-        exit 1
-    }
+    wave::post range.tcl dac_sweep.txt range::main
 }

@@ -126,16 +126,5 @@ proc residual::main {path} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] == 1} {
-        set path [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) trim_wave.txt]
-    } else {
-        puts stderr "usage: tclsh residual.tcl TABLE (or set SIGNOFF_DIR)"
-        exit 2
-    }
-    if {[catch {residual::main $path} message]} {
-        puts stderr $message
-        exit 1
-    }
+    wave::post residual.tcl trim_wave.txt residual::main
 }

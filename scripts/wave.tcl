@@ -125,3 +125,20 @@ proc wave::threshold {table name} {
 proc wave::bit {table name time level} {
     expr {[at $table $name $time] > $level ? 1 : 0}
 }
+
+# Run a post script on its table: the argument, else the bench's file in SIGNOFF_DIR
+proc wave::post {script table main} {
+    global argv env
+    if {[llength $argv] == 1} {
+        set path [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) $table]
+    } else {
+        puts stderr "usage: tclsh $script TABLE (or set SIGNOFF_DIR)"
+        exit 2
+    }
+    if {[catch {$main $path} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -32,7 +32,7 @@ The first trim run took about 4.5 CPU-minutes at typical, against a budget of 1.
 
 Cause: the header's reltol of 1e-4 and a ramp longer than needed. ngspice's own statistics showed 94 time points per clock, most of them within 1 ns of the clock edges, and 93% of the time spent loading the device matrix.
 
-Fix: the trim and rx decks set reltol to 1e-3 (the residual moved by less than 1 uV), and the ramp now spans about plus and minus 0.4 mV at typical in 12 uV steps. The receive bench also uses trapezoidal integration, which took its run from 10.6 to 6.2 CPU-minutes with the same decisions. One trim run still takes about 1.6 CPU-minutes, which is above the budget (see the README).
+Fix: the trim and rx decks set reltol to 1e-3 (the residual moved by less than 1 uV), and the ramp now spans about plus and minus 0.4 mV at typical in 12 uV steps. The receive bench also uses trapezoidal integration, which took its run from 10.6 to 6.2 CPU-minutes with the same decisions. One trim run still takes about 80 CPU-seconds at typical (signoff sim, schematic), which is above the budget of 60 (see the README).
 
 Three other changes were tried and dropped. A largest time step of 20 ns saved 15% at typical, but in the first whole `signoff run` 14 of the 63 trim runs stopped with "timestep too small" at a clock edge, and in one mismatch sample at slow_cold the comparator read 1 through the whole ramp, which a rerun of the same sample at the default step did not. A smooth clock source (tanh of a sine) stopped at 7.6 us with "timestep too small". `option interp` with the 20 ns step wrote values far outside the rails (the clock at -24 V), so the decks write the raw time points.
 
