@@ -34,6 +34,7 @@ Xw3 ion vss cparasitic c=1f
 Xw4 iop vss cparasitic c=1f
 
 * NOR latch, qb falls when on falls
+* PMOS 2 um against NMOS 0.5 um balances the two-high stack against the single pull-down
 Xa1 pa q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 Xa2 qb ion pa vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 Xa3 qb ion vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u

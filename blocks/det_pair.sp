@@ -33,7 +33,7 @@ Xmf vdd g_ref det_ref vss sg13_lv_nmos w=20u l=1u ng=4 as=3.6p ad=3.6p ps=22.2u 
 Xns det_sig vbn vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
 Xnf det_ref vbn vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
 
-* output filters, 2 pF each
+* output filters, 2 pF each; with 4 uA the fall time constant n U_T C / I is about 18 ns
 XFs det_sig vss cap_cmim w=36.5u l=36.5u
 XFr det_ref vss cap_cmim w=36.5u l=36.5u
 
