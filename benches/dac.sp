@@ -19,10 +19,11 @@ Vsupply supply 0 {vdd}
 Rsupply supply vdd 0.2
 Cboard vdd 0 10n
 
-* enable high, clock held low so the comparator stays in precharge
+* enable high, clock and its gate held low so the comparator stays in precharge
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 Rclk clk 0 10k
+Rcmp cmp_en 0 10k
 
 * RIC and RF stage as the core's bias and load
 Xric en vb_cs vb_cg ib_core vdd 0 ric_bias
@@ -60,7 +61,7 @@ Rhalf half_drive half_in 1k
 Xbh half half_in vdd 0 sg13g2_buf_1
 
 * offset core, its decision loaded by a buffer
-Xcore rf_load det_sig det_ref d6 d5 d4 d3 d2 d1 d0 half clk dec ib_core vdd 0 offset_core
+Xcore rf_load det_sig det_ref d6 d5 d4 d3 d2 d1 d0 half clk cmp_en dec ib_core vdd 0 offset_core
 Xload dec_in dec vdd 0 sg13g2_buf_1
 
 * current into det_sig

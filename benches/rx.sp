@@ -52,6 +52,8 @@ Cdet2 det_ref 0 5f
 .option method=trap reltol=1e-3
 
 .control
+* XSPICE breakpoints can place two accepted points closer than ten digits resolve
+set numdgt=16
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(rx_data) v(env) v(trim_done) v(supply) i(vsupply)

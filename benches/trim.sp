@@ -23,8 +23,13 @@ Rport port 0 50
 Xlin port rf_in coil l={l_in}
 Xlload vdd rf_load coil l={l_load}
 
-* current into det_sig after trim: hold, down, up, down
-Vramp ramp 0 PWL(0 0 14.75u 0 15.25u -1 23.5u 1 31.75u -1)
+* current into det_sig after trim: hold, down, then up and down at about 25 uV a clock
+* A decision reads the node about 30 ns back (detector and baseband lags), so the down ramp's
+* points sit at 2 x (turn + lag) from the up ramp's, modulo a clock. The turn 63.75 ns after
+* an edge puts them about halfway between at typical, and the mean of the two flips is then
+* within a quarter of a clock's step; a lag that differs by a quarter clock at a corner moves
+* that to three eighths, and grids that coincide would leave half a step.
+Vramp ramp 0 PWL(0 0 14.75u 0 15.25u -1 19.43875u 1.03091 23.6275u -1)
 Ginj 0 det_sig ramp 0 {ramp_gain}
 
 * receiver with thr tied low
@@ -47,10 +52,14 @@ Ctc0 tc0 0 5f
 .option reltol=1e-3
 
 .control
+* XSPICE breakpoints can place two accepted points closer than ten digits resolve
+set numdgt=16
 set wr_singlescale
 set wr_vecnames
 save v(en) v(trim_done) v(clk) v(det_sig) v(det_ref) v(xdut.dec) v(ramp)
-tran 5n 31.75u
+* A 4 ns largest step: with 5 ns ngspice stopped the slow_cold run at 23.501 us with
+* "timestep too small" (doc/design_notes.md, "Mismatch runs stop at a clock edge")
+tran 4n 23.6275u
 let en = v(en)
 let done = v(trim_done)
 let clk = v(clk)

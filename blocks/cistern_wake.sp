@@ -11,7 +11,7 @@ Xw2 vb_cg vss cparasitic c=10f
 Xw3 ib_core vss cparasitic c=20f
 
 * offset core
-Xcore rf_load det_sig det_ref tc6 tc5 tc4 tc3 tc2 tc1 tc0 half clk dec ib_core vdd vss offset_core
+Xcore rf_load det_sig det_ref tc6 tc5 tc4 tc3 tc2 tc1 tc0 half clk cmp_en dec ib_core vdd vss offset_core
 
 * trim logic
 * logic bridges for a 1.2 V supply; the defaults assume 3.3 V
@@ -22,9 +22,9 @@ Xcore rf_load det_sig det_ref tc6 tc5 tc4 tc3 tc2 tc1 tc0 half clk dec ib_core v
 * trim search
 Ain [thr3 thr2 thr1 thr0 dec en clk] [thr3_d thr2_d thr1_d thr0_d dec_d en_d clk_d] logic_in
 Asar [thr3_d thr2_d thr1_d thr0_d dec_d en_d clk_d]
-+ [c6_d c5_d c4_d c3_d c2_d c1_d c0_d half_d done_d rx_d] trim_logic
-Aout [c6_d c5_d c4_d c3_d c2_d c1_d c0_d half_d done_d rx_d]
-+ [c6_a c5_a c4_a c3_a c2_a c1_a c0_a half_a trim_done rx_data] logic_out
++ [cmp_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d half_d done_d rx_d] trim_logic
+Aout [cmp_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d half_d done_d rx_d]
++ [cmp_en c6_a c5_a c4_a c3_a c2_a c1_a c0_a half_a trim_done rx_data] logic_out
 
 * buffers into the DAC, which also drive trim_code
 Xb6 tc6 c6_a vdd vss sg13g2_buf_1
@@ -36,6 +36,7 @@ Xb1 tc1 c1_a vdd vss sg13g2_buf_1
 Xb0 tc0 c0_a vdd vss sg13g2_buf_1
 Xbh half half_a vdd vss sg13g2_buf_1
 Xw5 half vss cparasitic c=5f
+Xw6 cmp_en vss cparasitic c=3f
 Xw4 dec vss cparasitic c=3f
 
 .ends cistern_wake

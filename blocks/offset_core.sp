@@ -1,6 +1,6 @@
 * Offset core
 
-.subckt offset_core rf_load det_sig det_ref d6 d5 d4 d3 d2 d1 d0 half clk dec ib_core vdd vss
+.subckt offset_core rf_load det_sig det_ref d6 d5 d4 d3 d2 d1 d0 half clk cmp_en dec ib_core vdd vss
 
 * detector pair
 Xdet rf_load det_sig det_ref vbn vdd vss det_pair
@@ -14,8 +14,9 @@ Xw3 bb_p vss cparasitic c=8f
 Xw4 bb_n vss cparasitic c=8f
 Xw5 vbn vss cparasitic c=15f
 
-* comparator, clock through a kit buffer
-Xclk clk_buf clk vdd vss sg13g2_buf_2
+* comparator, clock gated by the trim logic
+* cmp_en rises only while clk is low and falls with en; while it is low the StrongARM stays in precharge
+Xclk clk_buf clk cmp_en vdd vss sg13g2_and2_2
 Xcmp bb_p bb_n clk_buf dec vdd vss comparator
 Xw6 clk_buf vss cparasitic c=5f
 Xw7 dec vss cparasitic c=3f

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work began, by reviewers who had only the specification, the locked limits and the plan. Each finding below is a failing case they worked through the plan. The fix is in the design, and the last column names the run or test that covers it. A second reading of the plan later added cases R1 to R3.
+The architecture was reviewed before design work began, by reviewers who had only the specification, the locked limits and the plan. Each finding below is a failing case they worked through the plan. The fix is in the design, and the last column names the run or test that covers it. A second reading of the plan later added cases R1 to R3. A change to the plan, the comparator clock gated by the trim logic and the trim ramp's two directions interleaved, was reviewed the same way, by a reviewer with only the specification and the changed plan, and added cases C1 to C7.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
    * - DR6
      - With the threshold word applied, a ramp finds the slicing level instead of the residual, and a one-way ramp never flips in half the samples.
      - major
-     - The trim bench ties thr to 0 and sweeps down, up and down across the flip. A run with no flip prints no figure and fails.
+     - The trim bench ties thr to 0 and sweeps down, then up and down across the flip at about 25 uV a clock, with the turn placed so that the down-ramp decisions fall about halfway between the up-ramp ones (C5). A run with no flip prints no figure and fails.
      - residual_offset; tests/residual.test
    * - DR7
      - ngspice's default bridges assume a 3.3 V logic supply, so the 1.2 V clock, enable and comparator output are never read as 1.
@@ -60,7 +60,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
    * - DR10
      - The CPU budget did not close with 15-minute rx runs and faults aimed at long rows.
      - major
-     - Each rx run stays within 12 CPU-minutes and each trim run within 1. Planted faults aim at short rows. An rx run now takes 6.2 CPU-minutes at typical, but a trim run takes about 80 CPU-seconds, so the trim budget is not met yet and is listed as pending.
+     - Each rx run stays within 12 CPU-minutes and each trim run within 1. Planted faults aim at short rows. The comparator clock is gated by the trim logic until the search starts, and the trim ramp interleaves its two directions, which took a trim run at typical from 104 to 54 CPU-seconds. An rx run takes 6.6 CPU-minutes at typical.
      - README, CPU time of each bench; CI time of .ci/run
    * - DR11
      - The gain spread had no line for tank detuning or for the replica's gm error with its drain at its own gate voltage.
@@ -82,3 +82,38 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - major
      - The logic resets asynchronously while en is low. The port table of the datasheet requires en low until vdd is in range.
      - logic/tb_reset.sv; logic_reset; planted fault logic_rx_data_not_reset
+   * - C1
+     - A logic bench that clocks its comparator stand-in whatever the enable does would pass a comparator clock enabled one clock late, and the search's first decision would then be read from a comparator that never evaluated.
+     - major
+     - The logic bench gates its comparator stand-in by cmp_en and checks that cmp_en rises at the falling edge after the wait. The real-number model must gate its comparator the same way.
+     - logic/tb_trim_sar.sv (a late-enable variant fails it); model_agreement (pending, model not built yet)
+   * - C2
+     - While the clock is gated the SR latch holds its power-up state, so dec is undefined during the wait.
+     - minor
+     - The logic reads dec only from the search on, and rx_data is reset low and loads only once the search has finished. The datasheet states that rx_data is low until trim_done rises.
+     - logic/tb_trim_sar.sv, logic/tb_reset.sv; datasheet port table
+   * - C3
+     - en falling while clk is high clears cmp_en at once and cuts the comparator's evaluation short.
+     - minor
+     - Harmless, as every block powers down with en. The comments and the datasheet now say that cmp_en rises only while clk is low and falls at once with en.
+     - logic/trim_sar.sv, blocks/offset_core.sp comments; datasheet operation steps
+   * - C4
+     - The search's first decision comes from a comparator with no kickback history on the baseband outputs.
+     - minor
+     - None needed: the baseband output's time constant is about 47 kohm x 250 fF = 12 ns, and the 62.5 ns from precharge to evaluation is about five of them. The nominal residuals moved by at most 6 uV when the clock was gated.
+     - residual_offset; trim runs at typ, slow_cold and fast_hot before and after the change (design notes)
+   * - C5
+     - A decision reads the node about 30 ns back (18 ns detector lag, 12 ns baseband lag), so the down-ramp points sit at 2 x (turn + lag) from the up-ramp points, modulo a clock. With the turn three quarters of a clock after an edge the two grids nearly coincide, and the mean of the flips resolves half a clock's step (12.5 uV), not a quarter.
+     - minor
+     - The turn lies 63.75 ns after an edge, which puts the grids about halfway apart at typical. The resolution is then about a quarter of a clock's step (6 uV), three eighths at a corner whose lag differs by a quarter clock.
+     - trim runs at typ and fast_hot after the change (design notes); residual_offset
+   * - C6
+     - A ramp whose last leg stops short of the low end, or a run that flips in one direction only, would give a flip from one leg and none from the other.
+     - minor
+     - The last leg returns to the same low end as the first. The measurement uses the up leg and the last leg and fails with 'no flip' if either lacks a flip, and fails if the table ends before the last leg reaches its low end. The ramp's extent scales with n U_T / I, about 0.31 mV each way at slow_cold, which still covers the 250 uV limit.
+     - tests/residual.test (one-way and truncated cases)
+   * - C7
+     - Gating puts a standard cell, the AND gate, inside the core that will be drawn.
+     - minor
+     - The buffer it replaces was a standard cell too. The drawn core places the kit's own cell at the comparator's edge, LVS reads the kit's cell netlist, and the latch-up rules cover it.
+     - pending (offset_core_layout, drawn core not built yet)

@@ -16,6 +16,7 @@ module tb_reset;
     logic       half;
     logic       done;
     logic       rx_data;
+    logic       cmp_en;
 
     int offset_tenths;
     int samples = 0;
@@ -29,26 +30,28 @@ module tb_reset;
         .code   (code),
         .half   (half),
         .done   (done),
-        .rx_data(rx_data)
+        .rx_data(rx_data),
+        .cmp_en (cmp_en)
     );
 
     // Model the StrongARM
     always @(posedge clk)
-        dec <= offset_tenths > 10 * (int'(code) - 64) - 5 * int'(half);
+        if (cmp_en)
+            dec <= offset_tenths > 10 * (int'(code) - 64) - 5 * int'(half);
 
     // Count every output bit that is not 0 or 1, listing the first few
     task automatic sample(input string phase);
-        logic [9:0] outputs;
+        logic [10:0] outputs;
         int bad;
 
-        outputs = {code, half, done, rx_data};
+        outputs = {cmp_en, code, half, done, rx_data};
         bad = 0;
-        for (int index = 0; index < 10; index++)
+        for (int index = 0; index < 11; index++)
             if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1)
                 bad++;
         if (bad != 0 && unknowns < 40)
-            $display("unknown  %s at %0t ns: code %b half %b done %b rx_data %b",
-                     phase, $time, code, half, done, rx_data);
+            $display("unknown  %s at %0t ns: code %b half %b done %b rx_data %b cmp_en %b",
+                     phase, $time, code, half, done, rx_data, cmp_en);
         samples++;
         unknowns += bad;
     endtask
@@ -93,7 +96,7 @@ module tb_reset;
         #1;
         sample("en low during the search");
 
-        $display("tb_reset: %0d samples of 10 output bits", samples);
+        $display("tb_reset: %0d samples of 11 output bits", samples);
         $display("unknowns = %0d", unknowns);
         // Leave the verdict to the caller when it reads the count as a figure
         if (unknowns != 0 && !$test$plusargs("count_only"))

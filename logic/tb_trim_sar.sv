@@ -17,6 +17,7 @@ module tb_trim_sar;
     logic       half;
     logic       done;
     logic       rx_data;
+    logic       cmp_en;
 
     // Offset of the path in tenths of a DAC step
     int offset_tenths = 0;
@@ -30,7 +31,8 @@ module tb_trim_sar;
         .code   (code),
         .half   (half),
         .done   (done),
-        .rx_data(rx_data)
+        .rx_data(rx_data),
+        .cmp_en (cmp_en)
     );
 
     initial begin
@@ -38,10 +40,11 @@ module tb_trim_sar;
         forever #(ClockPeriod / 2.0) clk = ~clk;
     end
 
-    // Model the StrongARM: it samples the code set before the edge and holds
-    // its decision until the next one.
+    // Model the StrongARM behind its clock gate: it samples the code set
+    // before the edge and holds its decision until the next gated edge.
     always @(posedge clk)
-        dec <= offset_tenths > 10 * (int'(code) - 64) - 5 * int'(half);
+        if (cmp_en)
+            dec <= offset_tenths > 10 * (int'(code) - 64) - 5 * int'(half);
 
     function automatic string steps(input int tenths);
         int magnitude;
@@ -60,14 +63,15 @@ module tb_trim_sar;
 
     task automatic check_reset(input string label);
         #1;
-        check(code === 7'd64 && half === 1'b0 && done === 1'b0 && rx_data === 1'b0,
-              $sformatf("%s: outputs in reset (code %0d half %b done %b rx_data %b)",
-                        label, code, half, done, rx_data));
+        check(code === 7'd64 && half === 1'b0 && done === 1'b0 && rx_data === 1'b0 && cmp_en === 1'b0,
+              $sformatf("%s: outputs in reset (code %0d half %b done %b rx_data %b cmp_en %b)",
+                        label, code, half, done, rx_data, cmp_en));
     endtask
 
     // Raise en between edges and follow every edge until trim_done
     task automatic run_search(input int offset, input int threshold, output int edge_of_done);
         int phase_errors;
+        int enable_errors;
 
         @(negedge clk);
         en = 1'b0;
@@ -78,6 +82,7 @@ module tb_trim_sar;
         en = 1'b1;
 
         phase_errors = 0;
+        enable_errors = 0;
         edge_of_done = 0;
         for (int edge_count = 1; edge_count <= MaxClocks && edge_of_done == 0; edge_count++) begin
             @(posedge clk);
@@ -97,10 +102,21 @@ module tb_trim_sar;
                 if (half !== 1'b0)
                     phase_errors++;
             end
+
+            // cmp_en rises on the falling edge after the MSB trial is applied
+            if (cmp_en !== (edge_count > WaitClocks))
+                enable_errors++;
+            @(negedge clk);
+            #1;
+            if (cmp_en !== (edge_count >= WaitClocks))
+                enable_errors++;
         end
         check(phase_errors == 0,
               $sformatf("offset %s thr %0d: wait, MSB trial and search phases (%0d bad edges)",
                         steps(offset), threshold, phase_errors));
+        check(enable_errors == 0,
+              $sformatf("offset %s thr %0d: comparator clock enable from the falling edge after the wait (%0d bad edges)",
+                        steps(offset), threshold, enable_errors));
     endtask
 
     task automatic search_case(input int offset, input int threshold, input int expected);

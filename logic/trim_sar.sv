@@ -10,7 +10,8 @@ module trim_sar (
     output logic [6:0] code,
     output logic       half,
     output logic       done,
-    output logic       rx_data
+    output logic       rx_data,
+    output logic       cmp_en
 );
 
     localparam int WaitClocks = 96;
@@ -92,6 +93,17 @@ module trim_sar (
                 end
             endcase
         end
+    end
+
+    // Clock the comparator only once its decisions are read. cmp_en rises on
+    // a falling edge, while clk is low, so the AND gate in the offset core
+    // never starts with a cut pulse. It falls at once with en, which may cut
+    // a pulse, but then every block is powering down.
+    always_ff @(negedge clk or negedge en) begin
+        if (!en)
+            cmp_en <= 1'b0;
+        else
+            cmp_en <= state != Waiting;
     end
 
 endmodule

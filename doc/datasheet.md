@@ -14,9 +14,9 @@ Every figure below is from the schematic (transistors with junction areas and es
 | rf_in | input | RF input. The off-chip input coil (8 nH, Q = 10) joins it to the 50 ohm antenna port. A 5 pF DC block inside the IP separates it from the gate |
 | rf_load | inout | RF stage output. The off-chip load coil (24 nH, Q = 10) joins it to vdd |
 | en | input | Enable. Low powers every block down and resets the trim logic |
-| clk | input | 8 MHz clock for the comparator and the trim logic |
+| clk | input | 8 MHz clock for the trim logic, and for the comparator from the start of the search |
 | thr[3:0] | input | Slicing threshold in DAC steps above the found code |
-| rx_data | output | Sliced data, registered one clock after the comparator's decision |
+| rx_data | output | Sliced data, registered one clock after the comparator's decision. Low until trim_done rises |
 | trim_done | output | High once the offset search has finished |
 | trim_code[6:0] | output | Code applied to the DAC (pins tc6 to tc0) |
 | det_sig, det_ref | test | Detector outputs, for offset measurement only |
@@ -26,8 +26,8 @@ en must be held low until vdd is within its range. The trim logic has no power-o
 ## Operation
 
 1. Raise en between two clock edges, with the RF input quiet (no carrier).
-2. The RIC starts within about 1.2 us. The logic waits 96 clocks (12 us) for the bias and the detectors to settle.
-3. The search takes 14 clocks, two per bit, MSB first. A half-step cell is on during the search, so the found code is the rounded one.
+2. The RIC starts within about 1.2 us. The logic waits 96 clocks (12 us) for the bias and the detectors to settle. The comparator is not clocked while en is low or during the wait, so it makes no decisions and draws no clock power then.
+3. On the falling clock edge after the wait the logic enables the comparator clock, and it stays enabled until en falls, which stops it at once. The search takes 14 clocks, two per bit, MSB first. A half-step cell is on during the search, so the found code is the rounded one.
 4. The logic applies the found code plus thr, saturated to 127, and raises trim_done. It stays in this state until en falls.
 5. rx_data then follows the comparator with a latency of one clock.
 

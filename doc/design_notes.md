@@ -32,9 +32,23 @@ The first trim run took about 4.5 CPU-minutes at typical, against a budget of 1.
 
 Cause: the header's reltol of 1e-4 and a ramp longer than needed. ngspice's own statistics showed 94 time points per clock, most of them within 1 ns of the clock edges, and 93% of the time spent loading the device matrix.
 
-Fix: the trim and rx decks set reltol to 1e-3 (the residual moved by less than 1 uV), and the ramp now spans about plus and minus 0.4 mV at typical in 12 uV steps. The receive bench also uses trapezoidal integration, which took its run from 10.6 to 6.2 CPU-minutes with the same decisions. One trim run still takes about 80 CPU-seconds at typical (signoff sim, schematic), which is above the budget of 60 (see the README).
+First fix: the trim and rx decks set reltol to 1e-3 (the residual moved by less than 1 uV), and the ramp spanned about plus and minus 0.4 mV at typical in 12 uV steps. The receive bench also uses trapezoidal integration, which took its run from 10.6 to 6.2 CPU-minutes with the same decisions. A trim run then took 80 CPU-seconds at typical in the run that recorded it, and 104 CPU-seconds in a later `signoff sim` on the same kind of machine, both above the budget of 60.
 
-Three other changes were tried and dropped. A largest time step of 20 ns saved 15% at typical, but in the first whole `signoff run` 14 of the 63 trim runs stopped with "timestep too small" at a clock edge, and in one mismatch sample at slow_cold the comparator read 1 through the whole ramp, which a rerun of the same sample at the default step did not. A smooth clock source (tanh of a sine) stopped at 7.6 us with "timestep too small". `option interp` with the 20 ns step wrote values far outside the rails (the clock at -24 V), so the decks write the raw time points.
+Three other changes were tried and dropped at that stage. A largest time step of 20 ns saved 15% at typical, but in the first whole `signoff run` 14 of the 63 trim runs stopped with "timestep too small" at a clock edge, and in one mismatch sample at slow_cold the comparator read 1 through the whole ramp, which a rerun of the same sample at the default step did not. A smooth clock source (tanh of a sine) stopped at 7.6 us with "timestep too small". `option interp` with the 20 ns step wrote values far outside the rails (the clock at -24 V), so the decks write the raw time points.
+
+Where the time went, from ngspice's accounting (`option acct`) of the 104-second run at typical: 27,754 accepted and 7,300 rejected time points, 117,000 iterations and 92% of the time in loading the devices. Each of the 254 simulated clocks cost about 110 time points whether its decision was read or not, about 45 around the rising edge, 36 around the falling edge and 25 in between, where tran's print step of 5 ns is the largest step. The ramp took 136 of the 254 clocks. XSPICE lowers the truncation tolerance trtol from 7 to 1 for every device when the circuit holds any A device. The bridges and the co-simulation themselves cost nothing: with them replaced by fixed sources and trtol set to 1, the first 4 us of the run took the same 3,600 time points.
+
+Second attempt, dropped: trapezoidal integration and `set xtrtol=3` (trtol 3 for every device). With the clock gating and ramp of the third attempt, a run took 38 CPU-seconds at typical with the same residual, but it misread the residual at slow_cold (next note).
+
+Third attempt, kept. The comparator clock is gated by the trim logic, so the StrongARM is idle while en is low and during the 96-clock wait (a design change, reviewed in doc/design_review.rst). An idle clock costs about 50 time points instead of 110. The ramp runs at about 25 uV a clock, so it needs 66 clocks instead of 132. Its two directions are interleaved: a decision reads the node about 30 ns back (18 ns of detector lag and 12 ns of baseband lag), so the down ramp's decision points sit 2 x (turn + lag) from the up ramp's, modulo a clock. The first interleaved ramp turned three quarters of a clock after an edge, which put the two sets of points nearly on top of each other (review case C5): its typical run read a hysteresis of 5.87 uV, close to the 4.8 uV that the 12 ns baseband lag alone gives at 25 uV a clock, so the mean of the flips was resolved to half a clock's step only. The kept ramp turns 63.75 ns after an edge, which puts the points about halfway apart at typical, and the mean then resolves about a quarter of a step (tests/residual.test, cases 12 to 14, with the same lags). Moving the turn took the typical residual from 28.3 to 22.4 uV and its hysteresis to -5.9 uV, the other side of the 4.8 uV, as halfway points give. With gear integration and trtol left at 1, one run at typical took 53.7 CPU-seconds alone (`signoff sim ... trim --corner typ --samples 0`, schematic, 4 ns largest step), and the three nominal runs gave 22.4 uV (typ), 102.4 uV (slow_cold) and 19.3 uV (fast_hot).
+
+## Trapezoidal integration misread the residual at slow_cold
+
+With trapezoidal integration and trtol 3, the trim run at slow_cold read a residual of +200 uV and a hysteresis of 57 uV, against -109.1 and 4.9 uV with gear on the same netlist. Its ramp shows the comparator deciding 1 at 112 uV, 0 at 215 uV and 1 again at 241 uV, so near the flip the decisions toggled over a band of 130 uV.
+
+Cause: not traced to a node. The trapezoidal rule does not damp, and the comparator decides differences of tens of microvolts a few nanoseconds after its internal nodes have swung by the full supply, so a small undamped error is enough. The typical run read the same residual with both methods, so one corner alone would not have shown it.
+
+Fix: the trim bench keeps gear integration and the default trtol. The receive bench still uses trapezoidal integration, since its decisions are made on millivolts; at typical it gave the same decisions with gear (first fix above).
 
 ## A start-up fault that stops the loop is not a caught fault
 
@@ -42,11 +56,17 @@ The first planted start-up fault sensed the wrong node, so the RIC never started
 
 ## Mismatch runs stop at a clock edge
 
-In the whole `signoff run`, 9 of the 60 mismatch runs of the trim bench stopped with "timestep too small" (timestep 6e-21 s), each at a clock edge, so residual_offset has no value for those samples. The 51 runs that finished gave at most 121 uV (typ), 134 uV (slow_cold) and 156 uV (fast_hot).
+In the whole `signoff run` before the clock was gated, 9 of the 60 mismatch runs of the trim bench stopped with "timestep too small" (timestep 6.25e-21 s, an eighth of the smallest step ngspice allows), each at a clock edge, so residual_offset has no value for those samples. The counts of the present bench are in the README's results.
 
-Cause, as far as it was traced: the stop needs an XSPICE dac_bridge output driving a kit buffer. In the shortest failing case (a fast_hot sample that stops at the second clock edge, 0.25 us, with en still low and no logic output changing) the run passes when the bridges are removed, or when the bridge of code bit 6 drives a resistor instead of its buffer, but still stops with a 500 ohm resistor between bridge and buffer, with slower bridge edges, with a longer d_cosim delay, and with a band between the adc_bridge thresholds.
+What is known of the cause:
 
-Settings tried on the 18 samples that had stopped in the first two runs, each to the end of the bench:
+- Before the gating, the stop needed an XSPICE dac_bridge output driving a kit buffer. In the shortest failing case (a fast_hot sample that stopped at the second clock edge, 0.25 us, with en still low and no logic output changing) the run passed when the bridges were removed, or when the bridge of code bit 6 drove a resistor instead of its buffer, but still stopped with a 500 ohm resistor between bridge and buffer, with slower bridge edges, with a longer d_cosim delay, and with a band between the adc_bridge thresholds.
+- A step of an eighth of the smallest step is what ngspice takes after Newton's method has failed at the smallest step. No node was named as the cause, which ngspice does when a node voltage fails its test, so the test that fails is not one that ngspice reports.
+- With the gated clock and the first interleaved ramp, 5 of the 60 runs stopped, and 2 more failed in the table reader, with "time does not increase": XSPICE breakpoints had placed two accepted points closer than the ten digits that the table was written with. Writing 16 digits (`set numdgt=16`) removed those; one such sample at typical then gave 106.5 uV.
+- With the gated clock and the kept ramp (turn 63.75 ns after an edge), the nominal run at slow_cold stopped at 23.501 us, 1 ns after a clock edge near the end of the last leg, well past the flip, with the comparator's output steady at 0. That netlist stopped at the same time with itl4 = 40, with gmin = 1e-11, with abstol = 1e-11 and 1e-10, with vntol = 1e-5, and with the code models' input limiting opened up (convstep and convabsstep 10). It ran to the end with a largest step of 4 ns instead of 5 ns (102.4 uV, hysteresis -8.4 uV), and with XSPICE's truncation tolerance back at 7, which misread the flip (hysteresis 94 uV, as in the trapezoidal case above). The typical and fast_hot runs gave the same figures with either step. The bench now takes the 4 ns step. The stop follows the time grid rather than the circuit's state, so another netlist or sample may meet it at any step.
+- Running the deck a second time on a 4 ns step after a stop gave the same figures as a separate 4 ns run, but the log of such a run still holds the aborted analysis, which the sign-off counts as a run with no value, so it was dropped.
+
+Settings tried before the gating on the 18 samples that had stopped in the first two runs, each to the end of the bench:
 
 | Setting | Runs that stopped | CPU per run |
 |---|---|---|
@@ -56,4 +76,4 @@ Settings tried on the 18 samples that had stopped in the first two runs, each to
 | gear, reltol 1e-3, abstol 1e-13 | 7 of 18 | 95 s |
 | gear, reltol 1e-4 (the header's setting) | 1 of 18 | 150 s |
 
-Trapezoidal integration, itl4 = 60, rshunt and gmin also left runs stopping. No setting removes the stop, so the bench keeps reltol 1e-3 and the row stays on the pending list until the bridge and buffer interaction is resolved.
+Trapezoidal integration, itl4 = 60, rshunt and gmin also left runs stopping. No setting removes the stop, so residual_offset stays on the pending list until it is resolved.
