@@ -16,6 +16,7 @@ Xw5 vbn vss cparasitic c=15f
 
 * comparator, clock gated by the trim logic
 * cmp_en rises only while clk is low and falls with en; while it is low the StrongARM stays in precharge
+* drive 2, as the buffer it replaced: 8 um of tail and precharge gates plus the wire, about 20 fF
 Xclk clk_buf clk cmp_en vdd vss sg13g2_and2_2
 Xcmp bb_p bb_n clk_buf dec vdd vss comparator
 Xw6 clk_buf vss cparasitic c=5f

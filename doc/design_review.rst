@@ -60,7 +60,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
    * - DR10
      - The CPU budget did not close with 15-minute rx runs and faults aimed at long rows.
      - major
-     - Each rx run stays within 12 CPU-minutes and each trim run within 1. Planted faults aim at short rows. The comparator clock is gated by the trim logic until the search starts, and the trim ramp interleaves its two directions, which took a trim run at typical from 104 to 54 CPU-seconds. An rx run takes 6.6 CPU-minutes at typical.
+     - Each rx run stays within 12 CPU-minutes and each trim run within 1. Planted faults aim at short rows. The comparator clock is gated by the trim logic until the search starts, and the trim ramp interleaves its two directions, which took a trim run at typical from 104 to 54 CPU-seconds. An rx run takes 5.8 CPU-minutes at typical.
      - README, CPU time of each bench; CI time of .ci/run
    * - DR11
      - The gain spread had no line for tank detuning or for the replica's gm error with its drain at its own gate voltage.

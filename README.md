@@ -8,7 +8,7 @@ cistern-wake is a 2.45 GHz on-off-keyed wake-up receiver, delivered as hard IP f
  source -->| Lin |------>| RF stage |----+---->| signal det |-------->| baseband  |------>| StrongARM |-----+
            +-----+       |  CS / CG |    |     | ref det    |-------->| + 7b DAC  |------>| compar.   |     |
                          +----^-----+   Ld     +------------+ det_ref +-----^-----+ bb_n  +-----^-----+     |
-                              | vb_cs, vb_cg                                | code, half        | clk      v
+                              | vb_cs, vb_cg                                | code, half        | clk&en   v
                          +----+-----+   vdd                           +-----+-----------------------+  rx_data
                          | RIC bias |                                 | trim logic (SystemVerilog)  |  trim_done
                          +----------+                                 +-----------------------------+  trim_code
@@ -16,7 +16,7 @@ cistern-wake is a 2.45 GHz on-off-keyed wake-up receiver, delivered as hard IP f
 
 ## Results
 
-Every figure is from the schematic: transistors with junction areas and estimated wire loads, the kit's rppd and cap_cmim, and the trim logic co-simulated through d_cosim. No block is drawn yet, so no figure is from an extracted layout, and the real-number model is not built yet. Each figure comes from `signoff run signoff/cistern_wake.toml` (the run of 2026-12-24 on a clean clone), and the bench and corner are named beside it.
+Every figure is from the schematic: transistors with junction areas and estimated wire loads, the kit's rppd and cap_cmim, and the trim logic co-simulated through d_cosim. No block is drawn yet, so no figure is from an extracted layout, and the real-number model is not built yet. Each figure comes from `signoff run signoff/cistern_wake.toml` (the run of 2026-12-24 on a clean clone of the commit that gated the comparator clock), and the bench and corner are named beside it.
 
 | Figure | Value | Row limit | Bench and corner |
 |---|---|---|---|
@@ -30,12 +30,12 @@ Every figure is from the schematic: transistors with junction areas and estimate
 | Stability factor mu, 0.1 to 10 GHz | 1.085 least (slow_cold) | at least 1 | rf |
 | RIC settling after en or a supply ramp | 1.15 us worst (slow_cold, ramp) | at most 5 us | start |
 | Enable to trim done, detectors settled | 13.69 us at every corner | at most 20 us | trim |
-| Residual offset after trim, nominal | 28, 103 and 19 uV (typ, slow_cold, fast_hot) | at most 250 uV | trim |
-| Residual offset after trim, mismatch samples | at most 156 uV in the 51 of 60 runs that finished | at most 250 uV | trim, 20 samples a corner |
+| Residual offset after trim, nominal | 22, 102 and 19 uV (typ, slow_cold, fast_hot) | at most 250 uV | trim |
+| Residual offset after trim, mismatch samples | at most 142.5 uV in the 55 of 60 runs that finished (122.4 typ, 141.1 slow_cold, 142.5 fast_hot) | at most 250 uV | trim, 20 samples a corner |
 | Trim range, lesser direction | 16.95 mV (17.34 slow_cold, 17.92 fast_hot) | at least 16 mV at typ | dac |
 | DAC step at the detector output | 0.269 mV (0.276, 0.284) | plan: at most 0.31 mV | dac |
 
-Nine of the 60 mismatch runs of the trim bench stop in ngspice with "timestep too small" at a clock edge, so residual_offset is not signed off yet. doc/design_notes.md records what was traced and tried.
+Five of the 60 mismatch runs of the trim bench (typ sample 4 and fast_hot samples 6, 11, 12 and 18) stopped in ngspice with "timestep too small" at a clock edge, so residual_offset has no value for them and is not signed off yet. doc/design_notes.md records what was traced and tried.
 
 Rows that are not met or not built yet are listed in signoff/pending, which CI prints.
 
@@ -76,12 +76,12 @@ Single-thread CPU time of one run at the typical corner, from `signoff sim` (use
 |---|---|---|
 | rf | 1.3 s | 2 min |
 | start | 2.3 s | 2 min |
-| dac | 7 s | 2 min |
+| dac | 6.5 s | 2 min |
 | logic | under 1 s | 2 min |
-| trim | 80 s | 1 min |
-| rx | 373 s | 12 min |
+| trim | 53.7 s | 1 min |
+| rx | 346 s | 12 min |
 
-The trim run is over its budget of one minute. doc/design_notes.md records what was tried, and the item is listed in signoff/pending. A whole `make test` took 23 minutes on 8 cores (142 CPU-minutes), most of it in the 63 trim runs and 8 rx runs of `signoff run`.
+The trim, dac and rx times were measured on the present netlists, each with its own `signoff sim ... --corner typ`; rf and start were measured before the comparator clock was gated and use none of the blocks it changed. A whole `.ci/run` on a clean clone took 22 minutes on 8 cores (122.6 CPU-minutes user time, as `time` printed it), most of it in the 63 trim runs and 8 rx runs of `signoff run`. doc/design_notes.md records how the trim run came within its budget.
 
 ## Files
 

@@ -35,7 +35,7 @@ The full threshold holds for offsets up to 16 mV less thr steps, because code pl
 
 ## Characteristics
 
-Figures come from `signoff run signoff/cistern_wake.toml` on a clean clone (2026-12-24), on the schematic. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs).
+Figures come from `signoff run signoff/cistern_wake.toml` on a clean clone of the commit that gated the comparator clock (2026-12-24), on the schematic. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs).
 
 | Figure | typ | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
@@ -47,13 +47,13 @@ Figures come from `signoff run signoff/cistern_wake.toml` on a clean clone (2026
 | Trim range, lesser direction (mV) | 16.95 | 17.34 | 17.92 | at least 16 at typ | dac |
 | DAC step referred to the detector output (mV) | 0.269 | 0.276 | 0.284 | design budget 0.31 | dac |
 | Enable to trim done, detectors settled (us) | 13.69 | 13.69 | 13.69 | at most 20 | trim |
-| Residual offset after trim, nominal (uV) | 28 | 103 | 19 | at most 250 | trim |
-| Residual offset, worst of the finished mismatch samples (uV) | 121 | 134 | 156 | at most 250 | trim, 20 samples |
+| Residual offset after trim, nominal (uV) | 22 | 102 | 19 | at most 250 | trim |
+| Residual offset, worst of the finished mismatch samples (uV) | 122 | 141 | 143 | at most 250 | trim, 20 samples |
 | Bit errors in 101100 at -40 dBm | 0 | 0 | 0 | 0 | rx |
 | Bit errors in 101100 at -46 dBm | 0 | 0 | 0 | stretch | rx |
 | Receive power at -40 dBm (mW) | 1.59 | 0.97 | 2.55 | at most 3 at typ | rx |
 
-At typical the pattern is also received with no error at -44 dBm, and at -40 dBm with a 5 mV supply step during the pattern. Of the 60 mismatch runs of the trim bench, 9 stopped in the simulator at a clock edge and gave no figure (see doc/design_notes.md), so the residual offset over samples covers the 51 that finished.
+At typical the pattern is also received with no error at -44 dBm, and at -40 dBm with a 5 mV supply step during the pattern. Of the 60 mismatch runs of the trim bench, 5 stopped in the simulator at a clock edge and gave no figure (typ sample 4, fast_hot samples 6, 11, 12 and 18; see doc/design_notes.md), so the residual offset over samples covers the 55 that finished.
 
 The gain over six more crossings of process, supply, temperature and passives is listed in doc/crossings.md. It lies between 26.85 and 27.83 dB.
 
