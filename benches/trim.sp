@@ -27,8 +27,8 @@ Xlload vdd rf_load coil l={l_load}
 * A decision reads the node about 30 ns back (detector and baseband lags), so the down ramp's
 * points sit at 2 x (turn + lag) from the up ramp's, modulo a clock. The turn 63.75 ns after
 * an edge puts them about halfway between at typical, and the mean of the two flips is then
-* within a quarter of a clock's step; a lag that differs by a quarter clock at a corner moves
-* that to three eighths, and grids that coincide would leave half a step.
+* within a quarter of a clock's step; a lag that differs by an eighth of a clock (16 ns) at a
+* corner moves that to three eighths, and grids that coincide would leave half a step.
 Vramp ramp 0 PWL(0 0 14.75u 0 15.25u -1 19.43875u 1.03091 23.6275u -1)
 Ginj 0 det_sig ramp 0 {ramp_gain}
 

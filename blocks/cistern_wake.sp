@@ -36,6 +36,7 @@ Xb1 tc1 c1_a vdd vss sg13g2_buf_1
 Xb0 tc0 c0_a vdd vss sg13g2_buf_1
 Xbh half half_a vdd vss sg13g2_buf_1
 Xw5 half vss cparasitic c=5f
+* cmp_en runs from the logic to the comparator's clock gate beside dec, so it takes dec's estimate
 Xw6 cmp_en vss cparasitic c=3f
 Xw4 dec vss cparasitic c=3f
 

@@ -60,7 +60,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
    * - DR10
      - The CPU budget did not close with 15-minute rx runs and faults aimed at long rows.
      - major
-     - Each rx run stays within 12 CPU-minutes and each trim run within 1. Planted faults aim at short rows. The comparator clock is gated by the trim logic until the search starts, and the trim ramp interleaves its two directions, which took a trim run at typical from 104 to 54 CPU-seconds. An rx run takes 5.8 CPU-minutes at typical.
+     - Each rx run stays within 12 CPU-minutes and each trim run within 1. Planted faults aim at short rows. The comparator clock is gated by the trim logic until the search starts, and the trim ramp interleaves its two directions, which took a trim run at typical from 104 to 54 CPU-seconds. An rx run takes 5.8 CPU-minutes at typical. Both are `signoff sim` runs at typ on the schematic (design notes, README).
      - README, CPU time of each bench; CI time of .ci/run
    * - DR11
      - The gain spread had no line for tank detuning or for the replica's gm error with its drain at its own gate voltage.
@@ -86,7 +86,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - A logic bench that clocks its comparator stand-in whatever the enable does would pass a comparator clock enabled one clock late, and the search's first decision would then be read from a comparator that never evaluated.
      - major
      - The logic bench gates its comparator stand-in by cmp_en and checks that cmp_en rises at the falling edge after the wait. The real-number model must gate its comparator the same way.
-     - logic/tb_trim_sar.sv (a late-enable variant fails it); model_agreement (pending, model not built yet)
+     - logic/tb_trim_sar.sv (a variant of trim_sar.sv that enabled the clock one clock late failed it when tried); model_agreement (pending, model not built yet)
    * - C2
      - While the clock is gated the SR latch holds its power-up state, so dec is undefined during the wait.
      - minor
@@ -105,7 +105,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
    * - C5
      - A decision reads the node about 30 ns back (18 ns detector lag, 12 ns baseband lag), so the down-ramp points sit at 2 x (turn + lag) from the up-ramp points, modulo a clock. With the turn three quarters of a clock after an edge the two grids nearly coincide, and the mean of the flips resolves half a clock's step (12.5 uV), not a quarter.
      - minor
-     - The turn lies 63.75 ns after an edge, which puts the grids about halfway apart at typical. The resolution is then about a quarter of a clock's step (6 uV), three eighths at a corner whose lag differs by a quarter clock.
+     - The turn lies 63.75 ns after an edge, which puts the grids about halfway apart at typical. The resolution is then about a quarter of a clock's step (6 uV), three eighths at a corner whose lag differs by an eighth of a clock (16 ns).
      - trim runs at typ and fast_hot after the change (design notes); residual_offset
    * - C6
      - A ramp whose last leg stops short of the low end, or a run that flips in one direction only, would give a flip from one leg and none from the other.

@@ -40,7 +40,7 @@ Where the time went, from ngspice's accounting (`option acct`) of the 104-second
 
 Second attempt, dropped: trapezoidal integration and `set xtrtol=3` (trtol 3 for every device). With the clock gating and ramp of the third attempt, a run took 38 CPU-seconds at typical with the same residual, but it misread the residual at slow_cold (next note).
 
-Third attempt, kept. The comparator clock is gated by the trim logic, so the StrongARM is idle while en is low and during the 96-clock wait (a design change, reviewed in doc/design_review.rst). An idle clock costs about 50 time points instead of 110. The ramp runs at about 25 uV a clock, so it needs 66 clocks instead of 132. Its two directions are interleaved: a decision reads the node about 30 ns back (18 ns of detector lag and 12 ns of baseband lag), so the down ramp's decision points sit 2 x (turn + lag) from the up ramp's, modulo a clock. The first interleaved ramp turned three quarters of a clock after an edge, which put the two sets of points nearly on top of each other (review case C5): its typical run read a hysteresis of 5.87 uV, close to the 4.8 uV that the 12 ns baseband lag alone gives at 25 uV a clock, so the mean of the flips was resolved to half a clock's step only. The kept ramp turns 63.75 ns after an edge, which puts the points about halfway apart at typical, and the mean then resolves about a quarter of a step (tests/residual.test, cases 12 to 14, with the same lags). Moving the turn took the typical residual from 28.3 to 22.4 uV and its hysteresis to -5.9 uV, the other side of the 4.8 uV, as halfway points give. With gear integration and trtol left at 1, one run at typical took 53.7 CPU-seconds alone (`signoff sim ... trim --corner typ --samples 0`, schematic, 4 ns largest step), and the three nominal runs gave 22.4 uV (typ), 102.4 uV (slow_cold) and 19.3 uV (fast_hot).
+Third attempt, kept. The comparator clock is gated by the trim logic, so the StrongARM is idle while en is low and during the 96-clock wait (a design change, reviewed in doc/design_review.rst). An idle clock costs about 50 time points instead of 110. The ramp runs at about 25 uV a clock, so it needs 66 clocks instead of 132. Its two directions are interleaved: a decision reads the node about 30 ns back (18 ns of detector lag and 12 ns of baseband lag), so the down ramp's decision points sit 2 x (turn + lag) from the up ramp's, modulo a clock. The first interleaved ramp turned three quarters of a clock after an edge, which put the two sets of points nearly on top of each other (review case C5): its typical run read a hysteresis of 5.87 uV, close to the 4.8 uV that the 12 ns baseband lag alone gives at 25 uV a clock, so the mean of the flips was resolved to half a clock's step only. The kept ramp turns 63.75 ns after an edge, which puts the points about halfway apart at typical, and the mean then resolves about a quarter of a step (tests/residual.test, cases 12 to 14, with the same lags). Before the turn was moved, the gating and the first interleaved ramp had changed the nominal residuals by at most 6.1 uV from the ungated bench (28.3, 109.1 and 14.6 uV at typ, slow_cold and fast_hot, against 28, 103 and 19). Moving the turn took the typical residual from 28.3 to 22.4 uV and its hysteresis to -5.9 uV, the other side of the 4.8 uV, as halfway points give. With gear integration and trtol left at 1, one run at typical took 53.7 CPU-seconds alone (`signoff sim ... trim --corner typ --samples 0`, schematic, 4 ns largest step), and the three nominal runs gave 22.4 uV (typ), 102.4 uV (slow_cold) and 19.3 uV (fast_hot).
 
 ## Trapezoidal integration misread the residual at slow_cold
 
@@ -63,7 +63,7 @@ What is known of the cause:
 - Before the gating, the stop needed an XSPICE dac_bridge output driving a kit buffer. In the shortest failing case (a fast_hot sample that stopped at the second clock edge, 0.25 us, with en still low and no logic output changing) the run passed when the bridges were removed, or when the bridge of code bit 6 drove a resistor instead of its buffer, but still stopped with a 500 ohm resistor between bridge and buffer, with slower bridge edges, with a longer d_cosim delay, and with a band between the adc_bridge thresholds.
 - A step of an eighth of the smallest step is what ngspice takes after Newton's method has failed at the smallest step. No node was named as the cause, which ngspice does when a node voltage fails its test, so the test that fails is not one that ngspice reports.
 - With the gated clock and the first interleaved ramp, 5 of the 60 runs stopped, and 2 more failed in the table reader, with "time does not increase": XSPICE breakpoints had placed two accepted points closer than the ten digits that the table was written with. Writing 16 digits (`set numdgt=16`) removed those; one such sample at typical then gave 106.5 uV.
-- With the gated clock and the kept ramp (turn 63.75 ns after an edge), the nominal run at slow_cold stopped at 23.501 us, 1 ns after a clock edge near the end of the last leg, well past the flip, with the comparator's output steady at 0. That netlist stopped at the same time with itl4 = 40, with gmin = 1e-11, with abstol = 1e-11 and 1e-10, with vntol = 1e-5, and with the code models' input limiting opened up (convstep and convabsstep 10). It ran to the end with a largest step of 4 ns instead of 5 ns (102.4 uV, hysteresis -8.4 uV), and with XSPICE's truncation tolerance back at 7, which misread the flip (hysteresis 94 uV, as in the trapezoidal case above). The typical and fast_hot runs gave the same figures with either step. The bench now takes the 4 ns step. The stop follows the time grid rather than the circuit's state, so another netlist or sample may meet it at any step.
+- With the gated clock and the kept ramp (turn 63.75 ns after an edge), the nominal run at slow_cold stopped at 23.501 us, 1 ns after a clock edge near the end of the last leg, well past the flip, with the comparator's output steady at 0. That netlist stopped at the same time with itl4 = 40, with gmin = 1e-11, with abstol = 1e-11 and 1e-10, with vntol = 1e-5, and with the code models' input limiting opened up (convstep and convabsstep 10). It ran to the end with a largest step of 4 ns instead of 5 ns (102.4 uV, hysteresis -8.4 uV), and with XSPICE's truncation tolerance back at 7, which misread the flip (hysteresis 94 uV, as in the trapezoidal case above). The typical and fast_hot runs gave the same figures with either step. The bench now takes the 4 ns step. The stop moved with the time grid, so another netlist or sample may meet it at either step.
 - Running the deck a second time on a 4 ns step after a stop gave the same figures as a separate 4 ns run, but the log of such a run still holds the aborted analysis, which the sign-off counts as a run with no value, so it was dropped.
 
 Settings tried before the gating on the 18 samples that had stopped in the first two runs, each to the end of the bench:
