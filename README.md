@@ -81,7 +81,7 @@ Single-thread CPU time of one run at the typical corner, from `signoff sim` (use
 | trim | 53.7 s | 1 min |
 | rx | 346 s | 12 min |
 
-The trim, dac and rx times were measured on the present netlists, each with its own `signoff sim ... --corner typ`; rf and start were measured before the comparator clock was gated and use none of the blocks it changed. A whole `.ci/run` on a clean clone took 22 minutes on 8 cores (122.6 CPU-minutes user time, as `time` printed it), most of it in the 63 trim runs and 8 rx runs of `signoff run`. doc/design_notes.md records how the trim run came within its budget.
+The trim, dac and rx times were measured on the present netlists, each with its own `signoff sim ... --corner typ`; rf and start were measured before the comparator clock was gated and use none of the blocks it changed. A whole `.ci/run` on a clean clone took 22 minutes on 8 cores (122.6 CPU-minutes user time, as `time` printed it), most of it in the 63 trim runs and 8 rx runs of `signoff run`. A second clean-clone run, of the commit that corrected comments and notes after it, gave the same figures and counts and took 17 minutes (95.3 CPU-minutes). doc/design_notes.md records how the trim run came within its budget.
 
 ## Files
 
