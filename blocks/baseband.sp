@@ -4,23 +4,18 @@
 
 * core bias diode
 Xdio ib_core ib_core vss vss sg13_lv_nmos w=10u l=4u ng=2 as=1.8p ad=1.7p ps=12.6u pd=10.7u
-Xw1 ib_core vss cparasitic c=4f
 
 * vbn filter, 10 kohm and 1 pF
 * the resistor joins the two ports and keeps mirror noise from the RIC off the shared gate line
 XRf ib_core vbn vss rppd w=0.5u l=19.6u b=0
 XCf vbn vss cap_cmim w=25.82u l=25.82u
-Xw2 vbn vss cparasitic c=10f
 
 * tail, 20 uA
 Xt tail vbn vss vss sg13_lv_nmos w=20u l=4u ng=4 as=3.6p ad=3.4p ps=22.2u pd=21.4u
-Xw3 tail vss cparasitic c=3f
 
 * input pair, 40 um2 each, weak inversion
 Xa da inp tail vss sg13_lv_nmos w=80u l=0.5u ng=16 as=14.1p ad=13.6p ps=87.3u pd=85.4u
 Xb db inn tail vss sg13_lv_nmos w=80u l=0.5u ng=16 as=14.1p ad=13.6p ps=87.3u pd=85.4u
-Xw4 da vss cparasitic c=3f
-Xw5 db vss cparasitic c=3f
 
 * cascodes
 * the lv devices have an Early voltage near 1 V in weak inversion, which alone would cost a third of the gain
@@ -36,7 +31,6 @@ Xk3 vcas pc vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7
 Xk4 vcas vcas vk vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
 Xk5 vk vk vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XCc vcas vss cap_cmim w=18u l=18u
-Xw6 vcas vss cparasitic c=4f
 
 * loads
 XRa vdd outn vss rppd w=1u l=180u b=0

@@ -20,8 +20,6 @@ Xr1 on clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2
 Xr2 op clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 Xr3 x1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 Xr4 x2 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-Xw1 on vss cparasitic c=2f
-Xw2 op vss cparasitic c=2f
 
 * buffers between the StrongARM and the latch
 * the latch's gate capacitance depends on its state, and loading on and op with it
@@ -30,8 +28,6 @@ Xi1 ion on vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1
 Xi2 ion on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 Xi3 iop op vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u
 Xi4 iop op vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-Xw3 ion vss cparasitic c=1f
-Xw4 iop vss cparasitic c=1f
 
 * NOR latch, qb falls when on falls
 * PMOS 2 um against NMOS 0.5 um balances the two-high stack against the single pull-down

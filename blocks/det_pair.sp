@@ -12,7 +12,6 @@ Xmr vgb vgb x vss sg13_lv_nmos w=10u l=1u ng=2 as=1.7p ad=1.8p ps=11.4u pd=10.7u
 * this diode sets the output level, about 0.38 V at typ and falling with temperature, which keeps the baseband tail and cascodes in saturation at every corner
 Xmd x x vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XCb vgb vss cap_cmim w=18u l=18u
-Xw1 vgb vss cparasitic c=5f
 
 * gate feeds, 100 kohm each: 0.5% load on a 500 ohm tank, 0.11 us with the coupling capacitor
 XRs vgb g_sig vss rppd w=0.5u l=196u b=0
@@ -22,19 +21,21 @@ XRr vgb g_ref vss rppd w=0.5u l=196u b=0
 * the reference gate is coupled to vdd, not vss, so a supply step reaches both gates alike
 XCs rf_load g_sig cap_cmim w=25.82u l=25.82u
 XCr vdd g_ref cap_cmim w=25.82u l=25.82u
-Xw2 g_sig vss cparasitic c=4f
-Xw3 g_ref vss cparasitic c=4f
 
 * followers, matched pair in weak inversion
 Xms vdd g_sig det_sig vss sg13_lv_nmos w=20u l=1u ng=4 as=3.6p ad=3.6p ps=22.2u pd=21.4u
 Xmf vdd g_ref det_ref vss sg13_lv_nmos w=20u l=1u ng=4 as=3.6p ad=3.6p ps=22.2u pd=21.4u
 
 * sinks, 4 uA each from vbn; long devices keep the current match near 1%
-Xns det_sig vbn vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
-Xnf det_ref vbn vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
+* two separate 2 um fingers each, so that the pair can be drawn ABBA
+Xns det_sig vbn vss vss sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+Xnf det_ref vbn vss vss sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 
 * output filters, 2 pF each; with 4 uA the fall time constant n U_T C / I is about 18 ns
-XFs det_sig vss cap_cmim w=36.5u l=36.5u
-XFr det_ref vss cap_cmim w=36.5u l=36.5u
+* each is two halves, as the kit's cap_cmim is at most 30 um a side
+XFs1 det_sig vss cap_cmim w=25.81u l=25.81u
+XFs2 det_sig vss cap_cmim w=25.81u l=25.81u
+XFr1 det_ref vss cap_cmim w=25.81u l=25.81u
+XFr2 det_ref vss cap_cmim w=25.81u l=25.81u
 
 .ends det_pair

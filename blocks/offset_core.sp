@@ -4,22 +4,15 @@
 
 * detector pair
 Xdet rf_load det_sig det_ref vbn vdd vss det_pair
-Xw1 det_sig vss cparasitic c=6f
-Xw2 det_ref vss cparasitic c=6f
 
 * baseband and trim DAC on the same loads
 Xbb det_sig det_ref bb_p bb_n ib_core vbn vcas vdd vss baseband
 Xdac d6 d5 d4 d3 d2 d1 d0 half bb_p bb_n vbn vcas vdd vss trim_dac
-Xw3 bb_p vss cparasitic c=8f
-Xw4 bb_n vss cparasitic c=8f
-Xw5 vbn vss cparasitic c=15f
 
 * comparator, clock gated by the trim logic
 * cmp_en rises only while clk is low and falls with en; while it is low the StrongARM stays in precharge
 * drive 2, as the buffer it replaced: 8 um of tail and precharge gates plus the wire, about 20 fF
 Xclk clk_buf clk cmp_en vdd vss sg13g2_and2_2
 Xcmp bb_p bb_n clk_buf dec vdd vss comparator
-Xw6 clk_buf vss cparasitic c=5f
-Xw7 dec vss cparasitic c=3f
 
 .ends offset_core

@@ -9,13 +9,11 @@
 Xr1 rp vbn vss vss sg13_lv_nmos w=5u l=32u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 Xr2 rp rp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 Xr3 vdac rp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-Xw1 rp vss cparasitic c=3f
 
 * unit diode, 30 fingers of 0.8 um by 8 um
 * every source below uses the same finger, so the ratios hold in weak inversion, where the narrow-width effect is strong
 Xrd vdac vdac vss vss sg13_lv_nmos w=24u l=8u ng=30 as=4.35p ad=4.08p ps=23.7u pd=22.2u
 XCd vdac vss cap_cmim w=25.82u l=25.82u
-Xw2 vdac vss cparasitic c=20f
 
 * bit complements
 Xi6p d6b d6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
@@ -76,16 +74,9 @@ Xdh vdd halfb sh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u 
 * these the comparator's kickback met a code-dependent load and the search missed by steps
 Xkp outp vcas sump vss sg13_lv_nmos w=10u l=0.5u ng=2 as=1.8p ad=1.7p ps=11.8u pd=10.7u
 Xkn outn vcas sumn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=1.8p ad=1.7p ps=11.8u pd=10.7u
-Xw6 sump vss cparasitic c=10f
-Xw7 sumn vss cparasitic c=10f
 
 * bleed, 8 units a side, keeps both cascodes conducting at codes 0 and 127
 Xbp sump vdac vss vss sg13_lv_nmos w=6.4u l=8u ng=8 as=1.36p ad=1.09p ps=7.4u pd=5.92u
 Xbn sumn vdac vss vss sg13_lv_nmos w=6.4u l=8u ng=8 as=1.36p ad=1.09p ps=7.4u pd=5.92u
-
-* wire loads
-Xw3 d6b vss cparasitic c=2f
-Xw4 s6 vss cparasitic c=4f
-Xw5 s5 vss cparasitic c=2f
 
 .ends trim_dac
