@@ -4,7 +4,9 @@ CORNER ?= typ
 CONFIG := signoff/cistern_wake.toml
 SIGNOFF := signoff
 
-.PHONY: all sim test test-tcl signoff clean
+LAYOUT := build/core/offset_core.gds
+
+.PHONY: all sim test test-tcl rules signoff clean edge-stress mc
 
 all: logic
 
@@ -15,9 +17,31 @@ sim: logic
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --samples 0
 	$(SIGNOFF) sim $(CONFIG) rx --corner $(CORNER) --at pin_dbm=-40 --at step_mv=0
 
+# Offset before and after trim over the sign-off mismatch samples, outside CI
+SEEDS ?= 20
+MC_JOBS ?=
+MC_CORNERS := typ slow_cold fast_hot
+mc: logic
+	rm -rf build/mc
+	for corner in $(MC_CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples $(SEEDS) $(MC_JOBS) --out build/mc/$$corner/trim; \
+		$(SIGNOFF) sim $(CONFIG) dac --corner $$corner --samples 0 --out build/mc/$$corner/dac; \
+	done
+	tclsh scripts/mc.tcl build/mc $(MC_CORNERS) | tee build/mc/mc.txt
+
+# Frozen comparator case at 30 temperatures, outside CI
+edge-stress:
+	PDK=ihp-sg13g2 tclsh scripts/edge_stress.tcl -40 6 134 build/edge_stress
+
 # Measurement script tests
 test-tcl:
 	@for file in tests/*.test; do tclsh $$file || exit 1; done
+
+# Layout rule checks on the drawn offset core
+rules:
+	@test -f $(LAYOUT) || { echo "rules: $(LAYOUT) is missing"; exit 1; }
+	tclsh scripts/lub.tcl $(LAYOUT)
+	tclsh scripts/widespace.tcl $(LAYOUT)
 
 # Sign off every configuration
 signoff: all
