@@ -6,11 +6,12 @@ SIGNOFF := signoff
 
 LAYOUT := build/core/offset_core.gds
 
-.PHONY: all sim test test-tcl rules signoff clean edge-stress mc
+.PHONY: all sim test test-tcl signoff clean edge-stress mc
 
-all: logic
+all: logic core-netlist
 
 include mk/logic.mk
+include mk/core.mk
 
 # Whole-receiver benches at one corner
 sim: logic
@@ -36,12 +37,6 @@ edge-stress:
 # Measurement script tests
 test-tcl:
 	@for file in tests/*.test; do tclsh $$file || exit 1; done
-
-# Layout rule checks on the drawn offset core
-rules:
-	@test -f $(LAYOUT) || { echo "rules: $(LAYOUT) is missing"; exit 1; }
-	tclsh scripts/lub.tcl $(LAYOUT)
-	tclsh scripts/widespace.tcl $(LAYOUT)
 
 # Sign off every configuration
 signoff: all

@@ -133,7 +133,9 @@ puts "offset_core: describing the rows"
 
 # DAC unit array, 8 rows of 11 unit pairs, top row first
 # Units: 6..1 bit sources, d reference diode, p and n bleeds, x spare pair.
-# Every code is placed point-symmetrically about the array's centre.
+# Bits 2 to 6, the bleeds and the spares have their centroid at the array's centre;
+# bit 1 (one pair) and the diode (15 pairs) lie within half a row of it.
+# Bit 0 and the half-step units sit at the ends of the two middle rows.
 set dac_map {
     66d53n5665x
     466pd5466dd

@@ -35,8 +35,11 @@ proc step {label command} {
     }
 }
 
-# Build from source
+# Build from source: the trim logic, the drawn core and its extracted netlist
 step build "make all"
+
+# Own layout rule checks on the drawn core (LU.b and wide-line spacing)
+step rules "make rules"
 
 # Run the tcltest files one by one, counting their cases
 foreach file [lsort [glob -directory tests *.test]] {

@@ -1,0 +1,155 @@
+# Merge the parallel fingers of the extracted offset core
+#
+# Usage: tclsh scripts/merge_fingers.tcl IN.spice OUT.spice
+#
+# Magic extracts each gate finger of a drawn transistor as a device of its own:
+# the offset core's 120 schematic devices become 362 in build/extracted, 195 of
+# them unit fingers of the trim DAC, and every finger is a PSP instance that
+# ngspice evaluates at every iteration. Fingers in parallel (same model, gate,
+# bulk, length and finger width, the same two channel nets in either order) are
+# one device with ng fingers, as in the schematic: w and ng add up, and so do
+# the junction areas and perimeters that Magic gave each finger. Every other
+# line (the wiring capacitors, resistors and MIM capacitors) is copied as it is.
+# Dummies with drain, gate, source and bulk all on one net are left out, as
+# LVS drops them: they carry no current and their junctions see no bias.
+# The result keeps all of Magic's capacitance and the same nets.
+
+namespace eval merge {
+    variable scale {T 1e12 G 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+}
+
+# Read a SPICE number with an optional scale suffix; fail on anything else
+proc merge::number {text} {
+    variable scale
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} $text -> value suffix]} {
+        error "merge: not a number: $text"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($value)}]
+    }
+    set suffix [expr {[string tolower $suffix] eq "meg" ? "meg" : [string map {M m K k U u N n P p F f A a} $suffix]}]
+    if {$suffix eq "t" || $suffix eq "g"} {
+        set suffix [string toupper $suffix]
+    }
+    return [expr {$value * [dict get $scale $suffix]}]
+}
+
+# Merge the lines of one netlist; returns the new lines and the counts
+proc merge::lines {lines} {
+    set out {}
+    set groups [dict create]
+    set order {}
+    set devices 0
+    set dropped 0
+    foreach line $lines {
+        if {![regexp -nocase {^x\S*\s} $line]} {
+            lappend out [list text $line]
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 6 || [lindex $words 5] ni {sg13_lv_nmos sg13_lv_pmos}} {
+            lappend out [list text $line]
+            continue
+        }
+        lassign $words name d g s b model
+        set params [dict create ng 1]
+        foreach word [lrange $words 6 end] {
+            if {![regexp {^([a-z_]+)=(\S+)$} $word -> key value]} {
+                error "merge: unread parameter '$word' in: $line"
+            }
+            dict set params $key $value
+        }
+        foreach key {w l} {
+            if {![dict exists $params $key]} {
+                error "merge: no $key in: $line"
+            }
+        }
+        incr devices
+        # a dummy with every terminal on one net carries no current and its junctions no bias
+        if {$d eq $g && $g eq $s && $s eq $b} {
+            incr dropped
+            continue
+        }
+        set ng [merge::number [dict get $params ng]]
+        set finger [expr {[merge::number [dict get $params w]] / $ng}]
+        set fixed {}
+        dict for {key value} $params {
+            if {$key ni {w ng as ad ps pd}} {
+                lappend fixed $key $value
+            }
+        }
+        set key [list $model $g $b [lsort [list $d $s]] [format %.4e $finger] [lsort -stride 2 $fixed]]
+        if {![dict exists $groups $key]} {
+            dict set groups $key [dict create name $name d $d g $g s $s b $b model $model fixed $fixed \
+                w 0.0 ng 0 as 0.0 ad 0.0 ps 0.0 pd 0.0]
+            lappend out [list device $key]
+        }
+        set group [dict get $groups $key]
+        dict set group w [expr {[dict get $group w] + [merge::number [dict get $params w]]}]
+        dict set group ng [expr {[dict get $group ng] + round($ng)}]
+        foreach area {as ad ps pd} {
+            if {[dict exists $params $area]} {
+                set value [merge::number [dict get $params $area]]
+                # a finger drawn the other way round gives its source to the merged drain
+                if {$d ne [dict get $group d]} {
+                    set area [string map {as ad ad as ps pd pd ps} $area]
+                }
+                dict set group $area [expr {[dict get $group $area] + $value}]
+            }
+        }
+        dict set groups $key $group
+    }
+    set lines {}
+    foreach item $out {
+        lassign $item kind value
+        if {$kind eq "text"} {
+            lappend lines $value
+            continue
+        }
+        set g [dict get $groups $value]
+        set text [format "%s %s %s %s %s %s w=%.6gu ng=%d" [dict get $g name] [dict get $g d] [dict get $g g] \
+            [dict get $g s] [dict get $g b] [dict get $g model] [expr {[dict get $g w] * 1e6}] [dict get $g ng]]
+        foreach {key unit factor} {as p 1e12 ad p 1e12 ps u 1e6 pd u 1e6} {
+            if {[dict get $g $key] > 0} {
+                append text [format " %s=%.6g%s" $key [expr {[dict get $g $key] * $factor}] $unit]
+            }
+        }
+        foreach {key v} [dict get $g fixed] {
+            append text " $key=$v"
+        }
+        lappend lines $text
+    }
+    list $lines $devices [dict size $groups] $dropped
+}
+
+proc merge::main {argv} {
+    if {[llength $argv] != 2} {
+        error "usage: tclsh scripts/merge_fingers.tcl IN.spice OUT.spice"
+    }
+    lassign $argv input output
+    set channel [open $input r]
+    set text [read $channel]
+    close $channel
+    if {[regexp {\n\+} "\n$text"]} {
+        error "merge: $input has continuation lines, which this script does not read"
+    }
+    if {![regexp -nocase {\.subckt\s} $text] || ![regexp -nocase {\.ends} $text]} {
+        error "merge: $input holds no subcircuit"
+    }
+    lassign [merge::lines [split [string trimright $text \n] \n]] lines devices merged dropped
+    if {$devices == 0} {
+        error "merge: $input holds no sg13_lv transistor"
+    }
+    set channel [open $output w]
+    puts $channel "* Written by scripts/merge_fingers.tcl from $input: parallel fingers merged"
+    puts $channel [join $lines \n]
+    close $channel
+    puts "merge: $devices transistors in $input; $dropped dummies with all terminals on one net left out, $merged after merging parallel fingers"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {merge::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

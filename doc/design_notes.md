@@ -97,3 +97,13 @@ In the second draw the runs that finished gave at most 154.5 uV (typ, 19 runs), 
 - On the 18 samples that had stopped before the gating: reltol 3e-4 left 3 stopping, 1 ns clock edges 4, chgtol 1e-15 3, abstol 1e-13 7, and the header's reltol 1e-4 1, at 1.5 times the CPU. Trapezoidal integration, itl4 = 60, rshunt and gmin also left runs stopping.
 - Running the deck a second time after a stop finishes, but the log still holds the aborted analysis, which the sign-off counts as a run with no value.
 - Writing the table with 16 digits (`set numdgt=16`) removed a separate failure, "time does not increase" in the table reader, where XSPICE breakpoints had placed two accepted points closer than ten digits resolve.
+
+## Extracted core four times slower to simulate
+
+What failed: with the drawn core in the receiver benches, the nominal trim run at typ took 218 s wall (one `signoff sim ... --corner typ` with four rx runs beside it on 8 cores) against 53.7 s CPU on the schematic, and the dac deck run by hand took 25 s CPU against 6.5 s. At that rate the 63 trim runs and 8 rx runs of CI would pass the 200 CPU-minute budget.
+
+Cause: Magic extracts every gate finger as a device of its own. The 120 devices of the schematic became 362 PSP instances, 195 of them unit fingers of the trim DAC, and ngspice evaluates each instance at every Newton iteration.
+
+Fix: scripts/merge_fingers.tcl joins fingers in parallel (same model, gate, bulk, length and finger width, the same channel nets in either order) into one device with ng fingers, adding w, ng and the junction areas and perimeters, and leaves out the 28 dummies whose four terminals are all on one net. Every capacitor, resistor and net of the extraction is kept. The receiver configuration takes this netlist through `extracted`. On the dac deck at typ the merged netlist took 8.5 s and gave the same range, both steps and the same step to four digits (16.93, 17.24, 0.2691 mV). The nominal trim run then took 99 s wall with four rx runs beside it.
+
+The nominal trim at typ found a different code on the two netlists (+164.6 uV residual per finger, -100.5 uV merged, 265 uV apart, one step): the extracted core's offset at that corner lies within about 30 uV of a rounding boundary of the search, so rounding differences in the solver decide the last bit. Both lie within the 250 uV row.
