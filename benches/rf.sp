@@ -5,11 +5,12 @@ Vdd vdd 0 {vdd}
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 
-* bias, stage and detector load
-Xbias en vb_cs vb_cg vbn vdd 0 ric_bias
+* bias, stage and the offset core as its load
+Xbias en vb_cs vb_cg ib_core vdd 0 ric_bias
 Xstage rf_in rf_load vb_cs vb_cg vdd 0 rf_stage
-Xdet rf_load det_sig det_ref vbn vdd 0 det_pair
-Xmb vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the offset core loads the tank and the bias as in the receiver: DAC at code 64,
+* comparator clock gated off, so dec only floats on its own wiring
+Xcore rf_load det_sig det_ref vdd 0 0 0 0 0 0 0 0 0 dec ib_core vdd 0 offset_core
 
 * off-core coils, Q = 10 at 2.45 GHz
 .param f0=2.45g l_in=8n l_load=24n
@@ -27,7 +28,7 @@ V2 port2 0 dc 0 ac 0 portnum 2 z0 50
 
 * gain and S11 with port 2 open, so only the detector loads the tank
 ac lin 1 2.45g 2.45g
-let gain_db = db(mag(v(xdet.g_sig)) / 0.5)
+let gain_db = db(mag(v(xcore.xdet.g_sig)) / 0.5)
 print gain_db
 sp lin 1 2.45g 2.45g 0
 let s11_db = db(mag(s_1_1))

@@ -10,10 +10,11 @@ Ven en_drive 0 pwl(0 0 {t_edge} 0 {t_edge + t_rise} {vdd})
 Ren en_drive en 1k
 
 * bias, stage and detector load
-Xbias en vb_cs vb_cg vbn vdd 0 ric_bias
+Xbias en vb_cs vb_cg ib_core vdd 0 ric_bias
 Xstage rf_in rf_load vb_cs vb_cg stage_vdd 0 rf_stage
-Xdet rf_load det_sig det_ref vbn vdd 0 det_pair
-Xmb vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the offset core loads the tank and the bias as in the receiver: DAC at code 64,
+* comparator clock gated off, so dec only floats on its own wiring
+Xcore rf_load det_sig det_ref vdd 0 0 0 0 0 0 0 0 0 dec ib_core vdd 0 offset_core
 
 * stage current probe: load coil and de-Q resistor together carry the cascode drain current
 Vprobe vdd stage_vdd 0

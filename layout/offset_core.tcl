@@ -571,6 +571,7 @@ dict for {key place} $lines_of {
     set y [dict get $line_y [list $channel $group $line]]
     rect m3 $low [expr {$y - 0.15}] $high [expr {$y + 0.15}]
 }
+set trunk_low {}
 dict for {net x} $trunks {
     set low 1e9
     set high -1e9
@@ -580,16 +581,22 @@ dict for {net x} $trunks {
         set high [expr {max($high, $y)}]
         rect via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     }
-    if {$net in $ports} {
+    # Port trunks run to the lower edge, except rf_load: the tank node is labelled where its
+    # track meets the trunk, beside the capacitors, as 200 um of trunk to the lower edge added 25 fF to the tank
+    if {$net in $ports && $net ne "rf_load"} {
         set low 0.4
     }
+    # a trunk on one track only still needs the Metal4 minimum area (M4.d, 0.144 um2)
+    set low [expr {min($low, $high - 0.3)}]
     rect m4 [expr {$x - 0.15}] [expr {$low - 0.2}] [expr {$x + 0.15}] [expr {$high + 0.2}]
+    dict set trunk_low $net $low
 }
 
-# Label every port on its trunk at the lower edge
+# Label every port on its trunk at its lower end
 foreach net $ports {
     set x [dict get $trunks $net]
-    box values [fmt [expr {$x - 0.15}]]um 0.3um [fmt [expr {$x + 0.15}]]um 0.5um
+    set y [dict get $trunk_low $net]
+    box values [fmt [expr {$x - 0.15}]]um [fmt [expr {$y - 0.1}]]um [fmt [expr {$x + 0.15}]]um [fmt [expr {$y + 0.1}]]um
     label $net c metal4
 }
 

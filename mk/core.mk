@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_BUILD := build/core
 CORE_CONFIG := signoff/offset_core.toml
-CORE_NETLIST := $(CORE_BUILD)/offset_core.merged.spice
+CORE_NETLIST := $(CORE_BUILD)/offset_core.reduced.spice
 
 .PHONY: core core-layout core-netlist core-png rules
 
@@ -24,11 +24,12 @@ $(LAYOUT): layout/offset_core.tcl mk/core.mk
 	@tail -1 $(CORE_BUILD)/magic.log
 
 # The netlist that the receiver benches simulate: signoff's extraction, with
-# parallel fingers merged so that ngspice evaluates one PSP instance a device
-$(CORE_NETLIST): $(LAYOUT) scripts/merge_fingers.tcl
+# parallel fingers merged into one PSP instance a device and couplings under
+# 1 fF grounded at both ends (scripts/reduce_extracted.tcl says why)
+$(CORE_NETLIST): $(LAYOUT) scripts/reduce_extracted.tcl
 	rm -f $@
 	$(SIGNOFF) extract $(CORE_CONFIG) offset_core
-	tclsh scripts/merge_fingers.tcl build/extracted/offset_core.spice $@
+	tclsh scripts/reduce_extracted.tcl build/extracted/offset_core.spice $@
 
 # DRC, LVS and extraction through signoff, then the rule scripts
 core: $(CORE_NETLIST)

@@ -1,10 +1,11 @@
-# Merge the parallel fingers of the extracted offset core
+# Reduce the extracted offset core for simulation: merge parallel fingers and
+# ground the smallest coupling capacitors
 #
-# Usage: tclsh scripts/merge_fingers.tcl IN.spice OUT.spice
+# Usage: tclsh scripts/reduce_extracted.tcl IN.spice OUT.spice
 #
 # Magic extracts each gate finger of a drawn transistor as a device of its own:
-# the offset core's 120 schematic devices become 362 in build/extracted, 195 of
-# them unit fingers of the trim DAC, and every finger is a PSP instance that
+# the offset core's 120 schematic devices became 362 in build/extracted when this
+# was written, 195 of them unit fingers of the trim DAC, and every finger is a PSP instance that
 # ngspice evaluates at every iteration. Fingers in parallel (same model, gate,
 # bulk, length and finger width, the same two channel nets in either order) are
 # one device with ng fingers, as in the schematic: w and ng add up, and so do
@@ -12,9 +13,22 @@
 # line (the wiring capacitors, resistors and MIM capacitors) is copied as it is.
 # Dummies with drain, gate, source and bulk all on one net are left out, as
 # LVS drops them: they carry no current and their junctions see no bias.
+#
+# Magic also gives over a thousand wiring capacitors, most under 1 fF and
+# between two signal nets; each adds entries to the matrix that ngspice factors
+# at every step. A coupling capacitor under 1 fF between two nets other than
+# vss is replaced by its value to vss at each of its two nets (one grounded
+# capacitor a net, summed), the usual decoupling of small couplings. At 2.45 GHz
+# and in the comparator's edges this keeps each net's total capacitance; it
+# drops only the charge that such a capacitor would carry from one net to the
+# other, at most 1 fF against the hundreds of fF on every node it joins.
+#
 # The result keeps all of Magic's capacitance and the same nets.
 
 namespace eval merge {
+    # couplings below this are grounded at both ends
+    variable coupling_limit 1e-15
+    variable ground vss
     variable scale {T 1e12 G 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
 }
 
@@ -39,10 +53,37 @@ proc merge::lines {lines} {
     set out {}
     set groups [dict create]
     set order {}
+    variable coupling_limit
+    variable ground
     set devices 0
     set dropped 0
+    set lumped 0
+    set grounded [dict create]
     foreach line $lines {
+        if {[regexp -nocase {^c\S*\s} $line]} {
+            set words [regexp -all -inline {\S+} $line]
+            if {[llength $words] != 4} {
+                error "merge: unread capacitor: $line"
+            }
+            lassign $words name a b value
+            set value [merge::number $value]
+            if {$value < $coupling_limit && $a ne $ground && $b ne $ground && $a ne $b} {
+                foreach net [list $a $b] {
+                    if {![dict exists $grounded $net]} {
+                        dict set grounded $net 0.0
+                    }
+                    dict set grounded $net [expr {[dict get $grounded $net] + $value}]
+                }
+                incr lumped
+                continue
+            }
+            lappend out [list text $line]
+            continue
+        }
         if {![regexp -nocase {^x\S*\s} $line]} {
+            if {[regexp -nocase {^\.ends} $line]} {
+                lappend out [list grounded {}]
+            }
             lappend out [list text $line]
             continue
         }
@@ -106,6 +147,14 @@ proc merge::lines {lines} {
             lappend lines $value
             continue
         }
+        if {$kind eq "grounded"} {
+            set k 0
+            dict for {net sum} $grounded {
+                lappend lines [format "Cground%d %s %s %.6g" $k $net $ground $sum]
+                incr k
+            }
+            continue
+        }
         set g [dict get $groups $value]
         set text [format "%s %s %s %s %s %s w=%.6gu ng=%d" [dict get $g name] [dict get $g d] [dict get $g g] \
             [dict get $g s] [dict get $g b] [dict get $g model] [expr {[dict get $g w] * 1e6}] [dict get $g ng]]
@@ -119,12 +168,15 @@ proc merge::lines {lines} {
         }
         lappend lines $text
     }
-    list $lines $devices [dict size $groups] $dropped
+    if {$lumped > 0 && [lsearch -exact -index 0 $out grounded] < 0} {
+        error "merge: no .ends to close the grounded capacitors"
+    }
+    list $lines $devices [dict size $groups] $dropped $lumped
 }
 
 proc merge::main {argv} {
     if {[llength $argv] != 2} {
-        error "usage: tclsh scripts/merge_fingers.tcl IN.spice OUT.spice"
+        error "usage: tclsh scripts/reduce_extracted.tcl IN.spice OUT.spice"
     }
     lassign $argv input output
     set channel [open $input r]
@@ -136,15 +188,15 @@ proc merge::main {argv} {
     if {![regexp -nocase {\.subckt\s} $text] || ![regexp -nocase {\.ends} $text]} {
         error "merge: $input holds no subcircuit"
     }
-    lassign [merge::lines [split [string trimright $text \n] \n]] lines devices merged dropped
+    lassign [merge::lines [split [string trimright $text \n] \n]] lines devices merged dropped lumped
     if {$devices == 0} {
         error "merge: $input holds no sg13_lv transistor"
     }
     set channel [open $output w]
-    puts $channel "* Written by scripts/merge_fingers.tcl from $input: parallel fingers merged"
+    puts $channel "* Written by scripts/reduce_extracted.tcl from $input: parallel fingers merged, couplings under 1 fF grounded"
     puts $channel [join $lines \n]
     close $channel
-    puts "merge: $devices transistors in $input; $dropped dummies with all terminals on one net left out, $merged after merging parallel fingers"
+    puts "merge: $devices transistors in $input; $dropped dummies with all terminals on one net left out, $merged after merging parallel fingers; $lumped couplings under 1 fF grounded"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

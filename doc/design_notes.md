@@ -104,6 +104,14 @@ What failed: with the drawn core in the receiver benches, the nominal trim run a
 
 Cause: Magic extracts every gate finger as a device of its own. The 120 devices of the schematic became 362 PSP instances, 195 of them unit fingers of the trim DAC, and ngspice evaluates each instance at every Newton iteration.
 
-Fix: scripts/merge_fingers.tcl joins fingers in parallel (same model, gate, bulk, length and finger width, the same channel nets in either order) into one device with ng fingers, adding w, ng and the junction areas and perimeters, and leaves out the 28 dummies whose four terminals are all on one net. Every capacitor, resistor and net of the extraction is kept. The receiver configuration takes this netlist through `extracted`. On the dac deck at typ the merged netlist took 8.5 s and gave the same range, both steps and the same step to four digits (16.93, 17.24, 0.2691 mV). The nominal trim run then took 99 s wall with four rx runs beside it.
+Fix: scripts/reduce_extracted.tcl joins fingers in parallel (same model, gate, bulk, length and finger width, the same channel nets in either order) into one device with ng fingers, adding w, ng and the junction areas and perimeters, and leaves out the 28 dummies whose four terminals are all on one net. On the dac deck at typ this gave 8.5 s and the same range, both steps and the same step to four digits (16.93, 17.24, 0.2691 mV); the nominal trim run then took 99 s wall. The rx run, whose 2.45 GHz carrier sets about 40,000 steps a microsecond, still took about 14 CPU-minutes a run at typ. A 3 us cut of it (1.5 us of carrier) took 5 min 12 s with the merged netlist; grounding the couplings under 0.1 fF at both ends took 4 min 13 s, under 1 fF 4 min 0 s, and KLU in place of the default solver 4 min 19 s, all with the same power to five digits and the same number of steps within 0.3%. The script therefore also grounds couplings under 1 fF (918 of them) at both ends, which keeps each net's total capacitance; every other capacitor, resistor and net of the extraction is kept. The receiver configuration takes this netlist through `extracted`. The machine's speed varied by about 20% between these runs (the same dac deck took 8.4 s and 10.0 s), so only times of runs made side by side are compared.
 
 The nominal trim at typ found a different code on the two netlists (+164.6 uV residual per finger, -100.5 uV merged, 265 uV apart, one step): the extracted core's offset at that corner lies within about 30 uV of a rounding boundary of the search, so rounding differences in the solver decide the last bit. Both lie within the 250 uV row.
+
+## RF gain fell with the drawn core
+
+What failed: with the extracted core as the tank's load, the rf bench at typ gave 24.61 dB into the detector gate against 27.57 dB on the schematic (`signoff sim signoff/cistern_wake.toml rf --corner typ`). The gain rows (spread at most 2.5 dB) still held, and rx received -46 dBm at typ.
+
+Cause: the tank node rf_load had 46.8 fF of wiring in the core, most of it a Metal4 trunk that ran 200 um from the coupling capacitor to a port label at the core's lower edge, beside the DAC's code lines (10.2 fF to d3). The gate node g_sig adds 51 fF through the 1 pF coupling capacitor. Against about 180 fF of tank capacitance at 24 nH this moved the resonance below 2.45 GHz: with the load coil swept, the gain peaked at 26.6 dB near 18 nH.
+
+Fix: rf_load is labelled where its track meets its trunk, beside the capacitors, where the RF stage will abut; its wiring fell to 21.3 fF and the gain at 24 nH to 26.10 dB. The load coil stays at 24 nH: a smaller coil would take back about 0.8 dB, but it lowers the coil's parallel resistance at Q = 10 and would move every corner's figures, and the gain rows hold as it is. The remaining loss is the g_sig wiring, which runs from the capacitor grid at the top to the followers two rows below it.
