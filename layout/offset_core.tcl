@@ -326,18 +326,27 @@ for {set k 0} {$k < $row_count} {incr k} {
 
 # Give every capacitor plate a tab on its own trunk slot
 set slot_used {}
-proc take_slot {x {low 0} {high 1e9}} {
+# A guarded trunk keeps both neighbouring slots empty
+proc take_slot {x {low 0} {high 1e9} {guard 0}} {
     global slot_used pitch_trunk width
     set best {}
     for {set k 1} {$k * $pitch_trunk < $width - 1.0} {incr k} {
         set slot [expr {$k * $pitch_trunk}]
-        if {[dict exists $slot_used $k] || $slot < $low || $slot > $high} continue
+        if {$slot < $low || $slot > $high} continue
+        set busy 0
+        for {set j [expr {$k - $guard}]} {$j <= $k + $guard} {incr j} {
+            if {[dict exists $slot_used $j]} {set busy 1}
+        }
+        if {$busy} continue
         if {$best eq "" || abs($slot - $x) < abs($best - $x)} {
             set best $slot
         }
     }
     if {$best eq ""} {error "no free trunk slot near $x"}
-    dict set slot_used [expr {round($best / $pitch_trunk)}] 1
+    set k [expr {round($best / $pitch_trunk)}]
+    for {set j [expr {$k - $guard}]} {$j <= $k + $guard} {incr j} {
+        dict set slot_used $j 1
+    }
     return $best
 }
 
@@ -376,14 +385,20 @@ dict for {key list} $terms_of {
 }
 set trunks {}
 set top_channel [list $row_count lo]
-foreach net [lsort [dict keys $groups_of]] {
+# The detector outputs take their trunks first, each with empty slots beside it:
+# between the comparator's x1 and x2 trunks det_sig took 2.15 fF from x1 alone,
+# which swings the full supply every clock
+set quiet {det_sig det_ref}
+set others [lsort [lmap net [dict keys $groups_of] {expr {$net in $quiet ? [continue] : $net}}]]
+foreach net [concat $quiet $others] {
     set keys [dict get $groups_of $net]
     if {[llength $keys] < 2 && $net ni $ports} continue
     set want [median [dict get $xs_of $net]]
+    set guard [expr {$net in $quiet}]
     if {$top_channel in $keys} {
-        dict set trunks $net [take_slot $want 1.0 $bank_right]
+        dict set trunks $net [take_slot $want 1.0 $bank_right $guard]
     } else {
-        dict set trunks $net [take_slot $want]
+        dict set trunks $net [take_slot $want 0 1e9 $guard]
     }
 }
 

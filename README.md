@@ -42,7 +42,7 @@ Rows that are not met or not built yet are listed in signoff/pending, which CI p
 
 ## Getting started
 
-The project needs these tools on PATH: `signoff` (the project's sign-off tool, described below), ngspice 45 with the kit's OSDI models, Verilator, Icarus Verilog, Yosys, tclsh 8.6 with tcllib, make and patch. PDK_ROOT must point at the folder that holds ihp-sg13g2 (default /opt/pdk).
+The project needs these tools on PATH: `signoff` (the project's sign-off tool, described below), ngspice 45 with the kit's OSDI models, Verilator, Icarus Verilog, Yosys, Magic, Netgen and KLayout (Magic draws the core; signoff runs KLayout's DRC, Magic's extraction and Netgen's LVS), tclsh 8.6 with tcllib, make and patch. PDK_ROOT must point at the folder that holds ihp-sg13g2 (default /opt/pdk). `make core-png` also needs a Python with the klayout module ($PYTHON_EXE).
 
 Run the main job, the trim and receive benches at one corner:
 
@@ -56,10 +56,10 @@ Run every test and sign off every configuration (this is what CI runs):
 make test
 ```
 
-Check the drawn offset core against the latch-up rule LU.b and the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) once build/core/offset_core.gds exists; each script prints its violations and a count such as `lub.violations = 0`:
+Draw the offset core and check it: `make core` runs layout/offset_core.tcl in Magic (build/core/offset_core.gds), `signoff run signoff/offset_core.toml` (the kit's DRC, LVS against blocks/offset_core.sp, extraction and the planted layout fault), and the project's own rule scripts for the latch-up rule LU.b and the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), each of which prints its violations and a count such as `lub.violations = 0` and must count zero. `make all` draws the core and writes the netlist that the receiver benches simulate (build/core/offset_core.reduced.spice: signoff's extraction with parallel fingers merged and couplings under 1 fF grounded); `make rules` runs the two rule scripts alone and `make core-png` redraws doc/offset_core.png.
 
 ```
-make rules
+make core
 ```
 
 Longer runs, outside CI, whose results are recorded in doc/:
@@ -69,7 +69,7 @@ make mc SEEDS=20       # offset before and after trim over the sign-off mismatch
 make edge-stress       # the frozen clock-edge case at 30 temperatures
 ```
 
-`make test` builds the trim logic's d_cosim library from source with `ngspice vlnggen`, runs the Tcl measurement tests (tcltest), the logic testbenches in Icarus, `signoff run` on each configuration in signoff/, prints signoff/pending and ends with a line "N passed, N failed". .ci/run installs the system packages first and then calls `make test`.
+`make test` builds the trim logic's d_cosim library from source with `ngspice vlnggen`, draws the offset core and reduces its extracted netlist, runs the two rule scripts on it, the Tcl measurement tests (tcltest), the logic testbenches in Icarus, `signoff run` on each configuration in signoff/, prints signoff/pending and ends with a line "N passed, N failed". .ci/run installs the system packages first and then calls `make test`.
 
 ## Sign-off
 
@@ -103,9 +103,11 @@ The trim, dac and rx times were measured on the present netlists, each with its 
 | Folder | Contents |
 |---|---|
 | blocks/ | One hand-written SPICE subcircuit a block, and the receiver top (cistern_wake.sp) |
+| layout/ | The Magic script that draws the offset core, and the script that draws its picture |
+| mk/ | Make rules of the trim logic and of the drawn core |
 | benches/ | ngspice decks of the benches, and the lumped off-core coil |
 | logic/ | The trim logic, its d_cosim wrapper and its testbenches |
 | scripts/ | Tcl measurements that read the benches' waveforms, the layout rule checks and their GDSII reader, and the test runner |
 | tests/ | tcltest files, test inputs (cases/), planted faults (faults/) and the writer of the rule checks' test layouts |
-| signoff/ | The sign-off configuration, the copy of the locked limits, and the pending list |
+| signoff/ | The sign-off configurations of the receiver and of the drawn core, the copy of the locked limits, and the pending list |
 | doc/ | Datasheet, design review, design notes and the crossings of the RF stage |

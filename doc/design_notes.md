@@ -115,3 +115,11 @@ What failed: with the extracted core as the tank's load, the rf bench at typ gav
 Cause: the tank node rf_load had 46.8 fF of wiring in the core, most of it a Metal4 trunk that ran 200 um from the coupling capacitor to a port label at the core's lower edge, beside the DAC's code lines (10.2 fF to d3). The gate node g_sig adds 51 fF through the 1 pF coupling capacitor. Against about 180 fF of tank capacitance at 24 nH this moved the resonance below 2.45 GHz: with the load coil swept, the gain peaked at 26.6 dB near 18 nH.
 
 Fix: rf_load is labelled where its track meets its trunk, beside the capacitors, where the RF stage will abut; its wiring fell to 21.3 fF and the gain at 24 nH to 26.10 dB. The load coil stays at 24 nH: a smaller coil would take back about 0.8 dB, but it lowers the coil's parallel resistance at Q = 10 and would move every corner's figures, and the gain rows hold as it is. The remaining loss is the g_sig wiring, which runs from the capacitor grid at the top to the followers two rows below it.
+
+## Clock ripple on the detector outputs
+
+What failed: in the first whole CI run with the extracted core (clean clone of 1e583f6), 59 of 60 trim runs finished, all within 250 uV, but six of them exceeded half a DAC step (at most 233.4 uV, fast_hot sample 2), where the schematic's finished samples had stayed within 142.5 uV. The nominal trim run at typ showed 2.2 mV peak to peak of clock-rate ripple between det_sig and det_ref (5.0 mV on det_sig), against 1 uV on the schematic (from trim_wave.txt, 14.3 to 14.7 us).
+
+Cause: the channel wiring gave det_sig its Metal4 trunk between the trunks of the comparator's x1 and x2, which swing the whole supply every clock: 2.15 fF from x1 reached det_sig and almost nothing det_ref. Removing the 8.13 fF from bb_p to det_sig from the netlist of fast_hot sample 2 left its residual at 233.4 uV, so that coupling was not the cause there.
+
+Fix: the detector outputs take their trunks first, each with an empty slot on either side. The x1 and x2 couplings to both outputs fell below 0.1 fF, and the nominal ripple at typ to 101 uV peak to peak differential (444 uV on det_sig). Guarding bb_p and bb_n the same way was tried and withdrawn: it moved bb_n beside both detector outputs (8.5 and 10.9 fF). The 8 fF from bb_p to det_sig remains.
