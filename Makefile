@@ -14,7 +14,7 @@ include mk/logic.mk
 include mk/core.mk
 
 # Whole-receiver benches at one corner
-sim: logic
+sim: all
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --samples 0
 	$(SIGNOFF) sim $(CONFIG) rx --corner $(CORNER) --at pin_dbm=-40 --at step_mv=0
 
@@ -22,7 +22,7 @@ sim: logic
 SEEDS ?= 20
 MC_JOBS ?=
 MC_CORNERS := typ slow_cold fast_hot
-mc: logic
+mc: all
 	rm -rf build/mc
 	for corner in $(MC_CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples $(SEEDS) $(MC_JOBS) --out build/mc/$$corner/trim; \

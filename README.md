@@ -16,7 +16,7 @@ cistern-wake is a 2.45 GHz on-off-keyed wake-up receiver, delivered as hard IP f
 
 ## Results
 
-Every figure is from the schematic: transistors with junction areas and estimated wire loads, the kit's rppd and cap_cmim, and the trim logic co-simulated through d_cosim. No block is drawn yet, so no figure is from an extracted layout, and the real-number model is not built yet. Each figure comes from `signoff run signoff/cistern_wake.toml` (the run of 2026-12-24 on a clean clone of 97122bb, which gave the same figures as the earlier run of the commit that gated the comparator clock), and the bench and corner are named beside it.
+The offset core (detector pair, baseband, trim DAC and comparator) is drawn, and every bench simulates the netlist extracted from its layout (capacitance only, with parallel fingers merged and couplings under 1 fF grounded; see below). The RIC and the RF stage are not drawn: they are simulated from their schematics with junction areas and estimated wire loads, and so are the kit buffers and the wires between the core and the trim logic, which is co-simulated through d_cosim. signoff's table says "met on the schematic" for every row for that reason, as not every cell is extracted. The real-number model is not built yet. Each figure comes from `signoff run signoff/cistern_wake.toml` in the whole CI run of 2026-12-24 on a clean clone of 795d0b2 (core extracted), and the bench and corner are named beside it.
 
 | Figure | Value | Row limit | Bench and corner |
 |---|---|---|---|
@@ -24,19 +24,20 @@ Every figure is from the schematic: transistors with junction areas and estimate
 | Bit errors at -44 dBm | 0 | 0 | rx, typ |
 | Bit errors at -46 dBm (stretch) | 0 at every corner | 0 | rx, typ, slow_cold, fast_hot |
 | Bit errors at -40 dBm with a 5 mV supply step | 0 | 0 (own row) | rx, typ |
-| Receive power at -40 dBm | 1.59 mW (0.97 at slow_cold, 2.55 at fast_hot) | at most 3 mW at typ | rx |
-| RF gain into the detector at 2.45 GHz | 27.47 to 27.57 dB, spread 0.10 dB | spread at most 2.5 dB | rf, three corners |
-| S11 at 2.45 GHz | -19.0 dB worst (fast_hot) | at most -8 dB | rf |
-| Stability factor mu, 0.1 to 10 GHz | 1.085 least (slow_cold) | at least 1 | rf |
+| Receive power at -40 dBm | 1.595 mW (0.970 at slow_cold, 2.553 at fast_hot) | at most 3 mW at typ | rx |
+| RF gain into the detector at 2.45 GHz | 25.94 to 26.05 dB, spread 0.11 dB | spread at most 2.5 dB | rf, three corners |
+| S11 at 2.45 GHz | -19.3 dB worst (fast_hot) | at most -8 dB | rf |
+| Stability factor mu, 0.1 to 10 GHz | 1.075 least (slow_cold) | at least 1 | rf |
 | RIC settling after en or a supply ramp | 1.15 us worst (slow_cold, ramp) | at most 5 us | start |
 | Enable to trim done, detectors settled | 13.69 us at every corner | at most 20 us | trim |
-| Residual offset after trim, nominal | 22, 102 and 19 uV (typ, slow_cold, fast_hot) | at most 250 uV | trim |
-| Residual offset after trim, mismatch samples | at most 142.5 uV in the 55 of 60 runs that finished (122.4 typ, 141.1 slow_cold, 142.5 fast_hot) | at most 250 uV | trim, 20 samples a corner |
-| Trim range, lesser direction | 16.95 mV (17.34 slow_cold, 17.92 fast_hot) | at least 16 mV at typ | dac |
-| DAC step at the detector output | 0.269 mV (0.276, 0.284) | plan: at most 0.31 mV | dac |
+| Residual offset after trim, nominal | 137.5, 166.6 and 72.0 uV (typ, slow_cold, fast_hot) | at most 250 uV | trim |
+| Residual offset after trim, mismatch samples | at most 174.0 uV in the 58 of 60 runs that finished (139.7 typ, 174.0 slow_cold, 166.7 fast_hot) | at most 250 uV | trim, 20 samples a corner |
+| Trim range, lesser direction | 16.93 mV (17.28 slow_cold, 17.93 fast_hot) | at least 16 mV at typ | dac |
+| DAC step at the detector output | 0.269 mV (0.275, 0.284) | plan: at most 0.31 mV | dac |
 | RIC loop gain, highest from 1 kHz to 10 GHz | -6.1 dB (-6.0 slow_cold, -5.7 fast_hot), positive feedback below unity | at most -3 dB (own row) | ric_loop |
+| Offset core: DRC, LVS | no DRC violation, LVS match of 120 devices and 17 ports, planted layout fault caught | signoff PASS | `signoff run signoff/offset_core.toml` |
 
-Five of the 60 mismatch runs of the trim bench (typ sample 4 and fast_hot samples 6, 11, 12 and 18) stopped in ngspice with "timestep too small" at a clock edge, so residual_offset has no value for them and is not signed off yet. The stop is a Newton attempt that diverges and is then retried from its own NaN iterate; tests/cases/edge_stop.sp reproduces it with the comparator alone, and doc/design_notes.md records the trace and every change tried. The offset path at five crossings of the specification's ranges is in doc/crossings.md, and the untrimmed offset over the mismatch samples (make mc) is in the datasheet.
+Two of the 60 mismatch runs of the trim bench (typ samples 5 and 10) stopped in ngspice with "timestep too small" at a clock edge, so residual_offset has no value for them and is not signed off yet. The stop is a Newton attempt that diverges and is then retried from its own NaN iterate; tests/cases/edge_stop.sp reproduces it with the comparator alone, and doc/design_notes.md records the trace and every change tried. With the drawn core the untrimmed offset has a mean of about -2 mV (see the datasheet), which the trim removes. The figures on the schematic before the core was drawn (27.5 dB of gain, at most 142.5 uV of residual) are in the earlier commits' README; doc/design_notes.md says what the layout changed and why. The offset path at five crossings of the specification's ranges is in doc/crossings.md (schematic), and the untrimmed offset over the mismatch samples is in the datasheet.
 
 Rows that are not met or not built yet are listed in signoff/pending, which CI prints.
 
@@ -84,19 +85,19 @@ signoff sim signoff/cistern_wake.toml trim --corner typ --samples 0
 
 ## CPU time
 
-Single-thread CPU time of one run at the typical corner, from `signoff sim` (user time).
+Single-thread CPU time of one run at the typical corner, with the offset core extracted: each deck of the whole CI run of 795d0b2 (run.sp and cells.spice from its run folder) was run again by hand with `ngspice -b` and its user time read from /usr/bin/time, five of them side by side with three trim runs of another draw beside them; ric_loop was timed through `signoff sim` (it simulates only the RIC and the RF stage), and logic, which simulates no transistor, was not timed again. The budgets are the plan's (cistern-wake architecture, section Budgets).
 
-| Bench | CPU time | Budget |
-|---|---|---|
-| rf | 1.3 s | 2 min |
-| start | 2.3 s | 2 min |
-| dac | 6.5 s | 2 min |
-| logic | under 1 s | 2 min |
-| ric_loop | 1.5 s | 2 min |
-| trim | 53.7 s | 1 min |
-| rx | 346 s | 12 min |
+| Bench | CPU time, core extracted | On the schematic, before the core was drawn | Budget |
+|---|---|---|---|
+| rf | 1.9 s | 1.3 s | 2 min |
+| start | 8.4 s | 2.3 s | 2 min |
+| dac | 6.8 s | 6.5 s | 2 min |
+| logic | not timed again | under 1 s | 2 min |
+| ric_loop | 1.6 s | 1.5 s | 2 min |
+| trim | 69.7 s | 53.7 s | 1 min |
+| rx | 474 s | 346 s | 12 min |
 
-The trim, dac and rx times were measured on the present netlists, each with its own `signoff sim ... --corner typ`; rf and start were measured before the comparator clock was gated and use none of the blocks it changed. A whole `.ci/run` on a clean clone took 22 minutes on 8 cores (122.6 CPU-minutes user time, as `time` printed it), most of it in the 63 trim runs and 8 rx runs of `signoff run`. A second clean-clone run, of the commit that corrected comments and notes after it, gave the same figures and counts and took 17 minutes (95.3 CPU-minutes). The run of 97122bb, with the RIC loop bench and the new tests, took 21 minutes (124.8 CPU-minutes) and printed 177 passed, 0 failed. doc/design_notes.md records how the trim run came within its budget.
+The trim run is over the plan's one minute by 16% with the extracted core; the whole CI run stays within its limits. rf and start now load the RF stage with the whole extracted core, where before they used the detector pair alone. The whole `.ci/run` on a clean clone of 795d0b2 took 24 min 18 s on 8 cores and 135.1 CPU-minutes user time, as `time` printed it, and printed 196 passed, 0 failed, with SIGNOFF OPEN for the receiver and SIGNOFF PASS for the offset core. The run of the commit before it (1e583f6, before the detector outputs got guarded trunks) took 25 min 23 s and 139.7 CPU-minutes. Before the core was drawn, the run of 97122bb took 21 minutes (124.8 CPU-minutes). doc/design_notes.md records how the trim run came within its budget on the schematic and how the extracted core was brought back near it.
 
 ## Files
 

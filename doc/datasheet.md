@@ -4,7 +4,7 @@ cistern-wake is a 2.45 GHz on-off-keyed wake-up receiver for the always-on domai
 
 A cascode RF stage, biased by the common-rail reliability improving circuit (RIC), drives a pair of subthreshold source-follower envelope detectors. The signal detector sees the carrier and the reference detector sees none, so their difference is the envelope. A resistively loaded differential stage amplifies the difference, a 7-bit current DAC cancels the path's offset, and a StrongARM comparator slices it. When en rises, the trim logic searches the DAC code that nulls the offset with no carrier present, then adds the threshold word thr, which sets the slicing level.
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads) and names the run that made it. No block is drawn yet, so no figure comes from an extracted layout, and none comes from the model, which is not built yet.
+Every figure below names the run that made it and says what was simulated. The offset core (detector pair through comparator) is drawn, and the receiver's benches simulate the netlist extracted from its layout; the RIC and the RF stage are simulated from their schematics (transistors with junction areas and estimated wire loads). Figures marked schematic predate the drawn core. None comes from the model, which is not built yet.
 
 ## Ports
 
@@ -35,33 +35,51 @@ The full threshold holds for offsets up to 16 mV less thr steps, because code pl
 
 ## Characteristics
 
-Figures come from `signoff run signoff/cistern_wake.toml` on a clean clone of the commit that gated the comparator clock (2026-12-24), on the schematic. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs).
+Figures come from `signoff run signoff/cistern_wake.toml` in the whole CI run of 2026-12-24 on a clean clone of 795d0b2, with the offset core extracted and the RIC and RF stage from their schematics. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs).
 
 | Figure | typ | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| RF gain into the detector gate at 2.45 GHz (dB) | 27.57 | 27.47 | 27.56 | spread at most 2.5 | rf |
-| S11 at 2.45 GHz (dB) | -20.0 | -19.7 | -19.0 | at most -8 | rf |
-| Stability factor mu, least over 0.1 to 10 GHz | 1.095 | 1.085 | 1.104 | at least 1 | rf |
+| RF gain into the detector gate at 2.45 GHz (dB) | 26.05 | 25.94 | 25.98 | spread at most 2.5 | rf |
+| S11 at 2.45 GHz (dB) | -20.9 | -21.4 | -19.3 | at most -8 | rf |
+| Stability factor mu, least over 0.1 to 10 GHz | 1.084 | 1.075 | 1.092 | at least 1 | rf |
 | RF stage current settled within 2% after en (us) | 0.24 | 0.34 | 0.18 | at most 5 | start |
 | The same after a supply ramp from zero, en high (us) | 0.99 | 1.15 | 0.96 | at most 5 | start |
-| Trim range, lesser direction (mV) | 16.95 | 17.34 | 17.92 | at least 16 at typ | dac |
-| DAC step referred to the detector output (mV) | 0.269 | 0.276 | 0.284 | design budget 0.31 | dac |
+| Trim range, lesser direction (mV) | 16.93 | 17.28 | 17.93 | at least 16 at typ | dac |
+| DAC step referred to the detector output (mV) | 0.269 | 0.275 | 0.284 | design budget 0.31 | dac |
 | Enable to trim done, detectors settled (us) | 13.69 | 13.69 | 13.69 | at most 20 | trim |
-| Residual offset after trim, nominal (uV) | 22 | 102 | 19 | at most 250 | trim |
-| Residual offset, worst of the finished mismatch samples (uV) | 122 | 141 | 143 | at most 250 | trim, 20 samples |
+| Residual offset after trim, nominal (uV) | 137.5 | 166.6 | 72.0 | at most 250 | trim |
+| Residual offset, worst of the finished mismatch samples (uV) | 139.7 | 174.0 | 166.7 | at most 250 | trim, 20 samples |
 | Bit errors in 101100 at -40 dBm | 0 | 0 | 0 | 0 | rx |
 | Bit errors in 101100 at -46 dBm | 0 | 0 | 0 | stretch | rx |
-| Receive power at -40 dBm (mW) | 1.59 | 0.97 | 2.55 | at most 3 at typ | rx |
+| Receive power at -40 dBm (mW) | 1.595 | 0.970 | 2.553 | at most 3 at typ | rx |
 
-At typical the pattern is also received with no error at -44 dBm, and at -40 dBm with a 5 mV supply step during the pattern. Of the 60 mismatch runs of the trim bench, 5 stopped in the simulator at a clock edge and gave no figure (typ sample 4, fast_hot samples 6, 11, 12 and 18; see doc/design_notes.md), so the residual offset over samples covers the 55 that finished.
+At typical the pattern is also received with no error at -44 dBm, and at -40 dBm with a 5 mV supply step during the pattern. Of the 60 mismatch runs of the trim bench, 2 stopped in the simulator at a clock edge and gave no figure (typ samples 5 and 10; see doc/design_notes.md), so the residual offset over samples covers the 58 that finished.
 
-The gain over six more crossings of process, supply, temperature and passives is listed in doc/crossings.md. It lies between 26.85 and 27.83 dB.
+On the schematic, before the core was drawn (whole CI run of 97122bb), the gain was 27.47 to 27.57 dB and the finished mismatch samples stayed within 142.5 uV. The drawn core's wiring adds capacitance to the tank and its gate node, which costs 1.5 dB of gain (doc/design_notes.md, "RF gain fell with the drawn core"), and its comparator wiring is not symmetric, which gives the untrimmed offset a mean of about -2 mV (below).
+
+The gain over six more crossings of process, supply, temperature and passives is listed in doc/crossings.md, from the schematic. It lies between 26.85 and 27.83 dB there.
 
 The start-up sense branch of the RIC (Xsu and Xsk) keeps drawing 4 to 7 uA after start-up, depending on the corner. The start-up injection itself (Xss) is off once the loop has started.
 
 ## Offset and trim over mismatch
 
-`make mc SEEDS=20` runs the 20 fixed-seed mismatch samples of sign-off at each corner (the trim bench) and the DAC line at the same corner (the dac bench, nominal). The untrimmed offset is referred to the detector output at code 64, from the found code and the residual of the same run: offset = residual - (code - 64) x step. Figures below are from the run of 2026-12-24 on the schematic, with kit buffers at the logic's clk and dec inputs that were withdrawn afterwards because they moved a simulator stop into the slow_cold rx run.
+`make mc SEEDS=20` runs the 20 fixed-seed mismatch samples of sign-off at each corner (the trim bench) and the DAC line at the same corner (the dac bench, nominal), and scripts/mc.tcl reads them. The untrimmed offset is referred to the detector output at code 64, from the found code and the residual of the same run: offset = residual - (code - 64) x step.
+
+With the core extracted, the figures below were read by scripts/mc.tcl from the trim and dac run folders of the whole CI run of 795d0b2 (the same fixed-seed samples that make mc runs; make mc itself was not run again on this netlist).
+
+| Figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| Untrimmed offset, mean (uV) | -2404 | -1905 | -2239 |
+| Untrimmed offset, sigma (uV) | 1442 | 1774 | 1575 |
+| Untrimmed offset, largest (uV) | 5446 | 5397 | 5467 |
+| Found code, mean and sigma | 72.9, 5.2 | 70.9, 6.3 | 71.8, 5.7 |
+| Residual after trim, largest (uV) | 139.7 | 174.0 | 166.7 |
+| Codes to spare after 15 thr steps, least | 28 | 29 | 29 |
+| Samples that stopped in the simulator | 2 | 0 | 0 |
+
+The range covers every sample's untrimmed offset with 28 codes to spare beyond the largest thr word. The mean of about -2 mV is systematic and comes from the layout: on the schematic the mean was within 0.5 mV (table below). The comparator's wiring is not symmetric: in the extraction its node x2 carries 22.1 fF against 17.7 fF on x1, and op 29.1 fF against 30.8 fF on on. Adding the two differences to x1 and op in the nominal typ trim run moved its untrimmed offset from -1.48 mV (code 70) to +0.26 mV (code 63). The trim removes the offset, at the cost of about 8 of the range's codes; drawing the comparator's inner nets as mirror images is the repair, which is not done yet (doc/design_notes.md, "Systematic offset of the drawn core").
+
+On the schematic (make mc of 2026-12-24, with kit buffers at the logic's clk and dec inputs that were withdrawn afterwards because they moved a simulator stop into the slow_cold rx run):
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -73,8 +91,6 @@ The start-up sense branch of the RIC (Xsu and Xsk) keeps drawing 4 to 7 uA after
 | Codes to spare after 15 thr steps, least | 38 | 37 | 41 |
 | Samples that stopped in the simulator | 3 | 1 | 3 |
 
-The range therefore covers every sample's untrimmed offset with 37 codes to spare beyond the largest thr word. After those 15 steps the range still spans about 7.8 sigma each way at typical and slow_cold.
-
 ## Layout of the offset core
 
 ![Offset core layout](offset_core.png)
@@ -84,14 +100,15 @@ The offset core (detector pair, baseband stage, trim DAC and comparator with its
 - Matching: the detector followers are drawn AABBBBAA between dummy fingers and their current sinks ABBA between dummies; the baseband input pair is sixteen units ABBA-repeated on one diffusion with shorted end fingers; its cascodes ABBA between dummies; its rppd loads and the detector gate feeds ABBA in two halves each between dummy bars; the comparator input pair ABBA between dummies. The DAC's unit sources form an 8 by 11 array of unit pairs with a dummy unit at each row end: bits 2 to 6 and the bleeds have their centroid at the array's centre, bit 1 (one pair) and the reference diode (15 pairs) lie within half a row of it, and bit 0 and the half-step unit sit at the ends of the two middle rows.
 - Substrate and well ties run the full length of every row; no ring closes around a row, so the comparator's row is separated from the baseband's by its tie strips and the bias row only. The project's LU.b script (every point of an N+ area outside a well within 20 um of a substrate tie) and wide-line spacing script both count 0 violations on this GDS (`make rules`).
 - `signoff run signoff/offset_core.toml` reports no DRC violation in the kit's KLayout deck (density and antenna rules are not run by it), an LVS match of 120 devices and 17 ports, and catches the planted layout fault (one unit of the comparator's ABBA pair on the wrong input).
-- The receiver benches simulate the netlist that signoff extracts from this layout (capacitance only, 3.0 pF of wiring capacitance in all), with parallel fingers joined by scripts/reduce_extracted.tcl; see doc/design_notes.md, "Extracted core four times slower to simulate".
+- The receiver benches simulate the netlist that signoff extracts from this layout (capacitance only, 3.0 pF of wiring capacitance in all), with parallel fingers joined and couplings under 1 fF grounded at both ends by scripts/reduce_extracted.tcl; see doc/design_notes.md, "Extracted core four times slower to simulate".
 
 ## Not yet characterised
 
-- Residual offset in the mismatch samples whose trim runs stop in the simulator.
+- Residual offset in the mismatch samples whose trim runs stop in the simulator (2 of 60 in the whole CI run of 795d0b2).
 - Noise of the clocked path and the noise-limited sensitivity, which will be estimates from .noise.
 - The temperature change after which en must be cycled to trim again. The DAC step follows n U_T while a threshold offset does not, so a trim made at one temperature drifts as the chip warms. This figure will come from runs that hold the code found at 27 C at other temperatures.
-- The offset core is not drawn yet, so every figure is from the schematic.
+- The RIC and the RF stage are not drawn, so their part of every figure is from their schematics.
+- The crossings of doc/crossings.md were run on the schematic only, before the core was drawn.
 
 ## What moved from the published RIC
 

@@ -123,3 +123,11 @@ What failed: in the first whole CI run with the extracted core (clean clone of 1
 Cause: the channel wiring gave det_sig its Metal4 trunk between the trunks of the comparator's x1 and x2, which swing the whole supply every clock: 2.15 fF from x1 reached det_sig and almost nothing det_ref. Removing the 8.13 fF from bb_p to det_sig from the netlist of fast_hot sample 2 left its residual at 233.4 uV, so that coupling was not the cause there.
 
 Fix: the detector outputs take their trunks first, each with an empty slot on either side. The x1 and x2 couplings to both outputs fell below 0.1 fF, and the nominal ripple at typ to 101 uV peak to peak differential (444 uV on det_sig). Guarding bb_p and bb_n the same way was tried and withdrawn: it moved bb_n beside both detector outputs (8.5 and 10.9 fF). The 8 fF from bb_p to det_sig remains.
+
+## Systematic offset of the drawn core
+
+What failed: with the core extracted, the untrimmed offset over the 20 mismatch samples of each corner had a mean of -2.40, -1.91 and -2.24 mV (typ, slow_cold, fast_hot; scripts/mc.tcl on the trim and dac folders of the whole CI run of 795d0b2), against +0.39, +0.37 and +0.46 mV on the schematic. The nominal run at typ found code 70 with +137.5 uV left, an untrimmed offset of -1.48 mV. The trim removes it and every row holds, but it uses about 8 of the range's codes, and the least spare beyond 15 thr steps fell from 37 to 28 codes.
+
+Cause: the channel wiring gives the comparator's differential nodes unequal loads: x2 22.1 fF against x1 17.7 fF, op 29.1 fF against on 30.8 fF (extraction of 795d0b2). A StrongARM resolves as its x and output nodes discharge, so a difference in their capacitance acts as an offset at its input, which the baseband's gain of about ten divides at the detector output. Adding 4.47 fF from x1 and 1.69 fF from op to vss in the netlist of the nominal typ run moved the found code to 63 with -12.1 uV left, an untrimmed offset of +0.26 mV (`ngspice -b run.sp` on a copy of that run's folder, then scripts/residual.tcl).
+
+Fix: not done. Giving x1, x2, on and op guarded trunks as for the detector outputs was tried and withdrawn: the loads stayed unequal (x1 17.0 fF, x2 20.8 fF; on 27.8 fF, op 29.2 fF), because most of the difference lies in the channel tracks, and bb_n moved beside both detector outputs. The repair is to draw the comparator's inner nets as mirror images of each other, by hand in the script rather than through the channel tracks. The signoff/pending row comparator_symmetry holds it open.
