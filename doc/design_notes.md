@@ -89,6 +89,8 @@ Counts of stopped trim runs (mismatch samples):
 | whole CI run before the gating | 9 of 60 in all | | |
 | whole CI run of cd8ddb9 | 1 of 20 | 0 of 20 | 4 of 20 |
 | second draw, seed 7, 20 samples a corner, outside CI | 1 of 20 | 2 of 20 | 3 of 20 |
+| whole CI run of 1e583f6, core extracted | 0 of 20 | 1 of 20 (sample 6) | 0 of 20 |
+| whole CI run of 795d0b2, core extracted | 2 of 20 (samples 5 and 10) | 0 of 20 | 0 of 20 |
 
 In the second draw the runs that finished gave at most 154.5 uV (typ, 19 runs), 162.2 uV (slow_cold, 18) and 135.6 uV (fast_hot, 17), all from the schematic. residual_offset therefore stays pending with this reason and the frozen case. Earlier settings tried on the full trim bench, before the mechanism was known:
 
@@ -130,4 +132,4 @@ What failed: with the core extracted, the untrimmed offset over the 20 mismatch 
 
 Cause: the channel wiring gives the comparator's differential nodes unequal loads: x2 22.1 fF against x1 17.7 fF, op 29.1 fF against on 30.8 fF (extraction of 795d0b2). A StrongARM resolves as its x and output nodes discharge, so a difference in their capacitance acts as an offset at its input, which the baseband's gain of about ten divides at the detector output. Adding 4.47 fF from x1 and 1.69 fF from op to vss in the netlist of the nominal typ run moved the found code to 63 with -12.1 uV left, an untrimmed offset of +0.26 mV (`ngspice -b run.sp` on a copy of that run's folder, then scripts/residual.tcl).
 
-Fix: not done. Giving x1, x2, on and op guarded trunks as for the detector outputs was tried and withdrawn: the loads stayed unequal (x1 17.0 fF, x2 20.8 fF; on 27.8 fF, op 29.2 fF), because most of the difference lies in the channel tracks, and bb_n moved beside both detector outputs. The repair is to draw the comparator's inner nets as mirror images of each other, by hand in the script rather than through the channel tracks. The signoff/pending row comparator_symmetry holds it open.
+Fix: not done. Giving x1, x2, on and op guarded trunks as for the detector outputs was tried and withdrawn: the loads stayed unequal (x1 17.0 fF, x2 20.8 fF; on 27.8 fF, op 29.2 fF), because most of the difference lies in the channel tracks, and bb_n moved beside both detector outputs. Equal track lengths for x1 and x2, on and op, and ion and iop (each pair's spans joined in every channel they share) were tried next and withdrawn: the loads came close (x1 22.5 fF, x2 23.7 fF; on 32.4 fF, op 32.7 fF), but the nominal typ run still found code 69 with +12.4 uV left, an untrimmed offset of -1.33 mV against -1.48 mV. The inverters' inputs couple unequally to their own outputs (on to ion 6.4 fF, op to iop 3.5 fF), and adding 2.86 fF from op to iop in that run's netlist moved the offset to -2.05 mV (code 71, -161.1 uV left), so couplings between switching nets move it by about a quarter of a millivolt per femtofarad and balancing totals to ground is not enough. The repair is to draw the comparator's inner nets and its inverters as mirror images of each other, by hand in the script rather than through the channel tracks. The signoff/pending row comparator_symmetry holds it open.
