@@ -6,6 +6,9 @@
 * bias and RF stage
 Xric en vb_cs vb_cg ib_core vdd vss ric_bias
 Xrf rf_in rf_load vb_cs vb_cg vdd vss rf_stage
+* wire estimates for the undrawn top level, at about 0.1 fF an um:
+* the two bias lines run about 100 um from the RIC to the RF stage,
+* ib_core about 200 um from the RIC to the drawn core's diode
 Xw1 vb_cs vss cparasitic c=10f
 Xw2 vb_cg vss cparasitic c=10f
 Xw3 ib_core vss cparasitic c=20f
@@ -35,7 +38,9 @@ Xb2 tc2 c2_a vdd vss sg13g2_buf_1
 Xb1 tc1 c1_a vdd vss sg13g2_buf_1
 Xb0 tc0 c0_a vdd vss sg13g2_buf_1
 Xbh half half_a vdd vss sg13g2_buf_1
+* half runs about 50 um from its buffer to the DAC's half-step switches
 Xw5 half vss cparasitic c=5f
+* dec runs about 30 um from the drawn core's edge to the logic
 * cmp_en runs from the logic to the comparator's clock gate beside dec, so it takes dec's estimate
 Xw6 cmp_en vss cparasitic c=3f
 Xw4 dec vss cparasitic c=3f
