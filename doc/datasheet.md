@@ -95,7 +95,7 @@ On the schematic (make mc of 2026-12-24, with kit buffers at the logic's clk and
 
 ![Offset core layout](offset_core.png)
 
-The offset core (detector pair, baseband stage, trim DAC and comparator with its clock gate) is drawn by layout/offset_core.tcl, which places the kit's own device generators in Magic and wires them; `make core-png` draws the picture above from build/core/offset_core.gds. It is 224.4 um by 297.9 um (65,876 um2 of drawn shapes, as `signoff run signoff/offset_core.toml` measures it), in eight device rows between wiring channels, with the MIM capacitors and the rppd bank at the top. The RF stage and the RIC are not drawn yet and are simulated from their schematics.
+The offset core (detector pair, baseband stage, trim DAC and comparator with its clock gate) is drawn by layout/offset_core.tcl, which places the kit's own device generators in Magic and wires them; `make core-png` draws the picture above from build/core/offset_core.gds. It is 224.4 um by 297.9 um (65,876 um2 of drawn shapes, as `signoff run signoff/offset_core.toml` measures it), in fifteen device rows (eight of them the DAC array) between wiring channels, with the rppd bank and the MIM capacitors beside it at the top. The RF stage and the RIC are not drawn yet and are simulated from their schematics.
 
 - Matching: the detector followers are drawn AABBBBAA between dummy fingers and their current sinks ABBA between dummies; the baseband input pair is sixteen units ABBA-repeated on one diffusion with shorted end fingers; its cascodes ABBA between dummies; its rppd loads and the detector gate feeds ABBA in two halves each between dummy bars; the comparator input pair ABBA between dummies. The DAC's unit sources form an 8 by 11 array of unit pairs with a dummy unit at each row end: bits 2 to 6 and the bleeds have their centroid at the array's centre, bit 1 (one pair) and the reference diode (15 pairs) lie within half a row of it, and bit 0 and the half-step unit sit at the ends of the two middle rows.
 - Substrate and well ties run the full length of every row; no ring closes around a row, so the comparator's row is separated from the baseband's by its tie strips and the bias row only. The project's LU.b script (every point of an N+ area outside a well within 20 um of a substrate tie) and wide-line spacing script both count 0 violations on this GDS (`make rules`).
