@@ -77,6 +77,8 @@ With the core extracted, the figures below were read by scripts/mc.tcl from the 
 | Codes to spare after 15 thr steps, least | 28 | 29 | 29 |
 | Samples that stopped in the simulator | 2 | 0 | 0 |
 
+A second draw of 20 samples a corner (seed 7, `signoff sim ... trim --samples 20 --seed 7` on the same netlist, outside CI) gave a residual of at most 215.6 uV (typ), 194.2 uV (slow_cold) and 196.3 uV (fast_hot), with one slow_cold run stopped in the simulator, and untrimmed offset means of -1.40, -1.18 and -1.60 mV with sigmas of 1.42, 1.58 and 1.36 mV. The residual over samples spreads wider than the half step that a search finding the nearest code would leave: its sigma is 82 to 107 uV over the two draws against 78 to 82 uV (the step over the square root of 12) for a uniform spread over one step.
+
 The range covers every sample's untrimmed offset with 28 codes to spare beyond the largest thr word. The mean of about -2 mV is systematic and comes from the layout: on the schematic the mean was within 0.5 mV (table below). The comparator's wiring is not symmetric: in the extraction its node x2 carries 22.1 fF against 17.7 fF on x1, and op 29.1 fF against 30.8 fF on on. Adding the two differences to x1 and op in the nominal typ trim run moved its untrimmed offset from -1.48 mV (code 70) to +0.26 mV (code 63). The trim removes the offset, at the cost of about 8 of the range's codes; drawing the comparator's inner nets as mirror images is the repair, which is not done yet (doc/design_notes.md, "Systematic offset of the drawn core").
 
 On the schematic (make mc of 2026-12-24, with kit buffers at the logic's clk and dec inputs that were withdrawn afterwards because they moved a simulator stop into the slow_cold rx run):
