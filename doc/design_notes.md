@@ -117,7 +117,7 @@ What failed: with the extracted core as the tank's load, the rf bench at typ gav
 
 Cause: the tank node rf_load had 46.8 fF of wiring in the core, most of it a Metal4 trunk that ran 200 um from the coupling capacitor to a port label at the core's lower edge, beside the DAC's code lines (10.2 fF to d3). The gate node g_sig adds 51 fF through the 1 pF coupling capacitor. Against about 180 fF of tank capacitance at 24 nH this moved the resonance below 2.45 GHz: with the load coil swept, the gain peaked at 26.6 dB near 18 nH.
 
-Fix: rf_load is labelled where its track meets its trunk, beside the capacitors, where the RF stage will abut; its wiring fell to 21.3 fF and the gain at 24 nH to 26.10 dB. The load coil stays at 24 nH: a smaller coil would take back about 0.8 dB, but it lowers the coil's parallel resistance at Q = 10 and would move every corner's figures, and the gain rows hold as it is. The remaining loss is the g_sig wiring, which runs from the capacitor grid at the top to the followers two rows below it.
+Fix: rf_load is labelled where its track meets its trunk, beside the capacitors, where the RF stage will abut; its wiring fell to 21.3 fF and the gain at 24 nH to 26.10 dB. The short trunk then failed the kit's DRC (M4.d, Metal4 area under 0.144 um2), so a trunk that serves one track only is drawn at least 0.7 um long. The load coil stays at 24 nH: a smaller coil would take back about 0.8 dB, but it lowers the coil's parallel resistance at Q = 10 and would move every corner's figures, and the gain rows hold as it is. The remaining loss is the g_sig wiring, which runs from the capacitor grid at the top to the followers two rows below it.
 
 ## Clock ripple on the detector outputs
 
