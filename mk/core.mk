@@ -25,7 +25,7 @@ $(LAYOUT): layout/offset_core.tcl mk/core.mk
 
 # The netlist that the receiver benches simulate: signoff's extraction, with
 # parallel fingers merged into one PSP instance a device and couplings under
-# 1 fF grounded at both ends (scripts/reduce_extracted.tcl says why)
+# 0.1 fF grounded at both ends (scripts/reduce_extracted.tcl says why)
 $(CORE_NETLIST): $(LAYOUT) scripts/reduce_extracted.tcl
 	rm -f $@
 	$(SIGNOFF) extract $(CORE_CONFIG) offset_core

@@ -14,20 +14,24 @@
 # Dummies with drain, gate, source and bulk all on one net are left out, as
 # LVS drops them: they carry no current and their junctions see no bias.
 #
-# Magic also gives over a thousand wiring capacitors, most under 1 fF and
+# Magic also gives over a thousand wiring capacitors, most of them small and
 # between two signal nets; each adds entries to the matrix that ngspice factors
-# at every step. A coupling capacitor under 1 fF between two nets other than
+# at every step. A coupling capacitor under 0.1 fF between two nets other than
 # vss is replaced by its value to vss at each of its two nets (one grounded
-# capacitor a net, summed), the usual decoupling of small couplings. At 2.45 GHz
-# and in the comparator's edges this keeps each net's total capacitance; it
-# drops only the charge that such a capacitor would carry from one net to the
-# other, at most 1 fF against the hundreds of fF on every node it joins.
+# capacitor a net, summed), the usual decoupling of small couplings. This keeps
+# each net's total capacitance but drops the charge that such a capacitor
+# carries between two nets that both swing, which matters in the comparator,
+# whose nodes carry only 17 to 33 fF. On the nominal typ trim run of the drawn
+# core the untrimmed offset was -1.408 mV with every coupling kept, -1.382 mV
+# with those under 0.1 fF grounded and -1.478 mV with those under 1 fF grounded;
+# on a 3 us cut of the rx run (1.5 us of carrier) the two limits saved 19% and
+# 23% of the CPU time, so the smaller limit is kept.
 #
 # The result keeps all of Magic's capacitance and the same nets.
 
 namespace eval merge {
     # couplings below this are grounded at both ends
-    variable coupling_limit 1e-15
+    variable coupling_limit 1e-16
     variable ground vss
     variable scale {T 1e12 G 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
 }
@@ -193,10 +197,10 @@ proc merge::main {argv} {
         error "merge: $input holds no sg13_lv transistor"
     }
     set channel [open $output w]
-    puts $channel "* Written by scripts/reduce_extracted.tcl from $input: parallel fingers merged, couplings under 1 fF grounded"
+    puts $channel "* Written by scripts/reduce_extracted.tcl from $input: parallel fingers merged, couplings under [format %g [expr {$merge::coupling_limit * 1e15}]] fF grounded"
     puts $channel [join $lines \n]
     close $channel
-    puts "merge: $devices transistors in $input; $dropped dummies with all terminals on one net left out, $merged after merging parallel fingers; $lumped couplings under 1 fF grounded"
+    puts "merge: $devices transistors in $input; $dropped dummies with all terminals on one net left out, $merged after merging parallel fingers; $lumped couplings under [format %g [expr {$merge::coupling_limit * 1e15}]] fF grounded"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

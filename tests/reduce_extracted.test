@@ -123,17 +123,17 @@ test no-subcircuit {a file that is no netlist fails} -body {
     list $code [string match "*no subcircuit*" $message]
 } -result {1 1}
 
-test small-coupling-grounded {a coupling under 1 fF between two nets goes to vss at both, summed by net; larger ones and those to vss stay} -body {
-    lassign [run_merge lump ".subckt c a b d vss\nC0 a b 0.5f\nC1 b d 3e-16\nC2 a d 2f\nC3 a vss 0.2f\nX0 a b vss vss sg13_lv_nmos w=1u l=1u\n.ends\n"] code message lines
+test small-coupling-grounded {a coupling under 0.1 fF between two nets goes to vss at both, summed by net; larger ones and those to vss stay} -body {
+    lassign [run_merge lump ".subckt c a b d vss\nC0 a b 0.05f\nC1 b d 3e-17\nC2 a d 0.2f\nC3 a vss 0.02f\nX0 a b vss vss sg13_lv_nmos w=1u l=1u\n.ends\n"] code message lines
     set caps [lsearch -all -inline -glob $lines C*]
-    list $code [string match "*2 couplings under 1 fF grounded*" $message] $caps [lindex $lines end]
-} -result {0 1 {{C2 a d 2f} {C3 a vss 0.2f} {Cground0 a vss 5e-16} {Cground1 b vss 8e-16} {Cground2 d vss 3e-16}} .ends}
+    list $code [string match "*2 couplings under 0.1 fF grounded*" $message] $caps [lindex $lines end]
+} -result {0 1 {{C2 a d 0.2f} {C3 a vss 0.02f} {Cground0 a vss 5e-17} {Cground1 b vss 8e-17} {Cground2 d vss 3e-17}} .ends}
 
-test coupling-limit-edge {a coupling of exactly 1 fF stays, one just under it is grounded, in either order} -body {
-    lassign [run_merge edge1 ".subckt c a b vss\nC0 a b 1f\nC1 b a 0.99f\nX0 a b vss vss sg13_lv_nmos w=1u l=1u\n.ends\n"] code1 message1 lines1
-    lassign [run_merge edge2 ".subckt c a b vss\nC1 b a 0.99f\nC0 a b 1f\nX0 a b vss vss sg13_lv_nmos w=1u l=1u\n.ends\n"] code2 message2 lines2
+test coupling-limit-edge {a coupling of exactly 0.1 fF stays, one just under it is grounded, in either order} -body {
+    lassign [run_merge edge1 ".subckt c a b vss\nC0 a b 0.1f\nC1 b a 0.099f\nX0 a b vss vss sg13_lv_nmos w=1u l=1u\n.ends\n"] code1 message1 lines1
+    lassign [run_merge edge2 ".subckt c a b vss\nC1 b a 0.099f\nC0 a b 0.1f\nX0 a b vss vss sg13_lv_nmos w=1u l=1u\n.ends\n"] code2 message2 lines2
     list [lsearch -all -inline -glob $lines1 C*] [lsearch -all -inline -glob $lines2 C*]
-} -result {{{C0 a b 1f} {Cground0 b vss 9.9e-16} {Cground1 a vss 9.9e-16}} {{C0 a b 1f} {Cground0 b vss 9.9e-16} {Cground1 a vss 9.9e-16}}}
+} -result {{{C0 a b 0.1f} {Cground0 b vss 9.9e-17} {Cground1 a vss 9.9e-17}} {{C0 a b 0.1f} {Cground0 b vss 9.9e-17} {Cground1 a vss 9.9e-17}}}
 
 test garbled-capacitor {a capacitor line with an extra word fails} -body {
     lassign [run_merge badcap ".subckt c a b vss\nC0 a b 1f m=2\nX0 a b vss vss sg13_lv_nmos w=1u l=1u\n.ends\n"] code message lines

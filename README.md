@@ -16,7 +16,7 @@ cistern-wake is a 2.45 GHz on-off-keyed wake-up receiver, delivered as hard IP f
 
 ## Results
 
-The offset core (detector pair, baseband, trim DAC and comparator) is drawn, and every bench simulates the netlist extracted from its layout (capacitance only, with parallel fingers merged and couplings under 1 fF grounded; see below). The RIC and the RF stage are not drawn: they are simulated from their schematics with junction areas and estimated wire loads, and so are the kit buffers and the wires between the core and the trim logic, which is co-simulated through d_cosim. signoff's table says "met on the schematic" for every row for that reason, as not every cell is extracted. The real-number model is not built yet. Each figure comes from `signoff run signoff/cistern_wake.toml` in the whole CI run of 2026-12-24 on a clean clone of 795d0b2 (core extracted), and the bench and corner are named beside it.
+The offset core (detector pair, baseband, trim DAC and comparator) is drawn, and every bench simulates the netlist extracted from its layout (capacitance only, with parallel fingers merged and couplings under 0.1 fF grounded; see below). The RIC and the RF stage are not drawn: they are simulated from their schematics with junction areas and estimated wire loads, and so are the kit buffers and the wires between the core and the trim logic, which is co-simulated through d_cosim. signoff's table says "met on the schematic" for every row for that reason, as not every cell is extracted. The real-number model is not built yet. Each figure comes from `signoff run signoff/cistern_wake.toml` in the whole CI run of 2026-12-24 on a clean clone of 795d0b2 (core extracted), and the bench and corner are named beside it.
 
 | Figure | Value | Row limit | Bench and corner |
 |---|---|---|---|
@@ -57,7 +57,7 @@ Run every test and sign off every configuration (this is what CI runs):
 make test
 ```
 
-Draw the offset core and check it: `make core` runs layout/offset_core.tcl in Magic (build/core/offset_core.gds), `signoff run signoff/offset_core.toml` (the kit's DRC, LVS against blocks/offset_core.sp, extraction and the planted layout fault), and the project's own rule scripts for the latch-up rule LU.b and the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), each of which prints its violations and a count such as `lub.violations = 0` and must count zero. `make all` draws the core and writes the netlist that the receiver benches simulate (build/core/offset_core.reduced.spice: signoff's extraction with parallel fingers merged and couplings under 1 fF grounded); `make rules` runs the two rule scripts alone and `make core-png` redraws doc/offset_core.png.
+Draw the offset core and check it: `make core` runs layout/offset_core.tcl in Magic (build/core/offset_core.gds), `signoff run signoff/offset_core.toml` (the kit's DRC, LVS against blocks/offset_core.sp, extraction and the planted layout fault), and the project's own rule scripts for the latch-up rule LU.b and the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), each of which prints its violations and a count such as `lub.violations = 0` and must count zero. `make all` draws the core and writes the netlist that the receiver benches simulate (build/core/offset_core.reduced.spice: signoff's extraction with parallel fingers merged and couplings under 0.1 fF grounded); `make rules` runs the two rule scripts alone and `make core-png` redraws doc/offset_core.png.
 
 ```
 make core

@@ -102,7 +102,7 @@ The offset core (detector pair, baseband stage, trim DAC and comparator with its
 - Matching: the detector followers are drawn AABBBBAA between dummy fingers and their current sinks ABBA between dummies; the baseband input pair is sixteen units ABBA-repeated on one diffusion with shorted end fingers; its cascodes ABBA between dummies; its rppd loads and the detector gate feeds ABBA in two halves each between dummy bars; the comparator input pair ABBA between dummies. The DAC's unit sources form an 8 by 11 array of unit pairs with a dummy unit at each row end: bits 2 to 6 and the bleeds have their centroid at the array's centre, bit 1 (one pair) and the reference diode (15 pairs) lie within half a row of it, and bit 0 and the half-step unit sit at the ends of the two middle rows.
 - Substrate and well ties run the full length of every row; no ring closes around a row, so the comparator's row is separated from the baseband's by its tie strips and the bias row only. The project's LU.b script (every point of an N+ area outside a well within 20 um of a substrate tie) and wide-line spacing script both count 0 violations on this GDS (`make rules`).
 - `signoff run signoff/offset_core.toml` reports no DRC violation in the kit's KLayout deck (density and antenna rules are not run by it), an LVS match of 120 devices and 17 ports, and catches the planted layout fault (one unit of the comparator's ABBA pair on the wrong input).
-- The receiver benches simulate the netlist that signoff extracts from this layout (capacitance only, 3.0 pF of wiring capacitance in all), with parallel fingers joined and couplings under 1 fF grounded at both ends by scripts/reduce_extracted.tcl; see doc/design_notes.md, "Extracted core four times slower to simulate".
+- The receiver benches simulate the netlist that signoff extracts from this layout (capacitance only, 3.0 pF of wiring capacitance in all), with parallel fingers joined and couplings under 0.1 fF grounded at both ends by scripts/reduce_extracted.tcl; see doc/design_notes.md, "Extracted core four times slower to simulate".
 
 ## Not yet characterised
 
