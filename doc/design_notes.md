@@ -107,7 +107,7 @@ What failed: with the drawn core in the receiver benches, the nominal trim run a
 
 Cause: Magic extracts every gate finger as a device of its own. The 120 devices of the schematic became 362 PSP instances, 195 of them unit fingers of the trim DAC, and ngspice evaluates each instance at every Newton iteration.
 
-Fix: scripts/reduce_extracted.tcl joins fingers in parallel (same model, gate, bulk, length and finger width, the same channel nets in either order) into one device with ng fingers, adding w, ng and the junction areas and perimeters, and leaves out the 28 dummies whose four terminals are all on one net. On the dac deck at typ this gave 8.5 s and the same range, both steps and the same step to four digits (16.93, 17.24, 0.2691 mV); the nominal trim run then took 99 s wall. The rx run, whose 2.45 GHz carrier sets about 40,000 steps a microsecond, still took about 14 CPU-minutes a run at typ. A 3 us cut of it (1.5 us of carrier) took 5 min 12 s with the merged netlist; grounding the couplings under 0.1 fF at both ends took 4 min 13 s, under 1 fF 4 min 0 s, and KLU in place of the default solver 4 min 19 s, all with the same power to five digits and the same number of steps within 0.3%. The script therefore also grounds small couplings at both ends, which keeps each net's total capacitance; every other capacitor, resistor and net of the extraction is kept. The first whole CI runs with the core (1e583f6 and 795d0b2) grounded those under 1 fF (918 of them). That moved the nominal typ trim run's untrimmed offset from -1.408 mV (every coupling kept) to -1.478 mV, as the comparator's nodes carry only 17 to 33 fF and couplings between two switching nets matter there; grounding only those under 0.1 fF (641 of them) gave -1.382 mV, for 5% more CPU time on the rx cut, so 0.1 fF is the limit from 16ff1a3 on (runs of copies of the nominal typ trim folder with each netlist, read by scripts/residual.tcl). The receiver configuration takes this netlist through `extracted`. The machine's speed varied by about 20% between these runs (the same dac deck took 8.4 s and 10.0 s), so only times of runs made side by side are compared.
+Fix: scripts/reduce_extracted.tcl joins fingers in parallel (same model, gate, bulk, length and finger width, the same channel nets in either order) into one device with ng fingers, adding w, ng and the junction areas and perimeters, and leaves out the 28 dummies whose four terminals are all on one net. On the dac deck at typ this gave 8.5 s and the same range, both steps and the same step to four digits (16.93, 17.24, 0.2691 mV); the nominal trim run then took 99 s wall. The rx run, whose 2.45 GHz carrier sets about 40,000 steps a microsecond, still took about 14 CPU-minutes a run at typ. A 3 us cut of it (1.5 us of carrier) took 5 min 12 s with the merged netlist; grounding the couplings under 0.1 fF at both ends took 4 min 13 s, under 1 fF 4 min 0 s, and KLU in place of the default solver 4 min 19 s, all with the same power to five digits and the same number of steps within 0.3%. The script therefore also grounds small couplings at both ends, which keeps each net's total capacitance; every other capacitor, resistor and net of the extraction is kept. The first whole CI runs with the core (1e583f6 and 795d0b2) grounded those under 1 fF (918 of them). That moved the nominal typ trim run's untrimmed offset from -1.408 mV (every coupling kept) to -1.478 mV, as the comparator's nodes carry only 17 to 33 fF and couplings between two switching nets matter there; grounding only those under 0.1 fF (641 of them) gave -1.382 mV, for 5% more CPU time on the rx cut, so 0.1 fF is the limit now (runs of copies of the nominal typ trim folder with each netlist, read by scripts/residual.tcl). The receiver configuration takes this netlist through `extracted`. The machine's speed varied by about 20% between these runs (the same dac deck took 8.4 s and 10.0 s), so only times of runs made side by side are compared.
 
 The nominal trim at typ found a different code on the two netlists (+164.6 uV residual per finger, -100.5 uV merged, 265 uV apart, one step): the extracted core's offset at that corner lies within about 30 uV of a rounding boundary of the search, so rounding differences in the solver decide the last bit. Both lie within the 250 uV row.
 
