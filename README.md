@@ -16,7 +16,7 @@ cistern-wake is a 2.45 GHz on-off-keyed wake-up receiver, delivered as hard IP f
 
 ## Results
 
-The offset core (detector pair, baseband, trim DAC and comparator) is drawn, and every bench simulates the netlist extracted from its layout (capacitance only, with parallel fingers merged and couplings under 0.1 fF grounded; see below). The RIC and the RF stage are not drawn: they are simulated from their schematics with junction areas and estimated wire loads, and so are the kit buffers and the wires between the core and the trim logic, which is co-simulated through d_cosim. signoff's table says "met on the schematic" for every row for that reason, as not every cell is extracted. The real-number model is not built yet. Each figure comes from `signoff run signoff/cistern_wake.toml` in the whole CI run of 2026-12-24 on a clean clone of 795d0b2 (core extracted), and the bench and corner are named beside it.
+The offset core (detector pair, baseband, trim DAC and comparator) is drawn, and every bench simulates the netlist extracted from its layout (capacitance only, with parallel fingers merged and couplings under 0.1 fF grounded; see below). The RIC and the RF stage are not drawn: they are simulated from their schematics with junction areas and estimated wire loads, and so are the kit buffers and the wires between the core and the trim logic, which is co-simulated through d_cosim. signoff's table says "met on the schematic" for every row for that reason, as not every cell is extracted. The real-number model is not built yet. Each figure comes from `signoff run signoff/cistern_wake.toml` in the whole CI run of 2026-12-24 on a clean clone of 43e10c4 (core extracted), and the bench and corner are named beside it.
 
 | Figure | Value | Row limit | Bench and corner |
 |---|---|---|---|
@@ -25,19 +25,19 @@ The offset core (detector pair, baseband, trim DAC and comparator) is drawn, and
 | Bit errors at -46 dBm (stretch) | 0 at every corner | 0 | rx, typ, slow_cold, fast_hot |
 | Bit errors at -40 dBm with a 5 mV supply step | 0 | 0 (own row) | rx, typ |
 | Receive power at -40 dBm | 1.595 mW (0.970 at slow_cold, 2.553 at fast_hot) | at most 3 mW at typ | rx |
-| RF gain into the detector at 2.45 GHz | 25.94 to 26.05 dB, spread 0.11 dB | spread at most 2.5 dB | rf, three corners |
+| RF gain into the detector at 2.45 GHz | 25.94 to 26.06 dB, spread 0.11 dB | spread at most 2.5 dB | rf, three corners |
 | S11 at 2.45 GHz | -19.3 dB worst (fast_hot) | at most -8 dB | rf |
 | Stability factor mu, 0.1 to 10 GHz | 1.075 least (slow_cold) | at least 1 | rf |
 | RIC settling after en or a supply ramp | 1.15 us worst (slow_cold, ramp) | at most 5 us | start |
 | Enable to trim done, detectors settled | 13.69 us at every corner | at most 20 us | trim |
-| Residual offset after trim, nominal | 137.5, 166.6 and 72.0 uV (typ, slow_cold, fast_hot) | at most 250 uV | trim |
-| Residual offset after trim, mismatch samples | at most 174.0 uV in the 58 of 60 runs that finished (139.7 typ, 174.0 slow_cold, 166.7 fast_hot) | at most 250 uV | trim, 20 samples a corner |
+| Residual offset after trim, nominal | 36.3, 13.3 and 143.3 uV (typ, slow_cold, fast_hot) | at most 250 uV | trim |
+| Residual offset after trim, mismatch samples | at most 166.9 uV in all 60 runs (166.9 typ, 142.4 slow_cold, 164.3 fast_hot) | at most 250 uV | trim, 20 samples a corner |
 | Trim range, lesser direction | 16.93 mV (17.28 slow_cold, 17.93 fast_hot) | at least 16 mV at typ | dac |
 | DAC step at the detector output | 0.269 mV (0.275, 0.284) | plan: at most 0.31 mV | dac |
 | RIC loop gain, highest from 1 kHz to 10 GHz | -6.1 dB (-6.0 slow_cold, -5.7 fast_hot), positive feedback below unity | at most -3 dB (own row) | ric_loop |
 | Offset core: DRC, LVS | no DRC violation, LVS match of 120 devices and 17 ports, planted layout fault caught | signoff PASS | `signoff run signoff/offset_core.toml` |
 
-Two of the 60 mismatch runs of the trim bench (typ samples 5 and 10) stopped in ngspice with "timestep too small" at a clock edge, so residual_offset has no value for them and is not signed off yet. The stop is a Newton attempt that diverges and is then retried from its own NaN iterate; tests/cases/edge_stop.sp reproduces it with the comparator alone, and doc/design_notes.md records the trace and every change tried. With the drawn core the untrimmed offset has a mean of about -2 mV (see the datasheet), which the trim removes. The figures on the schematic before the core was drawn (27.5 dB of gain, at most 142.5 uV of residual) are in the earlier commits' README; doc/design_notes.md says what the layout changed and why. The offset path at five crossings of the specification's ranges is in doc/crossings.md (schematic), and the untrimmed offset over the mismatch samples is in the datasheet.
+All 60 mismatch runs of the trim bench finished, so residual_offset is met in every sample with the core extracted. The simulator stop at a clock edge is not removed, only absent from these 60 runs: two of them stopped in the run of 795d0b2, whose netlist grounded couplings under 1 fF, and one of the 60 runs of a second draw (seed 7) on that netlist; the same second draw on this netlist finished all 60 (doc/design_notes.md). The stop is a Newton attempt that diverges and is then retried from its own NaN iterate; tests/cases/edge_stop.sp reproduces it with the comparator alone, and doc/design_notes.md records the trace and every change tried. With the drawn core the untrimmed offset has a mean of -1.0 to -2.2 mV (see the datasheet), which the trim removes. The figures on the schematic before the core was drawn (27.5 dB of gain, at most 142.5 uV of residual) are in the earlier commits' README; doc/design_notes.md says what the layout changed and why. The offset path at five crossings of the specification's ranges is in doc/crossings.md (schematic), and the untrimmed offset over the mismatch samples is in the datasheet.
 
 Rows that are not met or not built yet are listed in signoff/pending, which CI prints.
 
@@ -85,19 +85,19 @@ signoff sim signoff/cistern_wake.toml trim --corner typ --samples 0
 
 ## CPU time
 
-Single-thread CPU time of one run at the typical corner, with the offset core extracted: each deck of the whole CI run of 795d0b2 (run.sp and cells.spice from its run folder) was run again by hand with `ngspice -b` and its user time read from /usr/bin/time, five of them side by side with three trim runs of another draw beside them; ric_loop was timed through `signoff sim` (it simulates only the RIC and the RF stage), and logic, which simulates no transistor, was not timed again. The budgets are the plan's (cistern-wake architecture, section Budgets).
+Single-thread CPU time of one run at the typical corner, with the offset core extracted: each deck of the whole CI run of 43e10c4 (run.sp and cells.spice from its run folder) was run again by hand with `ngspice -b` and its user time read from /usr/bin/time, five of them side by side with three trim runs of another draw beside them; ric_loop was timed through `signoff sim` (it simulates only the RIC and the RF stage), and logic, which simulates no transistor, was not timed again. The budgets are the plan's (cistern-wake architecture, section Budgets).
 
 | Bench | CPU time, core extracted | On the schematic, before the core was drawn | Budget |
 |---|---|---|---|
-| rf | 1.9 s | 1.3 s | 2 min |
-| start | 8.4 s | 2.3 s | 2 min |
+| rf | 1.2 s | 1.3 s | 2 min |
+| start | 9.1 s | 2.3 s | 2 min |
 | dac | 6.8 s | 6.5 s | 2 min |
 | logic | not timed again | under 1 s | 2 min |
 | ric_loop | 1.6 s | 1.5 s | 2 min |
-| trim | 69.7 s | 53.7 s | 1 min |
-| rx | 474 s | 346 s | 12 min |
+| trim | 71.9 s | 53.7 s | 1 min |
+| rx | 502 s | 346 s | 12 min |
 
-The trim run is over the plan's one minute by 16% with the extracted core; the whole CI run stays within its limits. rf and start now load the RF stage with the whole extracted core, where before they used the detector pair alone. The whole `.ci/run` on a clean clone of 795d0b2 took 24 min 18 s on 8 cores and 135.1 CPU-minutes user time, as `time` printed it, and printed 196 passed, 0 failed, with SIGNOFF OPEN for the receiver and SIGNOFF PASS for the offset core. The run of the commit before it (1e583f6, before the detector outputs got guarded trunks) took 25 min 23 s and 139.7 CPU-minutes. Before the core was drawn, the run of 97122bb took 21 minutes (124.8 CPU-minutes). doc/design_notes.md records how the trim run came within its budget on the schematic and how the extracted core was brought back near it.
+The trim run is over the plan's one minute by 20% with the extracted core; the whole CI run stays within its limits. rf and start now load the RF stage with the whole extracted core, where before they used the detector pair alone. The whole `.ci/run` on a clean clone of 43e10c4 took 28 min 6 s on 8 cores and 160.5 CPU-minutes user time, as `time` printed it; it printed 195 passed and 1 failed, the one failure being signoff's demand to remove the residual_offset pending row, as every sample met the row (the next commit removed it). The runs of 795d0b2 and 1e583f6, whose netlists grounded couplings under 1 fF, took 24 min 18 s (135.1 CPU-minutes) and 25 min 23 s (139.7 CPU-minutes). The same deck times here varied by up to 20% from run to run on this machine, so the 28 minutes leave little room under CI's 30. Before the core was drawn, the run of 97122bb took 21 minutes (124.8 CPU-minutes). doc/design_notes.md records how the trim run came within its budget on the schematic and how the extracted core was brought back near it.
 
 ## Files
 

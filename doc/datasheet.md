@@ -35,11 +35,11 @@ The full threshold holds for offsets up to 16 mV less thr steps, because code pl
 
 ## Characteristics
 
-Figures come from `signoff run signoff/cistern_wake.toml` in the whole CI run of 2026-12-24 on a clean clone of 795d0b2, with the offset core extracted and the RIC and RF stage from their schematics. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs).
+Figures come from `signoff run signoff/cistern_wake.toml` in the whole CI run of 2026-12-24 on a clean clone of 43e10c4, with the offset core extracted and the RIC and RF stage from their schematics. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs).
 
 | Figure | typ | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| RF gain into the detector gate at 2.45 GHz (dB) | 26.05 | 25.94 | 25.98 | spread at most 2.5 | rf |
+| RF gain into the detector gate at 2.45 GHz (dB) | 26.06 | 25.94 | 25.99 | spread at most 2.5 | rf |
 | S11 at 2.45 GHz (dB) | -20.9 | -21.4 | -19.3 | at most -8 | rf |
 | Stability factor mu, least over 0.1 to 10 GHz | 1.084 | 1.075 | 1.092 | at least 1 | rf |
 | RF stage current settled within 2% after en (us) | 0.24 | 0.34 | 0.18 | at most 5 | start |
@@ -47,15 +47,15 @@ Figures come from `signoff run signoff/cistern_wake.toml` in the whole CI run of
 | Trim range, lesser direction (mV) | 16.93 | 17.28 | 17.93 | at least 16 at typ | dac |
 | DAC step referred to the detector output (mV) | 0.269 | 0.275 | 0.284 | design budget 0.31 | dac |
 | Enable to trim done, detectors settled (us) | 13.69 | 13.69 | 13.69 | at most 20 | trim |
-| Residual offset after trim, nominal (uV) | 137.5 | 166.6 | 72.0 | at most 250 | trim |
-| Residual offset, worst of the finished mismatch samples (uV) | 139.7 | 174.0 | 166.7 | at most 250 | trim, 20 samples |
+| Residual offset after trim, nominal (uV) | 36.3 | 13.3 | 143.3 | at most 250 | trim |
+| Residual offset, worst of the mismatch samples (uV) | 166.9 | 142.4 | 164.3 | at most 250 | trim, 20 samples |
 | Bit errors in 101100 at -40 dBm | 0 | 0 | 0 | 0 | rx |
 | Bit errors in 101100 at -46 dBm | 0 | 0 | 0 | stretch | rx |
 | Receive power at -40 dBm (mW) | 1.595 | 0.970 | 2.553 | at most 3 at typ | rx |
 
-At typical the pattern is also received with no error at -44 dBm, and at -40 dBm with a 5 mV supply step during the pattern. Of the 60 mismatch runs of the trim bench, 2 stopped in the simulator at a clock edge and gave no figure (typ samples 5 and 10; see doc/design_notes.md), so the residual offset over samples covers the 58 that finished.
+At typical the pattern is also received with no error at -44 dBm, and at -40 dBm with a 5 mV supply step during the pattern. All 60 mismatch runs of the trim bench gave a figure. The simulator stop at a clock edge (doc/design_notes.md) did not occur in them, but it did in 2 of 60 runs of the earlier netlist that grounded couplings under 1 fF and in 1 of 60 runs of a second draw on that netlist.
 
-On the schematic, before the core was drawn (whole CI run of 97122bb), the gain was 27.47 to 27.57 dB and the finished mismatch samples stayed within 142.5 uV. The drawn core's wiring adds capacitance to the tank and its gate node, which costs 1.5 dB of gain (doc/design_notes.md, "RF gain fell with the drawn core"), and its comparator wiring is not symmetric, which gives the untrimmed offset a mean of about -2 mV (below).
+On the schematic, before the core was drawn (whole CI run of 97122bb), the gain was 27.47 to 27.57 dB and the finished mismatch samples stayed within 142.5 uV. The drawn core's wiring adds capacitance to the tank and its gate node, which costs 1.5 dB of gain (doc/design_notes.md, "RF gain fell with the drawn core"), and its comparator wiring is not symmetric, which gives the untrimmed offset a mean of -1.0 to -2.2 mV (below).
 
 The gain over six more crossings of process, supply, temperature and passives is listed in doc/crossings.md, from the schematic. It lies between 26.85 and 27.83 dB there.
 
@@ -65,21 +65,21 @@ The start-up sense branch of the RIC (Xsu and Xsk) keeps drawing 4 to 7 uA after
 
 `make mc SEEDS=20` runs the 20 fixed-seed mismatch samples of sign-off at each corner (the trim bench) and the DAC line at the same corner (the dac bench, nominal), and scripts/mc.tcl reads them. The untrimmed offset is referred to the detector output at code 64, from the found code and the residual of the same run: offset = residual - (code - 64) x step.
 
-With the core extracted, the figures below were read by scripts/mc.tcl from the trim and dac run folders of the whole CI run of 795d0b2 (the same fixed-seed samples that make mc runs; make mc itself was not run again on this netlist).
+With the core extracted, the figures below were read by scripts/mc.tcl from the trim and dac run folders of the whole CI run of 43e10c4 (the same fixed-seed samples that make mc runs; make mc itself was not run again on this netlist).
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| Untrimmed offset, mean (uV) | -2404 | -1905 | -2239 |
-| Untrimmed offset, sigma (uV) | 1442 | 1774 | 1575 |
-| Untrimmed offset, largest (uV) | 5446 | 5397 | 5467 |
-| Found code, mean and sigma | 72.9, 5.2 | 70.9, 6.3 | 71.8, 5.7 |
-| Residual after trim, largest (uV) | 139.7 | 174.0 | 166.7 |
+| Untrimmed offset, mean (uV) | -2008 | -1749 | -2167 |
+| Untrimmed offset, sigma (uV) | 1658 | 1806 | 1576 |
+| Untrimmed offset, largest (uV) | 5371 | 5285 | 5404 |
+| Found code, mean and sigma | 71.5, 6.2 | 70.3, 6.5 | 71.6, 5.5 |
+| Residual after trim, largest (uV) | 166.9 | 142.4 | 164.3 |
 | Codes to spare after 15 thr steps, least | 28 | 29 | 29 |
-| Samples that stopped in the simulator | 2 | 0 | 0 |
+| Samples that stopped in the simulator | 0 | 0 | 0 |
 
-A second draw of 20 samples a corner (seed 7, `signoff sim ... trim --samples 20 --seed 7` on the same netlist, outside CI) gave a residual of at most 215.6 uV (typ), 194.2 uV (slow_cold) and 196.3 uV (fast_hot), with one slow_cold run stopped in the simulator, and untrimmed offset means of -1.40, -1.18 and -1.60 mV with sigmas of 1.42, 1.58 and 1.36 mV. The residual over samples spreads wider than the half step that a search finding the nearest code would leave: its sigma is 82 to 107 uV over the two draws against 78 to 82 uV (the step over the square root of 12) for a uniform spread over one step.
+A second draw of 20 samples a corner (seed 7, `signoff sim ... trim --corner C --samples 20 --seed 7` in the clean clone of 43e10c4, outside CI) finished all 60 runs with a residual of at most 178.2 uV (typ), 175.4 uV (slow_cold) and 148.9 uV (fast_hot), and untrimmed offset means of -1.30, -1.03 and -1.53 mV with sigmas of 1.43, 1.56 and 1.37 mV. The residual over samples spreads a little wider than a search that always finds the nearest code would leave: its sigma is 78 to 94 uV over the two draws against 78 to 82 uV (the step over the square root of 12) for a uniform spread over one step.
 
-The range covers every sample's untrimmed offset with 28 codes to spare beyond the largest thr word. The mean of about -2 mV is systematic and comes from the layout: on the schematic the mean was within 0.5 mV (table below). The comparator's wiring is not symmetric: in the extraction its node x2 carries 22.1 fF against 17.7 fF on x1, and op 29.1 fF against 30.8 fF on on. Adding the two differences to x1 and op in the nominal typ trim run moved its untrimmed offset from -1.48 mV (code 70) to +0.26 mV (code 63). The trim removes the offset, at the cost of about 8 of the range's codes; drawing the comparator's inner nets as mirror images is the repair, which is not done yet (doc/design_notes.md, "Systematic offset of the drawn core").
+The range covers every sample's untrimmed offset with 28 codes to spare beyond the largest thr word. The mean, -1.0 to -2.2 mV over the corners of the two draws and -1.38 mV in the nominal run at typ, is systematic and comes from the layout: on the schematic the mean was within 0.5 mV (table below). The comparator's wiring is not symmetric: in the extraction its node x2 carries 22.1 fF against 17.7 fF on x1, and op 29.1 fF against 30.8 fF on on. Adding the two differences to x1 and op in the nominal typ trim run of 795d0b2's netlist (couplings under 1 fF grounded) moved its untrimmed offset from -1.48 mV (code 70) to +0.26 mV (code 63). The trim removes the offset, at the cost of about 8 of the range's codes; drawing the comparator's inner nets as mirror images is the repair, which is not done yet (doc/design_notes.md, "Systematic offset of the drawn core").
 
 On the schematic (make mc of 2026-12-24, with kit buffers at the logic's clk and dec inputs that were withdrawn afterwards because they moved a simulator stop into the slow_cold rx run):
 
@@ -106,7 +106,7 @@ The offset core (detector pair, baseband stage, trim DAC and comparator with its
 
 ## Not yet characterised
 
-- Residual offset in the mismatch samples whose trim runs stop in the simulator (2 of 60 in the whole CI run of 795d0b2).
+- Residual offset in any mismatch sample whose trim run stops in the simulator; none of the 120 runs on this netlist stopped, but the cause is not removed (doc/design_notes.md, "Mismatch runs stop at a clock edge").
 - Noise of the clocked path and the noise-limited sensitivity, which will be estimates from .noise.
 - The temperature change after which en must be cycled to trim again. The DAC step follows n U_T while a threshold offset does not, so a trim made at one temperature drifts as the chip warms. This figure will come from runs that hold the code found at 27 C at other temperatures.
 - The RIC and the RF stage are not drawn, so their part of every figure is from their schematics.

@@ -90,10 +90,12 @@ Counts of stopped trim runs (mismatch samples):
 | whole CI run of cd8ddb9 | 1 of 20 | 0 of 20 | 4 of 20 |
 | second draw, seed 7, 20 samples a corner, outside CI | 1 of 20 | 2 of 20 | 3 of 20 |
 | whole CI run of 1e583f6, core extracted | 0 of 20 | 1 of 20 (sample 6) | 0 of 20 |
-| whole CI run of 795d0b2, core extracted | 2 of 20 (samples 5 and 10) | 0 of 20 | 0 of 20 |
-| second draw, seed 7, core extracted (795d0b2), outside CI | 0 of 20 | 1 of 20 (sample 70018) | 0 of 20 |
+| whole CI run of 795d0b2, core extracted, couplings under 1 fF grounded | 2 of 20 (samples 5 and 10) | 0 of 20 | 0 of 20 |
+| whole CI run of 43e10c4, core extracted, couplings under 0.1 fF grounded | 0 of 20 | 0 of 20 | 0 of 20 |
+| second draw, seed 7, core extracted (43e10c4), outside CI | 0 of 20 | 0 of 20 | 0 of 20 |
+| second draw, seed 7, core extracted, couplings under 1 fF grounded (795d0b2), outside CI | 0 of 20 | 1 of 20 (sample 70018) | 0 of 20 |
 
-In the second draw the runs that finished gave at most 154.5 uV (typ, 19 runs), 162.2 uV (slow_cold, 18) and 135.6 uV (fast_hot, 17), all from the schematic. The same draw on the extracted core (`signoff sim signoff/cistern_wake.toml trim --corner C --samples 20 --seed 7 -j 2` in the clean clone of 795d0b2) gave at most 215.6 uV (typ, 20 runs), 194.2 uV (slow_cold, 19) and 196.3 uV (fast_hot, 20), with a residual sigma of 90 to 107 uV over the samples, above the 78 to 82 uV (the step over the square root of 12) of a search that always finds the nearest code. residual_offset therefore stays pending with this reason and the frozen case. Earlier settings tried on the full trim bench, before the mechanism was known:
+In the second draw the runs that finished gave at most 154.5 uV (typ, 19 runs), 162.2 uV (slow_cold, 18) and 135.6 uV (fast_hot, 17), all from the schematic. The same draw on the extracted core (`signoff sim signoff/cistern_wake.toml trim --corner C --samples 20 --seed 7 -j 2` in the clean clone of 795d0b2) gave at most 215.6 uV (typ, 20 runs), 194.2 uV (slow_cold, 19) and 196.3 uV (fast_hot, 20), with a residual sigma of 90 to 107 uV over the samples, above the 78 to 82 uV (the step over the square root of 12) of a search that always finds the nearest code. With couplings under 0.1 fF grounded instead (43e10c4), the whole CI run and the same second draw finished all 120 runs, within 166.9 uV in CI and 178.2, 175.4 and 148.9 uV in the draw (residual sigma 78 to 94 uV), so residual_offset is met and left the pending list. The mechanism is not removed: the stop depends on the exact time points around a decision, and another netlist or bench may meet it again; tests/cases/edge_stop.sp and make edge-stress keep it reproducible. Earlier settings tried on the full trim bench, before the mechanism was known:
 
 - itl4 = 40, gmin = 1e-11, abstol = 1e-11 and 1e-10, vntol = 1e-5 and the code models' input limiting opened up (convstep and convabsstep 10) all left the nominal slow_cold run stopping at 23.501 us. A largest step of 4 ns instead of 5 ns let it finish, so the bench takes 4 ns, but that only moved the attempts.
 - XSPICE's truncation tolerance back at 7 let it finish too but misread the flip (hysteresis 94 uV).
