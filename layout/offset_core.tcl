@@ -3,9 +3,9 @@
 # Run by make core-layout: magic -dnull -noconsole -rcfile <kit magicrc> layout/offset_core.tcl
 # Writes build/core/offset_core.gds. The core is fifteen device rows (eight of them the
 # DAC array) of the kit's generators (sg13g2::sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim)
-# and the kit's and2 cell, each row with its substrate or well tie along its length. Every device terminal rises or falls on
-# Metal2 to a Metal3 track in the channel beside its row; nets that reach more than one
-# channel, and the ports, get a Metal4 trunk. The matching that the core needs is in the
+# and the kit's and2 cell, each row with its substrate or well tie along its length.
+# Every device terminal rises or falls on Metal2 to a Metal3 track in the channel beside
+# its row; nets that reach more than one channel, and the ports, get a Metal4 trunk. The matching that the core needs is in the
 # row lists below: which unit sits where, and the dummies at the ends.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -397,7 +397,7 @@ set top_channel [list $row_count lo]
 # between the comparator's x1 and x2 trunks det_sig took 2.15 fF from x1 alone,
 # which swings the full supply every clock
 set quiet {det_sig det_ref}
-set others [lsort [lmap net [dict keys $groups_of] {expr {$net in $quiet ? [continue] : $net}}]]
+set others [lsort [lmap net [dict keys $groups_of] {if {$net in $quiet} continue; set net}]]
 foreach net [concat $quiet $others] {
     set keys [dict get $groups_of $net]
     if {[llength $keys] < 2 && $net ni $ports} continue

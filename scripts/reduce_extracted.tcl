@@ -29,7 +29,7 @@
 #
 # The result keeps all of Magic's capacitance and the same nets.
 
-namespace eval merge {
+namespace eval reduce {
     # couplings below this are grounded at both ends
     variable coupling_limit 1e-16
     variable ground vss
@@ -37,10 +37,10 @@ namespace eval merge {
 }
 
 # Read a SPICE number with an optional scale suffix; fail on anything else
-proc merge::number {text} {
+proc reduce::number {text} {
     variable scale
     if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} $text -> value suffix]} {
-        error "merge: not a number: $text"
+        error "reduce: not a number: $text"
     }
     if {$suffix eq ""} {
         return [expr {double($value)}]
@@ -53,10 +53,9 @@ proc merge::number {text} {
 }
 
 # Merge the lines of one netlist; returns the new lines and the counts
-proc merge::lines {lines} {
+proc reduce::lines {lines} {
     set out {}
     set groups [dict create]
-    set order {}
     variable coupling_limit
     variable ground
     set devices 0
@@ -67,10 +66,10 @@ proc merge::lines {lines} {
         if {[regexp -nocase {^c\S*\s} $line]} {
             set words [regexp -all -inline {\S+} $line]
             if {[llength $words] != 4} {
-                error "merge: unread capacitor: $line"
+                error "reduce: unread capacitor: $line"
             }
             lassign $words name a b value
-            set value [merge::number $value]
+            set value [reduce::number $value]
             if {$value < $coupling_limit && $a ne $ground && $b ne $ground && $a ne $b} {
                 foreach net [list $a $b] {
                     if {![dict exists $grounded $net]} {
@@ -100,13 +99,13 @@ proc merge::lines {lines} {
         set params [dict create ng 1]
         foreach word [lrange $words 6 end] {
             if {![regexp {^([a-z_]+)=(\S+)$} $word -> key value]} {
-                error "merge: unread parameter '$word' in: $line"
+                error "reduce: unread parameter '$word' in: $line"
             }
             dict set params $key $value
         }
         foreach key {w l} {
             if {![dict exists $params $key]} {
-                error "merge: no $key in: $line"
+                error "reduce: no $key in: $line"
             }
         }
         incr devices
@@ -115,8 +114,8 @@ proc merge::lines {lines} {
             incr dropped
             continue
         }
-        set ng [merge::number [dict get $params ng]]
-        set finger [expr {[merge::number [dict get $params w]] / $ng}]
+        set ng [reduce::number [dict get $params ng]]
+        set finger [expr {[reduce::number [dict get $params w]] / $ng}]
         set fixed {}
         dict for {key value} $params {
             if {$key ni {w ng as ad ps pd}} {
@@ -130,11 +129,11 @@ proc merge::lines {lines} {
             lappend out [list device $key]
         }
         set group [dict get $groups $key]
-        dict set group w [expr {[dict get $group w] + [merge::number [dict get $params w]]}]
+        dict set group w [expr {[dict get $group w] + [reduce::number [dict get $params w]]}]
         dict set group ng [expr {[dict get $group ng] + round($ng)}]
         foreach area {as ad ps pd} {
             if {[dict exists $params $area]} {
-                set value [merge::number [dict get $params $area]]
+                set value [reduce::number [dict get $params $area]]
                 # a finger drawn the other way round gives its source to the merged drain
                 if {$d ne [dict get $group d]} {
                     set area [string map {as ad ad as ps pd pd ps} $area]
@@ -173,12 +172,12 @@ proc merge::lines {lines} {
         lappend lines $text
     }
     if {$lumped > 0 && [lsearch -exact -index 0 $out grounded] < 0} {
-        error "merge: no .ends to close the grounded capacitors"
+        error "reduce: no .ends to close the grounded capacitors"
     }
     list $lines $devices [dict size $groups] $dropped $lumped
 }
 
-proc merge::main {argv} {
+proc reduce::main {argv} {
     if {[llength $argv] != 2} {
         error "usage: tclsh scripts/reduce_extracted.tcl IN.spice OUT.spice"
     }
@@ -187,24 +186,27 @@ proc merge::main {argv} {
     set text [read $channel]
     close $channel
     if {[regexp {\n\+} "\n$text"]} {
-        error "merge: $input has continuation lines, which this script does not read"
+        error "reduce: $input has continuation lines, which this script does not read"
     }
     if {![regexp -nocase {\.subckt\s} $text] || ![regexp -nocase {\.ends} $text]} {
-        error "merge: $input holds no subcircuit"
+        error "reduce: $input holds no subcircuit"
     }
-    lassign [merge::lines [split [string trimright $text \n] \n]] lines devices merged dropped lumped
+    if {[regexp -all -nocase -line {^\.subckt\s} $text] > 1} {
+        error "reduce: $input holds more than one subcircuit, and the grounded capacitors go into the first"
+    }
+    lassign [reduce::lines [split [string trimright $text \n] \n]] lines devices merged dropped lumped
     if {$devices == 0} {
-        error "merge: $input holds no sg13_lv transistor"
+        error "reduce: $input holds no sg13_lv transistor"
     }
     set channel [open $output w]
-    puts $channel "* Written by scripts/reduce_extracted.tcl from $input: parallel fingers merged, couplings under [format %g [expr {$merge::coupling_limit * 1e15}]] fF grounded"
+    puts $channel "* Written by scripts/reduce_extracted.tcl from $input: parallel fingers merged, couplings under [format %g [expr {$reduce::coupling_limit * 1e15}]] fF grounded"
     puts $channel [join $lines \n]
     close $channel
-    puts "merge: $devices transistors in $input; $dropped dummies with all terminals on one net left out, $merged after merging parallel fingers; $lumped couplings under [format %g [expr {$merge::coupling_limit * 1e15}]] fF grounded"
+    puts "reduce: $devices transistors in $input; $dropped dummies with all terminals on one net left out, $merged after merging parallel fingers; $lumped couplings under [format %g [expr {$reduce::coupling_limit * 1e15}]] fF grounded"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {merge::main $argv} message]} {
+    if {[catch {reduce::main $argv} message]} {
         puts stderr $message
         exit 1
     }

@@ -43,19 +43,19 @@ proc devices {lines} {
 proc param {words key} {
     foreach word $words {
         if {[regexp "^$key=(\\S+)$" $word -> value]} {
-            return [format %.4g [merge::number $value]]
+            return [format %.4g [reduce::number $value]]
         }
     }
     error "no $key"
 }
 
 test number-suffixes {scale suffixes read as SPICE reads them} -body {
-    lmap text {0.8u 1.5p 2meg 3e-6 4 7M 2f} {format %.4g [merge::number $text]}
+    lmap text {0.8u 1.5p 2meg 3e-6 4 7M 2f} {format %.4g [reduce::number $text]}
 } -result {8e-07 1.5e-12 2e+06 3e-06 4 0.007 2e-15}
 
 test number-garbled {a garbled number fails} -body {
-    merge::number 0.8uu
-} -returnCodes error -match glob -result {merge: not a number*}
+    reduce::number 0.8uu
+} -returnCodes error -match glob -result {reduce: not a number*}
 
 test parallel-pair {two fingers on the same nets become one device with twice the width} -body {
     lassign [run_merge pair ".subckt c a g s vss\nX0 a g s vss sg13_lv_nmos ad=0.2p pd=1.2u as=0.3p ps=1.4u w=0.8u l=8u pre_layout=0\nX1 a g s vss sg13_lv_nmos ad=0.2p pd=1.2u as=0.3p ps=1.4u w=0.8u l=8u pre_layout=0\nC0 a s 1e-15\n.ends\n"] code message lines
@@ -138,6 +138,11 @@ test coupling-limit-edge {a coupling of exactly 0.1 fF stays, one just under it 
 test garbled-capacitor {a capacitor line with an extra word fails} -body {
     lassign [run_merge badcap ".subckt c a b vss\nC0 a b 1f m=2\nX0 a b vss vss sg13_lv_nmos w=1u l=1u\n.ends\n"] code message lines
     list $code [string match "*unread capacitor*" $message] [llength $lines]
+} -result {1 1 0}
+
+test two-subcircuits {a file with two subcircuits fails, as the grounded capacitors would all go into the first} -body {
+    lassign [run_merge two ".subckt c a vss\nX0 a a vss vss sg13_lv_nmos w=1u l=1u\n.ends\n.subckt d a vss\nC0 a vss 1f\n.ends\n"] code message lines
+    list $code [string match "*more than one subcircuit*" $message] [llength $lines]
 } -result {1 1 0}
 
 cleanupTests
