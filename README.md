@@ -97,7 +97,7 @@ Single-thread CPU time of one run at the typical corner, with the offset core ex
 | trim | 71.9 s | 53.7 s | 1 min |
 | rx | 502 s | 346 s | 12 min |
 
-The trim run is over the plan's one minute by 20% with the extracted core; the whole CI run stays within its limits. rf and start now load the RF stage with the whole extracted core, where before they used the detector pair alone. The whole `.ci/run` on a clean clone of 43e10c4 took 28 min 6 s on 8 cores and 160.5 CPU-minutes user time, as `time` printed it; it printed 195 passed and 1 failed, the one failure being signoff's demand to remove the residual_offset pending row, as every sample met the row (the next commit removed it). The run of 772b81d, the commit after it, which removed that row and changed only text, printed 196 passed, 0 failed and the same figures in 26 min 50 s (151.5 CPU-minutes). The runs of 795d0b2 and 1e583f6, whose netlists grounded couplings under 1 fF, took 24 min 18 s (135.1 CPU-minutes) and 25 min 23 s (139.7 CPU-minutes). The same deck times here varied by up to 20% from run to run on this machine, so the 28 minutes leave little room under CI's 30. Before the core was drawn, the run of 97122bb took 21 minutes (124.8 CPU-minutes). doc/design_notes.md records how the trim run came within its budget on the schematic and how the extracted core was brought back near it.
+The trim run is over the plan's one minute by 20% with the extracted core; the whole CI run stays within its limits. rf and start now load the RF stage with the whole extracted core, where before they used the detector pair alone. The whole `.ci/run` on a clean clone of 43e10c4 took 28 min 6 s on 8 cores and 160.5 CPU-minutes user time, as `time` printed it; it printed 195 passed and 1 failed, the one failure being signoff's demand to remove the residual_offset pending row, as every sample met the row (the next commit removed it). The run of 772b81d, the commit after it, which removed that row and changed only text, printed 196 passed, 0 failed and the same figures in 26 min 50 s (151.5 CPU-minutes). The run of 59cc6c8, after a tidying of the reduction script that left its netlist unchanged, printed 197 passed, 0 failed and the same figures in 28 min 40 s (160.1 CPU-minutes). The runs of 795d0b2 and 1e583f6, whose netlists grounded couplings under 1 fF, took 24 min 18 s (135.1 CPU-minutes) and 25 min 23 s (139.7 CPU-minutes). The same deck times here varied by up to 20% from run to run on this machine, so the 28 minutes leave little room under CI's 30. Before the core was drawn, the run of 97122bb took 21 minutes (124.8 CPU-minutes). doc/design_notes.md records how the trim run came within its budget on the schematic and how the extracted core was brought back near it.
 
 ## Files
 
