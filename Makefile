@@ -12,6 +12,9 @@ all: logic core-netlist
 
 include mk/logic.mk
 include mk/core.mk
+include mk/model.mk
+include mk/flow.mk
+include mk/records.mk
 
 # Whole-receiver benches at one corner
 sim: all

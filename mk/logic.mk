@@ -12,7 +12,7 @@ LOGIC_COSIM_SOURCES := logic/trim_sar_cosim.sv $(LOGIC_RTL)
 LOGIC_COSIM_LIB := $(LOGIC_BUILD)/trim_sar_cosim.so
 LOGIC_SMOKE_DECK := tests/cases/cosim_smoke.sp
 
-.PHONY: logic logic-test logic-test-verilator logic-lint logic-synth logic-smoke
+.PHONY: logic logic-test logic-test-verilator logic-lint logic-synth logic-smoke logic-bench
 
 logic: $(LOGIC_COSIM_LIB)
 
@@ -42,6 +42,20 @@ $(LOGIC_BUILD)/tb_reset.vvp: logic/tb_reset.sv $(LOGIC_RTL)
 logic-test: $(LOGIC_BUILD)/tb_trim_sar.vvp $(LOGIC_BUILD)/tb_reset.vvp
 	$(VVP) -n $(LOGIC_BUILD)/tb_trim_sar.vvp
 	$(VVP) -n $(LOGIC_BUILD)/tb_reset.vvp
+
+# The configuration's logic bench: the trim logic around the real-number model
+# (failures) and the reset test (unknowns), built afresh in LOGIC_WORK and
+# printing their counts as figures
+LOGIC_WORK ?= $(LOGIC_BUILD)/bench
+MODEL_SOURCES := $(filter-out model/tb_%.sv,$(wildcard model/*.sv))
+
+logic-bench:
+	rm -rf $(LOGIC_WORK)/receiver.vvp $(LOGIC_WORK)/reset.vvp
+	mkdir -p $(LOGIC_WORK)
+	$(IVERILOG) -g2012 -o $(LOGIC_WORK)/receiver.vvp logic/tb_receiver.sv $(MODEL_SOURCES) $(LOGIC_RTL)
+	$(IVERILOG) -g2012 -o $(LOGIC_WORK)/reset.vvp logic/tb_reset.sv $(LOGIC_RTL)
+	$(VVP) -n $(LOGIC_WORK)/receiver.vvp +count_only
+	$(VVP) -n $(LOGIC_WORK)/reset.vvp +count_only
 
 $(LOGIC_BUILD)/verilator/Vtb_trim_sar: logic/tb_trim_sar.sv $(LOGIC_RTL)
 	rm -rf $(LOGIC_BUILD)/verilator

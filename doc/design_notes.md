@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry records a failure met while building the receiver, its cause and its fix. Figures name the run that showed them. Every run here is on the schematic.
+Each entry records a failure met while building the receiver, its cause and its fix. Figures name the run that showed them, and each entry says whether it ran on the schematic or with the offset core extracted; entries up to "Mismatch runs stop at a clock edge" ran on the schematic.
 
 ## Comparator held its last decision
 
@@ -136,3 +136,27 @@ What failed: with the core extracted, the untrimmed offset over the 20 mismatch 
 Cause: the channel wiring gives the comparator's differential nodes unequal loads: x2 22.1 fF against x1 17.7 fF, op 29.1 fF against on 30.8 fF (extraction of 795d0b2). A StrongARM resolves as its x and output nodes discharge, so a difference in their capacitance acts as an offset at its input, which the baseband's gain of about ten divides at the detector output. Adding 4.47 fF from x1 and 1.69 fF from op to vss in the netlist of the nominal typ run moved the found code to 63 with -12.1 uV left, an untrimmed offset of +0.26 mV (`ngspice -b run.sp` on a copy of that run's folder, then scripts/residual.tcl).
 
 Fix: not done. Giving x1, x2, on and op guarded trunks as for the detector outputs was tried and withdrawn: the loads stayed unequal (x1 17.0 fF, x2 20.8 fF; on 27.8 fF, op 29.2 fF), because most of the difference lies in the channel tracks, and bb_n moved beside both detector outputs. Equal track lengths for x1 and x2, on and op, and ion and iop (each pair's spans joined in every channel they share) were tried next and withdrawn: the loads came close (x1 22.5 fF, x2 23.7 fF; on 32.4 fF, op 32.7 fF), but the nominal typ run still found code 69 with +12.4 uV left, an untrimmed offset of -1.33 mV against -1.48 mV. The inverters' inputs couple unequally to their own outputs (on to ion 6.4 fF, op to iop 3.5 fF), and adding 2.86 fF from op to iop in that run's netlist moved the offset to -2.05 mV (code 71, -161.1 uV left), so couplings between switching nets move it by about a quarter of a millivolt per femtofarad and balancing totals to ground is not enough. The repair is to draw the comparator's inner nets and its inverters as mirror images of each other, by hand in the script rather than through the channel tracks. The signoff/pending row comparator_symmetry holds it open.
+
+## Detector output read low with the simulator's own steps
+
+What failed: the first transistor chain of the model bench (source, coils, RF stage and the offset core extracted, comparator held in precharge; benches/model_chain.sp at typ, run by hand with `ngspice -b` in a copy of its run folder) ran with ngspice's own step control, as the rx bench does (trapezoidal, reltol 1e-3, no step limit). At -40 dBm its detector output settled at 13.8 mV and its baseband output at 165 mV. With the step capped at 40, 20 and 10 ps the same deck gave 16.3, 18.4 and 19.2 mV at the detector and 194, 218 and 227 mV at the baseband, while the carrier's peak at the detector gate stayed at 64.6 mV (63.4 mV from the AC gain).
+
+Cause: the follower charges its filter only near each carrier peak, and with about 8 steps in a 408 ps cycle the integrator cuts the peaks off, so the charge pumped per cycle is underestimated. The gate's carrier amplitude, a smooth sine, is not affected.
+
+Fix: the model's detector bench and chain cap the step at 10 ps, 40 steps a cycle, where halving the step from 20 ps moved the output by 4%. The rx and trim benches keep the simulator's own steps to stay within their CPU budget, so at -40 dBm their detector output is about 28% below the 10 ps figure: their bit-error rows understate the margin, they do not overstate it. The datasheet's detector transfer comes from the model, whose parameters were measured with the 10 ps cap.
+
+## The detector's fitted U_T is not kT/q
+
+What failed: the model's detector law U_T ln I0(V_pk / (n U_T)), fitted to the detector bench's two levels (gate peaks of 63.5 and 127 mV at typ, core extracted, 10 ps steps), gave n = 1.178 and U_T = 34.9 mV, where kT/q is 25.9 mV at 27 C.
+
+Cause: the law holds for a follower in weak inversion. At the peaks of a 63 to 127 mV carrier the followers leave weak inversion, so the output grows less than the exponential law predicts, and the fit takes the softer compression up into a larger U_T and a smaller n. The product n^2 U_T, which sets the small-signal (square-law) gain, came out at 48.5 mV against 47.8 mV for n = 1.36 and kT/q, so at low levels the two forms agree.
+
+Fix: none is needed. The model takes n and U_T as fitted at each corner (both are parameters measured by the bench, not kT/q), and at -40 dBm the model's baseband output agrees with the chain's within 2.7% at typ. At other levels the fit holds less well; the model-records run checks two of them against transistor chains (datasheet, "Detector transfer").
+
+## Choosing the model's planted fault
+
+What failed: the fault that comes with the model had to be a slip in a block that moves one of the model's parameters and is caught by a short row. Three slips of the RF stage, each run with the rf bench at the three corners (schematic RF stage, core extracted), were not caught by every corner: the L-match shunt capacitor XCsh at 16.1 um instead of 10.6 um failed the S11 row at slow_cold only; the feedback resistor XRf at 6.2 um long and the common-gate bypass XCcg at 3.7 um wide failed no row.
+
+Cause: the S11 limit of -8 dB leaves room for a shunt arm half as large again at two of the corners, and the other two slips moved neither S11 nor the gain, the spread or the stability past a row's limit. Why they move so little was not studied further.
+
+Fix: tests/faults/rf_dc_block.patch writes the input DC block 5.77 um wide instead of 57.7 um, a slipped decimal point. S11 rises to -2.86, -3.17 and -2.53 dB (typ, slow_cold, fast_hot) and the gain into the detector, the model's rf_gain, falls by about 3 dB, to 22.5 to 23.1 dB. signoff's [[fault]] rf_dc_block_narrow plants it and expects the s11 row to fail; the rf bench runs in about a second.
