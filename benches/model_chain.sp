@@ -19,7 +19,9 @@ Rsource source port 50
 Xlin port rf_in coil l={l_in}
 Xlload vdd rf_load coil l={l_load}
 
-.option method=trap reltol=1e-3
+* reltol 1e-5: the output step is a fraction of a millivolt on a node near 0.6 V at
+* -60 dBm, and at 1e-3 the chain read it 58% high (0.322 against 0.203 mV at typ)
+.option method=trap reltol=1e-5
 
 .control
 set numdgt=16

@@ -47,11 +47,12 @@ end
 
 * difference at the flip
 let flip_current = ($low + $high) / 2
-alter iinj dc = $&flip_current
+set flip_current = "$&flip_current"
+alter iinj dc = $flip_current
 op
 let flip = v(det_sig) - v(det_ref) - $quiet
 echo "flip = $&flip"
-echo "flip_current = $&flip_current"
+echo "flip_current = $flip_current"
 echo "bracket = $low $high"
 .endc
 .end

@@ -19,7 +19,9 @@ Bcarrier carrier 0 V = {vdd} + v(env) * sin(6.2832 * {f0} * time)
 Vac carrier carrier_ac dc 0 ac 1
 Rsource carrier_ac rf_load 50
 
-.option method=trap reltol=1e-3
+* reltol 1e-5, as in the transistor chain: the output step is read on a node near
+* 0.6 V, and at 1e-3 the chain's step at -40 dBm came out 1.9% higher
+.option method=trap reltol=1e-5
 
 .control
 set numdgt=16

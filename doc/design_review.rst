@@ -31,7 +31,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - The detector law was written as V_pk^2/(4 n U_T) instead of V_pk^2/(4 n^2 U_T), so the -46 dBm step at 85 C is 1.5 mV and a model on the wrong law reads 50% high.
      - major
      - The law is U_T ln I0(V_pk/(n U_T)). The gain floor is 23.5 dB at every corner (26 dB typical).
-     - rf_gain_lowest; rx_46dbm (stretch); model_agreement (pending, model not built yet)
+     - rf_gain_lowest; rx_46dbm (stretch); model_agreement (the model's detector follows this law, its n and U_T fitted by the model bench); the model records' transistor checks at -60 and -20 dBm (datasheet)
    * - DR5
      - A source-follower detector with a 200 ns filter falls too slowly, and the 0 in 101 is read as 1 in the middle half of the bit.
      - critical
@@ -75,8 +75,8 @@ The architecture was reviewed before design work began, by reviewers who had onl
    * - R2
      - The DAC step follows n U_T while a threshold offset does not, so a part trimmed at 27 C and warmed to 67 C slices below the no-carrier level.
      - major
-     - Not built yet. The datasheet must state the temperature change after which en is cycled, from runs that hold the code found at 27 C.
-     - pending (cistern_wake:retrim_temperature)
+     - benches/retrim.sp holds the code found at 27 C from -40 to 85 C (core extracted). The nominal part stays within 250 uV over the whole range, but a sample with a large offset drifts by up to 8.5 uV/C and left the limit about 11 C above the trim temperature, so the datasheet requires en to be cycled after a change of more than 10 C.
+     - make records-retrim and records-retrim-samples (datasheet, "Temperature after trim")
    * - R3
      - The logic has no reset of its own, so a supply that rises with en already high leaves the flip-flops in any state, for example done with code 20.
      - major
@@ -86,7 +86,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - A logic bench that clocks its comparator stand-in whatever the enable does would pass a comparator clock enabled one clock late, and the search's first decision would then be read from a comparator that never evaluated.
      - major
      - The logic bench gates its comparator stand-in by cmp_en and checks that cmp_en rises at the falling edge after the wait. The real-number model must gate its comparator the same way.
-     - logic/tb_trim_sar.sv (a variant of trim_sar.sv that enabled the clock one clock late failed it when tried); model_agreement (pending, model not built yet)
+     - logic/tb_trim_sar.sv (a variant of trim_sar.sv that enabled the clock one clock late failed it when tried); model/comparator.sv decides only while cmp_en is high, and logic_bench runs the logic against it
    * - C2
      - While the clock is gated the SR latch holds its power-up state, so dec is undefined during the wait.
      - minor
@@ -116,7 +116,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - Gating puts a standard cell, the AND gate, inside the core that will be drawn.
      - minor
      - The buffer it replaces was a standard cell too. The drawn core places the kit's own cell at the comparator's edge, LVS reads the kit's cell netlist, and the latch-up rules cover it.
-     - pending (offset_core_layout, drawn core not built yet)
+     - signoff/offset_core.toml (the kit's DRC and LVS with the kit's cell netlist); make rules (LU.b)
    * - L1
      - Trim runs stop with "timestep too small" at a clock edge (9 of 60 mismatch runs of one whole run), and an rx run at ss, 1.08 V, 85 C stopped at 0.251 us with en low while the comparator still clocked balanced inputs.
      - major

@@ -111,10 +111,14 @@ module tb_receiver;
         cmp_offset = comparator;
     endtask
 
-    // Test stimuli, not circuit figures. The sets span the range that the
-    // block benches give at the three corners, with ut = kT/q at -40, 27 and
-    // 85 C. The baseband pole stays at or under 20 ns because a trial that
-    // moves the code 32 steps must settle within a tenth of a step in one clock.
+    // Test stimuli, not circuit figures. The sets lie around and past what
+    // the model bench measures at the three corners (gain 11.3 to 12.6, step
+    // 0.244 to 0.276 mV, detector time constants 17 to 32 ns), with ut = kT/q
+    // at -40, 27 and 85 C. The baseband pole stays at or under 20 ns, below
+    // the 24 ns measured at slow_cold: the bench expects the nearest code, and
+    // a trial that moves the code 32 steps settles within a tenth of a step in
+    // one clock only with such a pole. The slower pole is left to the
+    // transistor trim runs (residual_offset at slow_cold).
     task automatic use_set(input int index);
         case (index)
             //                    step       half        gain  n     C      rise   fall   pole   rf    cmp_offset

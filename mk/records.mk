@@ -3,7 +3,8 @@
 RECORDS := build/records
 RECORDS_CORNERS := typ,slow_cold,fast_hot
 RETRIM_TEMPS := -40,-10,0,10,27,45,60,85
-RETRIM_SAMPLE_TEMPS := -40,27,85
+RETRIM_SAMPLE_TEMPS := -40,-10,10,27,45,60,85
+RECORDS_JOBS ?= 2
 MC_TRIM := build/mc/typ/trim/spec/trim
 
 .PHONY: records records-noise records-retrim records-retrim-samples records-rf records-rx plots
@@ -12,14 +13,14 @@ records: records-noise records-retrim records-rf records-rx
 
 # Clocked-path noise and the noise-limited sensitivity, estimates from .noise
 records-noise: all
-	$(SIGNOFF) sim $(CONFIG) noise --corner $(RECORDS_CORNERS) -j 2 --out $(RECORDS)/noise
+	$(SIGNOFF) sim $(CONFIG) noise --corner $(RECORDS_CORNERS) -j $(RECORDS_JOBS) --out $(RECORDS)/noise
 
 # Find the code at 27 C, then hold it from -40 to 85 C
 records-retrim: all
 	$(SIGNOFF) sim $(CONFIG) trim --corner typ --samples 0 --out $(RECORDS)/trim_typ
 	code=$$(tclsh scripts/retrim.tcl code $(RECORDS)/trim_typ/spec/trim/typ) || exit 1; \
 	echo "records: code $$code found at 27 C"; \
-	$(SIGNOFF) sim $(CONFIG) retrim --corner typ -j 2 --at code=$$code --at temp=$(RETRIM_TEMPS) \
+	$(SIGNOFF) sim $(CONFIG) retrim --corner typ -j $(RECORDS_JOBS) --at code=$$code --at temp=$(RETRIM_TEMPS) \
 		--out $(RECORDS)/retrim_typ
 	tclsh scripts/retrim.tcl summary $(RECORDS)/retrim_typ 'typ_*'
 
@@ -32,7 +33,7 @@ records-retrim-samples: all
 		codes="$$codes --at code_$$sample=$$code"; \
 	done; \
 	echo "records: $$codes"; \
-	$(SIGNOFF) sim $(CONFIG) retrim --corner typ -j 2 --samples 3 $$codes --at temp=$(RETRIM_SAMPLE_TEMPS) \
+	$(SIGNOFF) sim $(CONFIG) retrim --corner typ -j $(RECORDS_JOBS) --samples 3 $$codes --at temp=$(RETRIM_SAMPLE_TEMPS) \
 		--out $(RECORDS)/retrim_samples
 	@for sample in 1 2 3; do \
 		tclsh scripts/retrim.tcl summary $(RECORDS)/retrim_samples "typ_*_sample_$$sample" || exit 1; \

@@ -287,7 +287,7 @@ proc plots::main {output work} {
     }
 
     # detector transfer, model sweep against transistor points
-    set caption "make model-records, build/records/model (model; transistor points: chain, RF schematic, core extracted)"
+    set caption "make model-records, build/records/model (lines: model; circles: transistor chain)"
     set png [file join $output detector_transfer.png]
     set paths [dict create]
     set checks [dict create]

@@ -16,7 +16,7 @@ cistern-wake is a 2.45 GHz on-off-keyed wake-up receiver, delivered as hard IP f
 
 ## Results
 
-The offset core (detector pair, baseband, trim DAC and comparator) is drawn, and every bench simulates the netlist extracted from its layout (capacitance only, with parallel fingers merged and couplings under 0.1 fF grounded; see below). The RIC and the RF stage are not drawn: they are simulated from their schematics with junction areas and estimated wire loads, and so are the kit buffers and the wires between the core and the trim logic, which is co-simulated through d_cosim. signoff's table says "met on the schematic" for every row for that reason, as not every cell is extracted. The real-number model is not built yet. Each figure comes from `signoff run signoff/cistern_wake.toml` in the whole CI run of 2026-12-24 on a clean clone of 43e10c4 (core extracted), and the bench and corner are named beside it.
+The offset core (detector pair, baseband, trim DAC and comparator) is drawn, and every bench simulates the netlist extracted from its layout (capacitance only, with parallel fingers merged and couplings under 0.1 fF grounded; see below). The RIC and the RF stage are not drawn: they are simulated from their schematics with junction areas and estimated wire loads, and so are the kit buffers and the wires between the core and the trim logic, which is co-simulated through d_cosim. signoff's table says "met on the schematic" for every row for that reason, as not every cell is extracted. Each figure comes from `signoff run signoff/cistern_wake.toml` in the whole CI run of 2026-12-24 on a clean clone of 43e10c4 (core extracted), except the model, logic and flow rows, which come from `signoff sim` runs of those benches on 2026-12-25 on the sources of the commit that added them, and the bench and corner are named beside it. doc/datasheet.md holds every characteristic with its run, and the records made outside CI (noise estimates, the model's transfer and sensitivity, the largest input, the trim over temperature and over mismatch).
 
 | Figure | Value | Row limit | Bench and corner |
 |---|---|---|---|
@@ -35,7 +35,12 @@ The offset core (detector pair, baseband, trim DAC and comparator) is drawn, and
 | Trim range, lesser direction | 16.93 mV (17.28 slow_cold, 17.93 fast_hot) | at least 16 mV at typ | dac |
 | DAC step at the detector output | 0.269 mV (0.275, 0.284) | plan: at most 0.31 mV | dac |
 | RIC loop gain, highest from 1 kHz to 10 GHz | -6.1 dB (-6.0 slow_cold, -5.7 fast_hot), positive feedback below unity | at most -3 dB (own row) | ric_loop |
+| Real-number model against the transistor chain, baseband output at -40 dBm | 0.50% | at most 15% at typ | model, typ |
+| Trim logic's self-checking bench around the model; reset test | 0 failures in 92 cases; 0 unknown outputs | 0; 0 | logic |
+| Trim logic through the stock OpenROAD flow on sg13g2_stdcell, 8 MHz | 0 violations (router DRC, antennas, placement, slew, capacitance, fanout, kit DRC); worst slack 0.423 ns slow, 0.178 ns fast, 5% derate | 0; at least 0 ns | flow |
 | Offset core: DRC, LVS | no DRC violation, LVS match of 120 devices and 17 ports, planted layout fault caught | signoff PASS | `signoff run signoff/offset_core.toml` |
+
+Outside CI (datasheet): the largest input received without error is -30 dBm at typ and fast_hot but -36 dBm at slow_cold, where a 0 after a 1 is misread from -33 dBm on, against the plan's -10 dBm; a trim drifts with temperature by up to 8.5 uV/C in a sample with a large offset, so en must be cycled after a temperature change of more than 10 C; the noise-limited sensitivity at thr 3 is estimated at -52.5 dBm at typ (-53.9 to -50.8 over the corners) from .noise.
 
 All 60 mismatch runs of the trim bench finished, so residual_offset is met in every sample with the core extracted. The simulator stop at a clock edge is not removed, only absent from these 60 runs: two of them stopped in the run of 795d0b2, whose netlist grounded couplings under 1 fF, and one of the 60 runs of a second draw (seed 7) on that netlist; the same second draw on this netlist finished all 60 (doc/design_notes.md). The stop is a Newton attempt that diverges and is then retried from its own NaN iterate; tests/cases/edge_stop.sp reproduces it with the comparator alone, and doc/design_notes.md records the trace and every change tried. With the drawn core the untrimmed offset has a mean of -1.0 to -2.2 mV (see the datasheet), which the trim removes. The figures on the schematic before the core was drawn (27.5 dB of gain, at most 142.5 uV of residual) are in the earlier commits' README; doc/design_notes.md says what the layout changed and why. The offset path at five crossings of the specification's ranges is in doc/crossings.md (schematic), and the untrimmed offset over the mismatch samples is in the datasheet.
 
@@ -43,7 +48,7 @@ Rows that are not met or not built yet are listed in signoff/pending, which CI p
 
 ## Getting started
 
-The project needs these tools on PATH: `signoff` (the project's sign-off tool, described below), ngspice 45 with the kit's OSDI models, Verilator, Icarus Verilog, Yosys, Magic, Netgen and KLayout (Magic draws the core; signoff runs KLayout's DRC, Magic's extraction and Netgen's LVS), tclsh 8.6 with tcllib, make and patch. PDK_ROOT must point at the folder that holds ihp-sg13g2 (default /opt/pdk). `make core-png` also needs a Python with the klayout module ($PYTHON_EXE).
+The project needs these tools on PATH: `signoff` (the project's sign-off tool, described below), ngspice 45 with the kit's OSDI models, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout and OpenROAD (Magic draws the core; signoff runs KLayout's DRC, Magic's extraction and Netgen's LVS), tclsh 8.6 with tcllib, make and patch. PDK_ROOT must point at the folder that holds ihp-sg13g2 (default /opt/pdk), and FLOW_HOME at the stock OpenROAD flow's flow folder (the one that holds its Makefile). `make core-png` also needs a Python with the klayout module ($PYTHON_EXE), and `make plots` gnuplot.
 
 Run the main job, the trim and receive benches at one corner:
 
@@ -66,11 +71,17 @@ make core
 Longer runs, outside CI, whose results are recorded in doc/:
 
 ```
+make model-check       # the real-number model against the transistor chain at all three corners
+make model-records     # the model's detector transfer and lowest received level at each thr word, with two transistor checks
 make mc SEEDS=20       # offset before and after trim over the sign-off mismatch samples
+make records           # noise estimates, trim held over temperature, RF sweep, received pattern for the plot
+make records-retrim-samples  # trim held over temperature in three mismatch samples (after make mc)
+make plots             # the datasheet's plots from the records above (gnuplot)
+make flow              # the trim logic through the stock OpenROAD flow, checked by flow/check.tcl
 make edge-stress       # the frozen clock-edge case at 30 temperatures
 ```
 
-`make test` builds the trim logic's d_cosim library from source with `ngspice vlnggen`, draws the offset core and reduces its extracted netlist, runs the two rule scripts on it, the Tcl measurement tests (tcltest), the logic testbenches in Icarus, `signoff run` on each configuration in signoff/, prints signoff/pending and ends with a line "N passed, N failed". .ci/run installs the system packages first and then calls `make test`.
+`make test` builds the trim logic's d_cosim library from source with `ngspice vlnggen`, draws the offset core and reduces its extracted netlist, runs the two rule scripts on it, the Tcl measurement tests (tcltest), the logic testbenches in Icarus, `signoff run` on each configuration in signoff/ (which runs the model, logic and flow benches among the others), prints signoff/pending and ends with a line "N passed, N failed". .ci/run installs the system packages first and then calls `make test`.
 
 ## Sign-off
 
@@ -85,19 +96,21 @@ signoff sim signoff/cistern_wake.toml trim --corner typ --samples 0
 
 ## CPU time
 
-Single-thread CPU time of one run at the typical corner, with the offset core extracted: each deck of the whole CI run of 43e10c4 (run.sp and cells.spice from its run folder) was run again by hand with `ngspice -b` and its user time read from /usr/bin/time, five of them side by side with three trim runs of another draw beside them; ric_loop was timed through `signoff sim` (it simulates only the RIC and the RF stage), and logic, which simulates no transistor, was not timed again. The budgets are the plan's (cistern-wake architecture, section Budgets).
+Single-thread CPU time of one run at the typical corner, with the offset core extracted: each deck of the whole CI run of 43e10c4 (run.sp and cells.spice from its run folder) was run again by hand with `ngspice -b` and its user time read from /usr/bin/time, five of them side by side with three trim runs of another draw beside them; ric_loop was timed through `signoff sim` (it simulates only the RIC and the RF stage), logic, model and flow were timed through `signoff sim` (logic and model) or `make flow` with /usr/bin/time or the shell's time on 2026-12-25, with other runs beside them, their user time counting every process they started. The budgets are the plan's (cistern-wake architecture, section Budgets).
 
 | Bench | CPU time, core extracted | On the schematic, before the core was drawn | Budget |
 |---|---|---|---|
 | rf | 1.2 s | 1.3 s | 2 min |
 | start | 9.1 s | 2.3 s | 2 min |
 | dac | 6.8 s | 6.5 s | 2 min |
-| logic | not timed again | under 1 s | 2 min |
+| logic (Icarus, the bench around the model and the reset test) | 3.7 s | under 1 s | 2 min |
 | ric_loop | 1.6 s | 1.5 s | 2 min |
 | trim | 71.9 s | 53.7 s | 1 min |
 | rx | 502 s | 346 s | 12 min |
+| model (five block decks, the transistor chain and the model, at one corner) | 286 s | | 2 min |
+| flow (the stock OpenROAD flow and its check) | 162 s | | 2 min |
 
-The trim run is over the plan's one minute by 20% with the extracted core; the whole CI run stays within its limits. rf and start now load the RF stage with the whole extracted core, where before they used the detector pair alone. The whole `.ci/run` on a clean clone of 43e10c4 took 28 min 6 s on 8 cores and 160.5 CPU-minutes user time, as `time` printed it; it printed 195 passed and 1 failed, the one failure being signoff's demand to remove the residual_offset pending row, as every sample met the row (the next commit removed it). The run of 772b81d, the commit after it, which removed that row and changed only text, printed 196 passed, 0 failed and the same figures in 26 min 50 s (151.5 CPU-minutes). The run of 59cc6c8, after a tidying of the reduction script that left its netlist unchanged, printed 197 passed, 0 failed and the same figures in 28 min 40 s (160.1 CPU-minutes). The runs of 795d0b2 and 1e583f6, whose netlists grounded couplings under 1 fF, took 24 min 18 s (135.1 CPU-minutes) and 25 min 23 s (139.7 CPU-minutes). The same deck times here varied by up to 20% from run to run on this machine, so the 28 minutes leave little room under CI's 30. Before the core was drawn, the run of 97122bb took 21 minutes (124.8 CPU-minutes). doc/design_notes.md records how the trim run came within its budget on the schematic and how the extracted core was brought back near it.
+The trim run is over the plan's one minute by 20% with the extracted core, the model bench over the plan's two minutes by a factor of 2.4 and the flow by 35%; the plan's budget for every other bench did not foresee a bench that runs several transient decks at 10 ps steps, or a place-and-route flow. CI runs the model bench at typ only (its row is held there) and the flow once. The whole CI run stays within its limits (below). rf and start now load the RF stage with the whole extracted core, where before they used the detector pair alone. The whole `.ci/run` on a clean clone of 43e10c4 took 28 min 6 s on 8 cores and 160.5 CPU-minutes user time, as `time` printed it; it printed 195 passed and 1 failed, the one failure being signoff's demand to remove the residual_offset pending row, as every sample met the row (the next commit removed it). The run of 772b81d, the commit after it, which removed that row and changed only text, printed 196 passed, 0 failed and the same figures in 26 min 50 s (151.5 CPU-minutes). The run of 59cc6c8, after a tidying of the reduction script that left its netlist unchanged, printed 197 passed, 0 failed and the same figures in 28 min 40 s (160.1 CPU-minutes). The runs of 795d0b2 and 1e583f6, whose netlists grounded couplings under 1 fF, took 24 min 18 s (135.1 CPU-minutes) and 25 min 23 s (139.7 CPU-minutes). The same deck times here varied by up to 20% from run to run on this machine, so the 28 minutes leave little room under CI's 30. Before the core was drawn, the run of 97122bb took 21 minutes (124.8 CPU-minutes). doc/design_notes.md records how the trim run came within its budget on the schematic and how the extracted core was brought back near it.
 
 ## Files
 
@@ -105,10 +118,12 @@ The trim run is over the plan's one minute by 20% with the extracted core; the w
 |---|---|
 | blocks/ | One hand-written SPICE subcircuit a block, and the receiver top (cistern_wake.sp) |
 | layout/ | The Magic script that draws the offset core, and the script that draws its picture |
-| mk/ | Make rules of the trim logic and of the drawn core |
+| mk/ | Make rules of the trim logic, the drawn core, the model's checks and records, the flow and the datasheet's records |
 | benches/ | ngspice decks of the benches, and the lumped off-core coil |
-| logic/ | The trim logic, its d_cosim wrapper and its testbenches |
-| scripts/ | Tcl measurements that read the benches' waveforms, the layout rule checks and their GDSII reader, and the test runner |
+| logic/ | The trim logic, its d_cosim wrapper and its testbenches, among them the self-checking bench around the model |
+| model/ | The real-number model, one SystemVerilog module a block, its receiver top and its two testbenches (the chain against the transistors, and the sweeps of the records) |
+| flow/ | The stock OpenROAD flow's configuration for the trim logic, its constraints and track script, and the check of its routed design |
+| scripts/ | Tcl measurements that read the benches' waveforms, the model bench's driver, the noise estimate, the plot writer, the layout rule checks and their GDSII reader, and the test runner |
 | tests/ | tcltest files, test inputs (cases/), planted faults (faults/) and the writer of the rule checks' test layouts |
 | signoff/ | The sign-off configurations of the receiver and of the drawn core, the copy of the locked limits, and the pending list |
-| doc/ | Datasheet, design review, design notes and the crossings of the RF stage |
+| doc/ | Datasheet with its plots, design review, design notes and the crossings of the RF stage |

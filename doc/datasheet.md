@@ -4,7 +4,19 @@ cistern-wake is a 2.45 GHz on-off-keyed wake-up receiver for the always-on domai
 
 A cascode RF stage, biased by the common-rail reliability improving circuit (RIC), drives a pair of subthreshold source-follower envelope detectors. The signal detector sees the carrier and the reference detector sees none, so their difference is the envelope. A resistively loaded differential stage amplifies the difference, a 7-bit current DAC cancels the path's offset, and a StrongARM comparator slices it. When en rises, the trim logic searches the DAC code that nulls the offset with no carrier present, then adds the threshold word thr, which sets the slicing level.
 
-Every figure below names the run that made it and says what was simulated. The offset core (detector pair through comparator) is drawn, and the receiver's benches simulate the netlist extracted from its layout; the RIC and the RF stage are simulated from their schematics (transistors with junction areas and estimated wire loads). Figures marked schematic predate the drawn core. None comes from the model, which is not built yet.
+```
+          off-core coils                                 offset core
+ 50 ohm    +-----+ rf_in +----------+ rf_load  +------------+ det_sig +-----------+ bb_p  +-----------+ dec
+ source -->| Lin |------>| RF stage |----+---->| signal det |-------->| baseband  |------>| StrongARM |-----+
+           +-----+       |  CS / CG |    |     | ref det    |-------->| + 7b DAC  |------>| compar.   |     |
+                         +----^-----+   Ld     +------------+ det_ref +-----^-----+ bb_n  +-----^-----+     |
+                              | vb_cs, vb_cg                                | code, half        | clk&en   v
+                         +----+-----+   vdd                           +-----+-----------------------+  rx_data
+                         | RIC bias |                                 | trim logic (SystemVerilog)  |  trim_done
+                         +----------+                                 +-----------------------------+  trim_code
+```
+
+Every figure below names the run that made it and says what was simulated: the schematic, the extracted layout or the real-number model. The offset core (detector pair through comparator) is drawn, and the receiver's benches simulate the netlist extracted from its layout; the RIC and the RF stage are simulated from their schematics (transistors with junction areas and estimated wire loads). "Core extracted" below means exactly that mix. Figures marked schematic predate the drawn core.
 
 ## Ports
 
@@ -31,29 +43,53 @@ en must be held low until vdd is within its range. The trim logic has no power-o
 4. The logic applies the found code plus thr, saturated to 127, and raises trim_done. It stays in this state until en falls.
 5. rx_data then follows the comparator with a latency of one clock.
 
-The full threshold holds for offsets up to 16 mV less thr steps, because code plus thr saturates at 127.
+The full threshold holds for offsets up to 16 mV less thr steps, because code plus thr saturates at 127. Use thr 3 or more: the benches and the noise estimate below are made at thr 3, and at thr 0 the slicing level sits on the no-carrier level itself, where the model receives no level without error at typ. A trim made at one temperature drifts as the chip warms or cools: cycle en, with the input quiet, whenever the die temperature has moved more than 10 C since the last trim (below, "Temperature after trim").
 
 ## Characteristics
 
-Figures come from `signoff run signoff/cistern_wake.toml` in the whole CI run of 2026-12-24 on a clean clone of 43e10c4, with the offset core extracted and the RIC and RF stage from their schematics. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs).
+Min and max are taken over the three sign-off corners, typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs), and over the 20 mismatch samples a corner where the conditions say so; Typ is the typ corner. "CI" is `signoff run signoff/cistern_wake.toml` in the whole CI run of 43e10c4 (2026-12-24) on a clean clone, whose netlists the present sources still write, except the model, logic and flow rows, from `signoff sim` runs on 2026-12-25; the other runs are named in the sections below. "Core extracted" means the offset core extracted from its layout, with the RIC and RF stage from their schematics.
 
-| Figure | typ | slow_cold | fast_hot | Limit | Bench |
-|---|---|---|---|---|---|
-| RF gain into the detector gate at 2.45 GHz (dB) | 26.06 | 25.94 | 25.99 | spread at most 2.5 | rf |
-| S11 at 2.45 GHz (dB) | -20.9 | -21.4 | -19.3 | at most -8 | rf |
-| Stability factor mu, least over 0.1 to 10 GHz | 1.084 | 1.075 | 1.092 | at least 1 | rf |
-| RF stage current settled within 2% after en (us) | 0.24 | 0.34 | 0.18 | at most 5 | start |
-| The same after a supply ramp from zero, en high (us) | 0.99 | 1.15 | 0.96 | at most 5 | start |
-| Trim range, lesser direction (mV) | 16.93 | 17.28 | 17.93 | at least 16 at typ | dac |
-| DAC step referred to the detector output (mV) | 0.269 | 0.275 | 0.284 | design budget 0.31 | dac |
-| Enable to trim done, detectors settled (us) | 13.69 | 13.69 | 13.69 | at most 20 | trim |
-| Residual offset after trim, nominal (uV) | 36.3 | 13.3 | 143.3 | at most 250 | trim |
-| Residual offset, worst of the mismatch samples (uV) | 166.9 | 142.4 | 164.3 | at most 250 | trim, 20 samples |
-| Bit errors in 101100 at -40 dBm | 0 | 0 | 0 | 0 | rx |
-| Bit errors in 101100 at -46 dBm | 0 | 0 | 0 | stretch | rx |
-| Receive power at -40 dBm (mW) | 1.595 | 0.970 | 2.553 | at most 3 at typ | rx |
+| Characteristic | Conditions | Min | Typ | Max | Unit | Limit | Run, view |
+|---|---|---|---|---|---|---|---|
+| Supply | | 1.08 | 1.2 | 1.32 | V | | specification |
+| Temperature | | -40 | 27 | 85 | C | | specification |
+| Bit errors in 101100 | -40 dBm, thr 3 | 0 | 0 | 0 | bits | 0 | rx, CI, core extracted |
+| Bit errors in 101100 | -44 dBm, thr 3, typ | | 0 | | bits | 0 | rx, CI, core extracted |
+| Bit errors in 101100 | -46 dBm, thr 3 | 0 | 0 | 0 | bits | stretch | rx, CI, core extracted |
+| Bit errors in 101100 | -40 dBm, 5 mV supply step, typ | | 0 | | bits | 0 | rx, CI, core extracted |
+| Receive power | -40 dBm | 0.970 | 1.595 | 2.553 | mW | at most 3 at typ | rx, CI, core extracted |
+| Noise-limited sensitivity, estimate | thr 3, one decision at 1e-3 | -53.9 | -52.5 | -50.8 | dBm | | noise, core extracted |
+| Lowest level received, noiseless | thr 3 | -55.0 | -54.5 | -52.0 | dBm | | model_records, model |
+| Largest input received without error | thr 3; fast_hot not run above -30 | -36 | -30 | | dBm | | rx, core extracted |
+| RF gain into the detector gate | 2.45 GHz | 25.94 | 26.06 | 26.06 | dB | spread at most 2.5 | rf, CI, core extracted |
+| RF gain peak and its frequency | 1.5 to 3.5 GHz | 27.15 at 2.23 | 27.21 at 2.23 | 27.21 at 2.23 | dB at GHz | | rf_sweep, core extracted |
+| S11 | 2.45 GHz | -21.4 | -20.9 | -19.3 | dB | at most -8 | rf, CI, core extracted |
+| Stability factor mu | least over 0.1 to 10 GHz | 1.075 | 1.084 | 1.092 | | at least 1 | rf, CI, core extracted |
+| RF stage current settled within 2% | after en | 0.18 | 0.24 | 0.34 | us | at most 5 | start, CI, core extracted |
+| RF stage current settled within 2% | supply ramp from zero, en high | 0.96 | 0.99 | 1.15 | us | at most 5 | start, CI, core extracted |
+| Trim range, lesser direction | at the detector output | 16.93 | 16.93 | 17.93 | mV | at least 16 at typ | dac, CI, core extracted |
+| DAC step | at the detector output, line over the range | 0.269 | 0.269 | 0.284 | mV | design budget 0.31 | dac, CI, core extracted |
+| Enable to trim done | detectors settled | 13.69 | 13.69 | 13.69 | us | at most 20 | trim, CI, core extracted |
+| Residual offset after trim | nominal | 13.3 | 36.3 | 143.3 | uV | at most 250 | trim, CI, core extracted |
+| Residual offset after trim | 20 mismatch samples a corner, largest | 142.4 | 166.9 | 166.9 | uV | at most 250 | trim, CI, core extracted |
+| Untrimmed offset, sigma | 20 mismatch samples a corner | 1576 | 1658 | 1806 | uV | | make mc, core extracted |
+| Residual with the code found at 27 C held, largest | -40 to 85 C, typ process, 1.2 V, nominal | | 172.3 | | uV | | retrim, core extracted |
+| Residual with the code found at 27 C held, largest | the same, three mismatch samples | | | 685.2 | uV | | retrim, core extracted |
+| Temperature change after which en must be cycled | typ process, 1.2 V | | | 10 | C | | retrim, core extracted |
+| Noise at the detector output, sigma, estimate | 1 kHz to 10 GHz, with the comparator's | 75.4 | 88.2 | 100.2 | uV rms | | noise, core extracted |
+| Model against transistors | baseband output at -40 dBm | 0.50 | 0.50 | 2.32 | % | at most 15 at typ | model, CI at typ; make model-check |
+| Trim logic bench | failures; unknowns after reset | | 0; 0 | | | 0 | logic, CI |
+| Trim logic, routed | violations; worst slack slow, fast | | 0; 0.423, 0.178 | | ns | 0; at least 0 | flow, CI |
 
-At typical the pattern is also received with no error at -44 dBm, and at -40 dBm with a 5 mV supply step during the pattern. All 60 mismatch runs of the trim bench gave a figure. The simulator stop at a clock edge (doc/design_notes.md) did not occur in them, but it did in 2 of 60 runs of the earlier netlist that grounded couplings under 1 fF and in 1 of 60 runs of a second draw on that netlist.
+![RF gain and S11](rf_sweep.png)
+
+The plot is drawn by scripts/plots.tcl (`make plots`) from `make records-rf` (`signoff sim signoff/cistern_wake.toml rf_sweep --corner typ,slow_cold,fast_hot`, run on 2026-12-25 on the sources of the commit that added this text, core extracted as the tank's load). The received pattern below is from `make records-rx` (the rx_plot bench, the rx deck with its detector and baseband outputs saved, typ, -40 dBm, thr 3, same run date and sources), which gave 0 bit errors and 1.595 mW, as the rx run of CI did.
+
+![Received pattern at -40 dBm](rx_pattern.png)
+
+The stretch row at -46 dBm gates nothing; it is met at every corner. The RF gain peaks below the carrier (2.21 to 2.23 GHz), as the extracted core's capacitance detunes the tank: at 2.45 GHz the gain is 1.1 to 1.2 dB below the peak (doc/design_notes.md, "RF gain fell with the drawn core").
+
+All 60 mismatch runs of the trim bench gave a figure. The simulator stop at a clock edge (doc/design_notes.md) did not occur in them, but it did in 2 of 60 runs of an earlier netlist that grounded couplings under 1 fF and in 1 of 60 runs of a second draw on that netlist.
 
 On the schematic, before the core was drawn (whole CI run of 97122bb), the gain was 27.47 to 27.57 dB and the finished mismatch samples stayed within 142.5 uV. The drawn core's wiring adds capacitance to the tank and its gate node, which costs 1.5 dB of gain (doc/design_notes.md, "RF gain fell with the drawn core"), and its comparator wiring is not symmetric, which gives the untrimmed offset a mean of -1.0 to -2.2 mV (below).
 
@@ -61,11 +97,148 @@ The gain over six more crossings of process, supply, temperature and passives is
 
 The start-up sense branch of the RIC (Xsu and Xsk) keeps drawing 4 to 7 uA after start-up, depending on the corner. The start-up injection itself (Xss) is off once the loop has started.
 
+## Real-number model
+
+model/ holds one SystemVerilog module a block, with real-valued signals (for simulation, not synthesis): the RF stage's gain at 2.45 GHz (rf_stage.sv), the detector law U_T ln I0(V_pk / (n U_T)) with separate rise and fall time constants (detector.sv), the baseband's gain, input offset and pole (baseband.sv), the DAC's step around code 64 with the half-step cell (trim_dac.sv) and the comparator with its offset, clocked only while the trim logic's cmp_en is high (comparator.sv). receiver.sv joins them with logic/trim_sar.sv, unchanged.
+
+Its parameters are measured, not typed in. The model bench (`signoff sim signoff/cistern_wake.toml model --corner C`, run by scripts/model.tcl) runs, at the corner it is given and with the netlists that signoff supplies (core extracted): the rf deck for the gain; benches/model_detector.sp, two carrier bursts at gate peaks of about 64 and 127 mV, fitted for n and U_T, with the time constants read from the edges; benches/model_baseband.sp for the gain, the offset at code 64, the pole and the DAC step; and then the transistor chain of benches/model_chain.sp (50 ohm source, coils, RF stage and the extracted core, comparator in precharge) at -40 dBm beside the model in Icarus. model.error_pct is the difference of their baseband differential outputs during the burst, in percent of the chain's. The chain and the detector bench take at most 10 ps a step and reltol 1e-5 (doc/design_notes.md, "Detector output read low with the simulator's own steps" and "Transfer check at -60 dBm read 36 to 46% apart").
+
+Parameters and agreement from `make model-check` run on 2026-12-25 on the sources of the commit that added this text (the bench at all three corners; CI runs it at typ):
+
+| Parameter | typ | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|
+| RF gain into the detector gate at 2.45 GHz, rf_gain (V/V) | 20.08 | 19.82 | 19.92 | rf deck |
+| Detector n | 1.160 | 1.177 | 1.080 | model_detector |
+| Detector U_T (mV) | 36.48 | 25.11 | 56.61 | model_detector |
+| Detector rise time constant (ns) | 21.24 | 26.80 | 16.75 | model_detector |
+| Detector fall time constant (ns) | 22.58 | 31.76 | 16.93 | model_detector |
+| Baseband gain (V/V) | 12.02 | 11.31 | 12.58 | model_baseband |
+| Baseband input offset at code 64 (uV) | 27.5 | 99.6 | 18.0 | model_baseband |
+| Baseband pole, time constant (ns) | 21.28 | 24.24 | 18.28 | model_baseband |
+| DAC step around code 64, at the detector output (uV) | 258.1 | 244.3 | 275.8 | model_baseband |
+| Half-step cell, at the detector output (uV) | 132.4 | 134.5 | 140.1 | model_baseband |
+| Detector step at -40 dBm, transistors / model (mV) | 18.64 / 18.22 | 23.41 / 22.82 | 14.42 / 14.12 | model_chain, model |
+| Baseband step at -40 dBm, transistors / model (mV) | 220.3 / 219.2 | 253.4 / 258.8 | 173.8 / 177.8 | model_chain, model |
+| model.error_pct (%), limit 15 at typ | 0.50 | 2.10 | 2.32 | model |
+
+The fitted U_T is not kT/q and n is not the device's slope factor: the fit takes the followers' softer compression at these levels into the two numbers (doc/design_notes.md, "The detector's fitted U_T is not kT/q"). The DAC step here is read from the baseband deck around code 64 (258 uV at typ); the dac bench's line fit over the whole range gives 269 uV.
+
+## Detector transfer and sensitivity (model)
+
+`make model-records` runs the model bench's measurements at each corner, then the model alone over levels, and the transistor chain at two levels. The figures below are from `make model-records` (`signoff sim signoff/cistern_wake.toml model_records --corner typ,slow_cold,fast_hot`, scripts/model.tcl records) run on 2026-12-25 on the sources of the commit that added this text, core extracted. Its parameters equal those of the table above.
+
+Detector transfer, the settled step of det_sig - det_ref against the available input power of the 50 ohm source at 2.45 GHz (model), with the transistor chain at two levels (benches/model_chain.sp, the step averaged over the last 40% of a 300 ns burst against the level before it):
+
+![Detector transfer](detector_transfer.png)
+
+| Input (dBm) | typ (mV) | slow_cold (mV) | fast_hot (mV) |
+|---|---|---|---|
+| -70 | 0.0205 | 0.0282 | 0.0150 |
+| -60 | 0.205 | 0.281 | 0.150 |
+| -50 | 2.03 | 2.75 | 1.49 |
+| -40 | 18.2 | 22.8 | 14.1 |
+| -30 | 112 | 122 | 102 |
+| -20 | 465 | 471 | 466 |
+| -10 | 1628 | 1608 | 1693 |
+
+| Corner | Input (dBm) | Detector, transistors (mV) | Detector, model (mV) | Model error (%) |
+|---|---|---|---|---|
+| typ | -60 | 0.2034 | 0.2052 | +0.9 |
+| typ | -20 | 470.7 | 464.9 | -1.2 |
+| slow_cold | -60 | 0.2728 | 0.2814 | +3.2 |
+| slow_cold | -20 | 467.9 | 471.1 | +0.7 |
+| fast_hot | -60 | 0.1508 | 0.1500 | -0.5 |
+| fast_hot | -20 | 458.8 | 465.8 | +1.5 |
+
+Below about -50 dBm the detector is square-law (10 dB of input gives 20 dB of output); by -20 dBm it is near linear. The model's RF stage is a linear gain and its baseband has no limit, so above -20 dBm its figures are not physical: at -10 dBm it gives the detector a 2 V gate peak and a 1.6 V step, which a follower on a 1.2 V rail cannot give, and its baseband output grows without bound where the transistor baseband saturates (725 mV differential in the typ chain at -20 dBm). Nothing above -20 dBm was checked against transistors here; the largest input is judged on transistors below. The first run of these records, with the chain at reltol 1e-3, read the -60 dBm checks 21 to 46% apart; that was the chain's integration error (doc/design_notes.md, "Transfer check at -60 dBm read 36 to 46% apart").
+
+Lowest level received without error, from the model: the pattern 101100 after a trim with no carrier, each bit judged on the five decisions of its middle half, on a 0.25 dB grid from -70 dBm. The model has no noise, so these are the path's deterministic limits at each thr word, not sensitivities with noise; the noise-limited figure follows in the next section. "none" means that no level from -70 to -10 dBm was received without error.
+
+| thr | typ (dBm) | slow_cold (dBm) | fast_hot (dBm) |
+|---|---|---|---|
+| 0 | none | -64.25 | -61.00 |
+| 1 | -60.00 | -59.00 | -55.75 |
+| 2 | -56.50 | -56.50 | -53.50 |
+| 3 | -54.50 | -55.00 | -52.00 |
+| 4 | -53.00 | -54.00 | -50.75 |
+| 5 | -52.00 | -53.00 | -49.75 |
+| 6 | -51.25 | -52.25 | -49.25 |
+| 7 | -50.50 | -51.75 | -48.50 |
+| 8 | -50.00 | -51.25 | -48.00 |
+| 9 | -49.50 | -50.75 | -47.50 |
+| 10 | -49.00 | -50.25 | -47.00 |
+| 11 | -48.50 | -49.75 | -46.50 |
+| 12 | -48.00 | -49.50 | -46.25 |
+| 13 | -47.75 | -49.00 | -46.00 |
+| 14 | -47.50 | -48.75 | -45.50 |
+| 15 | -47.00 | -48.50 | -45.25 |
+
+At thr 0 the slicing level is the no-carrier level itself, shifted only by the residual of the search: at typ the model's residual falls on the side where zeros are read as ones, so no level is received; at the other two corners it falls the other way. Each further thr step raises the level needed by the DAC step referred through the detector law, so the lowest level climbs by about 3.5 dB from thr 1 to 2 and by under 1 dB a step above thr 8. The model's offsets are the nominal ones of each corner: benches/model_comparator.sp finds the detector difference at which the comparator flips at code 64, which holds the whole path's offset, core extracted (-15.9, -11.5 and -19.1 mV at the baseband output, -1.33, -1.02 and -1.52 mV at the detector output), so a mismatch sample's residual moves these levels by up to about half a step. These figures agree with the transistor rx runs: the pattern was received at -46 dBm at every corner with thr 3 (Characteristics), 6 to 9 dB above the model's limit.
+
+## Noise and noise-limited sensitivity (estimates)
+
+ngspice has no periodic noise analysis, and its devices make no noise in a transient run, so the noise of the clocked path is estimated from .noise at its operating point: benches/noise.sp holds the receiver enabled at code 64 with the comparator in precharge (its input pair a load) and integrates the noise at the comparator input (bb_p - bb_n) from 1 kHz to 10 GHz, each device's part kept; scripts/noise.tcl refers it to the detector output by the baseband gain, adds the comparator input pair's noise over its integration time (the time from the clock edge to the latch's first turn-on, from a transient of the same deck, sigma^2 = S_id / (gm^2 t)), and takes the threshold as three DAC steps (thr 3) at the detector output. The noise-limited sensitivity is the input level at which the detector's step reaches the threshold plus 3.09 sigma, a bit error probability of 1e-3 for a one decision by decision, using the detector's slope factor measured by a -50 dBm step in the same deck. These figures are estimates: the sampled, clocked path is treated as a stationary one, and a bit judged on five decisions does better than one decision.
+
+From `make records-noise` (`signoff sim signoff/cistern_wake.toml noise --corner typ,slow_cold,fast_hot`) run on 2026-12-25 on the sources of the commit that added this text, core extracted:
+
+| Figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| Path noise at the comparator input, 1 kHz to 10 GHz (uV rms) | 1037 | 842 | 1225 |
+| The same above 100 kHz (uV rms) | 1010 | 817 | 1198 |
+| Baseband gain | 12.02 | 11.31 | 12.58 |
+| Path noise referred to the detector output (uV rms) | 86.3 | 74.5 | 97.4 |
+| Comparator input pair, integration time (ps) | 372 | 735 | 296 |
+| Comparator noise referred to the detector output (uV rms) | 18.5 | 12.0 | 23.6 |
+| Total at the detector output, sigma (uV rms) | 88.2 | 75.4 | 100.2 |
+| Threshold at thr 3 (mV) | 0.795 | 0.808 | 0.841 |
+| Threshold over sigma (a zero read as one) | 9.0 | 10.7 | 8.4 |
+| Noise-limited sensitivity at thr 3, estimate (dBm) | -52.5 | -53.9 | -50.8 |
+
+About 59% of the noise power at the comparator input comes from the four rppd resistors that feed the detector gates (xcore.x189, x383, x287 and x277 at typ), each about 15%; the detector followers give 7% each, the baseband input pair 6% each and the followers' current sinks 4% each. The RIC gives 1.5 to 2.6%. The kit's rppd model does make thermal noise: a half of a load resistor, fed 10 uA in the same deck, gives 18.08 nV/rtHz at 1 MHz at typ against 18.10 from 4kTR (ratio 0.9987 at every corner).
+
+The rx bench received -46 dBm without error at every corner (stretch row), which lies 4.8 to 7.9 dB above these estimates. A receiver with noise would start to make errors between the two.
+
+## Largest input
+
+The rx bench (thr 3, pattern 101100, core extracted) was run above the rows' levels on 2026-12-25 on the sources of the commit that added this text: `signoff sim signoff/cistern_wake.toml rx --corner typ --at pin_dbm=-30,-20,-10 --at step_mv=0`, at -30 dBm at the other two corners, and at -36 and -33 dBm at slow_cold. The typ run at -10 dBm did not finish within the bench's 20 minutes, so its deck (run.sp and cells.spice of that run folder) was run again by hand with `ngspice -b` and read by scripts/bits.tcl; it took 28 CPU-minutes. Each bit is judged on the five decisions of its middle half, and a bit with any wrong decision is an error.
+
+| Corner | Input (dBm) | Decisions in the six bits (pattern 101100) | Bit errors |
+|---|---|---|---|
+| typ | -30 | 11111 00000 11111 11111 00000 00000 | 0 |
+| typ | -20 | 11111 11000 11111 11111 11000 00000 | 2 |
+| typ | -10 | 11111 11100 11111 11111 11100 00000 | 2 |
+| slow_cold | -36 | 11111 00000 11111 11111 00000 00000 | 0 |
+| slow_cold | -33 | 11111 10000 11111 11111 10000 00000 | 2 |
+| slow_cold | -30 | 11111 10000 11111 11111 10000 00000 | 2 |
+| fast_hot | -30 | 11111 00000 11111 11111 00000 00000 | 0 |
+
+The largest input received without error is therefore -30 dBm at typ and fast_hot but only -36 dBm at slow_cold, 4 dB above the -40 dBm rows. Above it the 0 that follows a 1 is misread: at slow_cold from -33 dBm the first of its five decisions reads 1, at typ at -20 dBm, in bits 1 and 4, the first two do, and at -10 dBm the first three. fast_hot was not run above -30 dBm. The rx_plot bench at -20 dBm (typ, same run date) shows why. During a 1, det_sig - det_ref rises to 471 mV. When the carrier stops, the signal follower's source can only fall as fast as its current sink discharges the detector filter, so the difference falls at about 1.55 V/us (471 mV at the bit edge, 160 mV at 0.2 us, 21 mV at 0.3 us, under 1 mV at 0.4 us), and the baseband output stays saturated at about 0.70 V differential for the first 0.25 us of the 0. The plan's budget is -10 dBm at every corner with the fall within a quarter of a bit (cistern-wake architecture, section Budgets); it is not met yet. The voltages across the RF stage's and the detectors' devices at these levels were not read in these runs (rx and rx_plot save no RF node) and have not been checked against the kit's limits, so this datasheet states no absolute maximum RF input.
+
+## Temperature after trim
+
+The DAC step follows n U_T while a threshold offset does not, so a trim made at one temperature drifts as the chip warms or cools. benches/retrim.sp holds the receiver at a fixed code, with the trim logic's outputs held and the comparator clocked, and reads the residual offset by the trim bench's own ramp; `make records-retrim` finds the code at 27 C with the trim bench (typ, nominal, code 69) and holds it from -40 to 85 C at 1.2 V (`signoff sim signoff/cistern_wake.toml retrim --corner typ --at code=69 --at temp=...`), core extracted, run on 2026-12-25 on the sources of the commit that added this text.
+
+| Temperature (C) | -40 | -10 | 0 | 10 | 27 | 45 | 60 | 85 |
+|---|---|---|---|---|---|---|---|---|
+| Residual with code 69 held, signed (uV) | 172.3 | 49.2 | 49.3 | 24.4 | -23.3 | 1.3 | 24.3 | 26.3 |
+
+The same bench held three mismatch samples (the first three of the 20 of sign-off at typ, seeds as in the trim bench) at the codes that their own trim runs of `make mc` found at 27 C (`make records-retrim-samples`, 2026-12-25, same sources, core extracted). Their untrimmed offsets are the largest of the 20 (sample 1, -5.37 mV, code 84), a small one (sample 2, -1.58 mV, code 70) and a large one (sample 3, -3.91 mV, code 79).
+
+| Temperature (C) | -40 | -10 | 10 | 27 | 45 | 60 | 85 |
+|---|---|---|---|---|---|---|---|
+| Sample 1, code 84 held, signed residual (uV) | -379.1 | -203.3 | -75.4 | 76.4 | 255.4 | 408.1 | 685.2 |
+| Sample 2, code 70 held (uV) | 342.2 | 196.7 | 122.9 | 98.1 | 73.3 | 73.2 | -0.3 |
+| Sample 3, code 79 held (uV) | -158.8 | stopped | 23.2 | stopped | 310.0 | 406.5 | 430.7 |
+
+Two of the 21 sample runs (sample 3 at -10 and 27 C) stopped in the simulator with "timestep too small" at a clock edge (doc/design_notes.md, "Mismatch runs stop at a clock edge") and gave no figure; they are counted here, not replaced. Read linearly between the points, sample 1 leaves the 250 uV limit 17.5 C above the trim temperature and 45 C below it, sample 2 48 C below it, and sample 3 about 11 C above it (between 10 and 45 C, where it moves 8.2 uV/C; its own trim run found 129.8 uV at 27 C). Its 27 C figure in this bench is missing, so this crossing rests on the two neighbouring points. At 27 C this bench reads the same code 60 to 65 uV away from the trim bench's figure, in either direction (nominal -23.3 against +36.3 uV, sample 1 76.4 against 11.8, sample 2 98.1 against 36.3); it drives the code from ideal sources with the half-step cell off, where the trim bench drives it from the logic.
+
+The drift grows with the offset that the code cancels, as the DAC step follows n U_T and a threshold offset does not: about 8.5 uV/C for the largest offset of the 20, against 1 to 3 uV/C for the nominal part. A part whose trim left a residual near the largest of the mismatch draws (167 uV) has about 80 uV to spare, which such a part uses up in about 10 C. Cycle en, with the input quiet, whenever the die temperature has moved more than 10 C from the temperature of the last trim. This rule rests on the nominal run and three samples at typ, and was not run at the other corners.
+
 ## Offset and trim over mismatch
 
 `make mc SEEDS=20` runs the 20 fixed-seed mismatch samples of sign-off at each corner (the trim bench) and the DAC line at the same corner (the dac bench, nominal), and scripts/mc.tcl reads them. The untrimmed offset is referred to the detector output at code 64, from the found code and the residual of the same run: offset = residual - (code - 64) x step.
 
-With the core extracted, the figures below were read by scripts/mc.tcl from the trim and dac run folders of the whole CI run of 43e10c4 (the same fixed-seed samples that make mc runs; make mc itself was not run again on this netlist).
+From `make mc SEEDS=20` run on 2026-12-25 on the sources of the commit that added this text (core extracted); all 60 trim runs gave a figure, and every figure equals the one of the whole CI run of 43e10c4 on the same netlist:
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -74,12 +247,15 @@ With the core extracted, the figures below were read by scripts/mc.tcl from the 
 | Untrimmed offset, largest (uV) | 5371 | 5285 | 5404 |
 | Found code, mean and sigma | 71.5, 6.2 | 70.3, 6.5 | 71.6, 5.5 |
 | Residual after trim, largest (uV) | 166.9 | 142.4 | 164.3 |
+| Residual after trim, sigma (uV) | 77.8 | 87.1 | 86.6 |
 | Codes to spare after 15 thr steps, least | 28 | 29 | 29 |
 | Samples that stopped in the simulator | 0 | 0 | 0 |
 
-A second draw of 20 samples a corner (seed 7, `signoff sim ... trim --corner C --samples 20 --seed 7` in the clean clone of 43e10c4, outside CI) finished all 60 runs with a residual of at most 178.2 uV (typ), 175.4 uV (slow_cold) and 148.9 uV (fast_hot), and untrimmed offset means of -1.30, -1.03 and -1.53 mV with sigmas of 1.43, 1.56 and 1.37 mV. The residual over samples spreads a little wider than a search that always finds the nearest code would leave: its sigma is 78 to 94 uV over the two draws against 78 to 82 uV (the step over the square root of 12) for a uniform spread over one step.
+![Residual offset over the mismatch samples](mc_residual.png)
 
-The range covers every sample's untrimmed offset with 28 codes to spare beyond the largest thr word. The mean, -1.0 to -2.2 mV over the corners of the two draws and -1.38 mV in the nominal run at typ, is systematic and comes from the layout: on the schematic the mean was within 0.5 mV (table below). The comparator's wiring is not symmetric: in the extraction its node x2 carries 22.1 fF against 17.7 fF on x1, and op 29.1 fF against 30.8 fF on on. Adding the two differences to x1 and op in the nominal typ trim run of 795d0b2's netlist (couplings under 1 fF grounded) moved its untrimmed offset from -1.48 mV (code 70) to +0.26 mV (code 63). The trim removes the offset, at the cost of about 8 of the range's codes; drawing the comparator's inner nets as mirror images is the repair, which is not done yet (doc/design_notes.md, "Systematic offset of the drawn core").
+A second draw of 20 samples a corner (seed 7, `signoff sim ... trim --corner C --samples 20 --seed 7` in the clean clone of 43e10c4, outside CI, same netlist) finished all 60 runs with a residual of at most 178.2 uV (typ), 175.4 uV (slow_cold) and 148.9 uV (fast_hot), and untrimmed offset means of -1.30, -1.03 and -1.53 mV with sigmas of 1.43, 1.56 and 1.37 mV. The residual over samples spreads a little wider than a search that always finds the nearest code would leave: its sigma is 78 to 94 uV over the two draws against 78 to 82 uV (the step over the square root of 12) for a uniform spread over one step.
+
+The range covers every sample's untrimmed offset with 28 codes to spare beyond the largest thr word. The mean, -1.0 to -2.2 mV over the corners of the two draws and -1.38 mV in the nominal run at typ, is systematic and comes from the layout: on the schematic the mean was within 0.5 mV (table below). The comparator's wiring is not symmetric: in the extraction its node x2 carries 22.1 fF against 17.7 fF on x1, and op 29.1 fF against 30.8 fF on on. Adding the two differences to x1 and op in the nominal typ trim run of 795d0b2's netlist (couplings under 1 fF grounded) moved its untrimmed offset from -1.48 mV (code 70) to +0.26 mV (code 63). The trim removes the offset, at the cost of about 8 of the range's codes; drawing the comparator's inner nets as mirror images is the repair, which is not done yet (doc/design_notes.md, "Systematic offset of the drawn core"; signoff/pending, comparator_symmetry).
 
 On the schematic (make mc of 2026-12-24, with kit buffers at the logic's clk and dec inputs that were withdrawn afterwards because they moved a simulator stop into the slow_cold rx run):
 
@@ -92,6 +268,13 @@ On the schematic (make mc of 2026-12-24, with kit buffers at the logic's clk and
 | Residual after trim, largest (uV) | 122 | 141 | 143 |
 | Codes to spare after 15 thr steps, least | 38 | 37 | 41 |
 | Samples that stopped in the simulator | 3 | 1 | 3 |
+
+## Trim logic
+
+logic/trim_sar.sv is synthesisable SystemVerilog: the 96-clock wait, the search, the code plus thr, the comparator clock gate and the registered rx_data.
+
+- Self-checking bench: logic/tb_receiver.sv drives the trim logic inside the real-number model (model/receiver.sv) in Icarus through enable, search and receive, over a spread of offsets and thr words, and counts every wrong code, late done and wrongly received bit; logic/tb_reset.sv checks that no output is unknown after reset. `signoff sim signoff/cistern_wake.toml logic` run on 2026-12-25 on the sources of the commit that added this text printed failures = 0 (92 cases over five parameter sets: each an offset and a thr word, with the code, the time of trim_done, the pattern received above the slicing level and no bit read high below it checked, some of them with en dropped mid-search) and unknowns = 0. The bench's model parameters are five stimulus sets around and past what the model bench measures at the three corners, with U_T = kT/q; they test the logic, not the analog figures. Its baseband pole is held at or under 20 ns, below the 24.2 ns measured at slow_cold, because the bench expects the nearest code and the search gives each trial one clock: with a 24.2 ns pole a trial that moves the code 32 steps is still about 0.18 of a step from its final level at the next decision, by the single-pole estimate, which may cost a code near a rounding boundary. The transistor trim runs at slow_cold (residual_offset, all 20 samples within 142.4 uV) cover that pole.
+- Flow: `make flow` takes logic/trim_sar.sv through the kit's stock OpenROAD flow on sg13g2_stdcell at 8 MHz (flow/config.mk, flow/trim_sar.sdc), and flow/check.tcl reads the routed design: the router's DRC report, the antenna check, placement, slew, capacitance and fanout, the kit's KLayout DRC of the final GDS, and setup and hold slack with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate. `signoff sim signoff/cistern_wake.toml flow` run on 2026-12-25 on the sources of the commit that added this text printed violations = 0 (router DRC 0, antennas 0, placement 0, slew, capacitance and fanout 0, kit DRC 0), worst slack 0.423 ns at the slow corner (setup 36.733 ns, hold 0.423 ns) and 0.178 ns at the fast corner (setup 37.174 ns, hold 0.179 ns, the rounding of the 5% derate giving 0.178). The routed block is 150 um by 150 um with 3603 um2 of cells (30% of its core), and OpenSTA's power report gives 16.5 uW at the slow corner and 24.8 uW at the fast one at the default activity. The flow took 2 min 46 s on one thread. Nothing it writes is committed.
 
 ## Layout of the offset core
 
@@ -107,8 +290,9 @@ The offset core (detector pair, baseband stage, trim DAC and comparator with its
 ## Not yet characterised
 
 - Residual offset in any mismatch sample whose trim run stops in the simulator; none of the 120 runs on this netlist stopped, but the cause is not removed (doc/design_notes.md, "Mismatch runs stop at a clock edge").
-- Noise of the clocked path and the noise-limited sensitivity, which will be estimates from .noise.
-- The temperature change after which en must be cycled to trim again. The DAC step follows n U_T while a threshold offset does not, so a trim made at one temperature drifts as the chip warms. This figure will come from runs that hold the code found at 27 C at other temperatures.
+- Inputs above -36 dBm at slow_cold and above -30 dBm at typ are not received without error (above, "Largest input"), against the plan's -10 dBm, and the peak voltages across the RF stage's and the detectors' devices at strong inputs have not been checked against the kit's limits, so no absolute maximum RF input is stated.
+- The noise figures are estimates from .noise at one operating point; no transient run with noise was made.
+- The drift of a held trim with temperature was run at typ only, in the nominal part and three mismatch samples; two of the sample runs stopped in the simulator.
 - The RIC and the RF stage are not drawn, so their part of every figure is from their schematics.
 - The crossings of doc/crossings.md were run on the schematic only, before the core was drawn.
 
@@ -120,4 +304,4 @@ The published circuit (Discrete Modeling and Common Rail Powered Reliability Imp
 - A resistor-fed replica lets its current follow the supply by about 20% over 1.08 to 1.32 V. The replica is therefore closed in a constant-gm loop with an rppd source resistor, so the input device's gm follows 1/R of an rppd of the same kind as the load, and the gain is a ratio of two resistors. The loop needs a start-up branch, which the published circuit did not.
 - The common-gate device's gate no longer sits at the rail. It comes from the replica branch, which is cascoded by a copy of the common-gate device, so the input device's drain follows its replica at every supply instead of the supply itself.
 
-The measured effect is a gain spread of 0.10 dB over the three sign-off corners and 0.98 dB over all nine corners of doc/crossings.md (rf bench, schematic, before the core was drawn), and 0.11 dB over the three sign-off corners with the offset core extracted as the tank's load (rf bench, whole CI run of 43e10c4).
+The measured effect is a gain spread of 0.10 dB over the three sign-off corners and 0.98 dB over all nine corners of doc/crossings.md (rf bench, schematic, before the core was drawn), and 0.11 dB over the three sign-off corners with the offset core extracted as the tank's load (rf bench, CI run of 43e10c4).

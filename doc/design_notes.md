@@ -145,13 +145,21 @@ Cause: the follower charges its filter only near each carrier peak, and with abo
 
 Fix: the model's detector bench and chain cap the step at 10 ps, 40 steps a cycle, where halving the step from 20 ps moved the output by 4%. The rx and trim benches keep the simulator's own steps to stay within their CPU budget, so at -40 dBm their detector output is about 28% below the 10 ps figure: their bit-error rows understate the margin, they do not overstate it. The datasheet's detector transfer comes from the model, whose parameters were measured with the 10 ps cap.
 
+## Transfer check at -60 dBm read 36 to 46% apart
+
+What failed: the first model-records run (`make model-records`, core extracted) checked the model's detector transfer against the transistor chain at -60 and -20 dBm. At -20 dBm the two agreed within 4.4%, but at -60 dBm the model read 35.6%, 21.0% and 46.1% below the chain (typ, slow_cold, fast_hot; 0.207 against 0.322 mV at typ).
+
+Cause: the chain's integration, not the model. The step at -60 dBm is about 0.2 mV on a node near 0.6 V, and at reltol 1e-3 the local error allowed on that node is comparable to it. The same deck at typ, run by hand with `ngspice -b` in a copy of the run folder, gave 0.322 mV (reltol 1e-3, 10 ps steps), 0.831 mV (1e-3, 5 ps), 0.203 mV (1e-5, 10 ps) and 0.200 mV (1e-5, 5 ps): only the tight tolerance converges. At -40 dBm the chain gave 19.00 mV at 1e-3 and 18.64 mV at 1e-5, so the agreement figure moved by about 2% as well.
+
+Fix: the chain and the detector bench run at reltol 1e-5, which took the -40 dBm chain from 267 to 344 CPU-seconds. The model bench and model-records were run again with it (datasheet, "Real-number model").
+
 ## The detector's fitted U_T is not kT/q
 
-What failed: the model's detector law U_T ln I0(V_pk / (n U_T)), fitted to the detector bench's two levels (gate peaks of 63.5 and 127 mV at typ, core extracted, 10 ps steps), gave n = 1.178 and U_T = 34.9 mV, where kT/q is 25.9 mV at 27 C.
+What failed: the model's detector law U_T ln I0(V_pk / (n U_T)), fitted to the detector bench's two levels (gate peaks of 63.5 and 127 mV at typ, core extracted, 10 ps steps), gave n = 1.160 and U_T = 36.5 mV, where kT/q is 25.9 mV at 27 C (`make model-check`, reltol 1e-5).
 
-Cause: the law holds for a follower in weak inversion. At the peaks of a 63 to 127 mV carrier the followers leave weak inversion, so the output grows less than the exponential law predicts, and the fit takes the softer compression up into a larger U_T and a smaller n. The product n^2 U_T, which sets the small-signal (square-law) gain, came out at 48.5 mV against 47.8 mV for n = 1.36 and kT/q, so at low levels the two forms agree.
+Cause: the law holds for a follower in weak inversion. At the peaks of a 63 to 127 mV carrier the followers leave weak inversion, so the output grows less than the exponential law predicts, and the fit takes the softer compression up into a larger U_T and a smaller n. The product n^2 U_T, which sets the small-signal (square-law) gain, came out at 49.1 mV.
 
-Fix: none is needed. The model takes n and U_T as fitted at each corner (both are parameters measured by the bench, not kT/q), and at -40 dBm the model's baseband output agrees with the chain's within 2.7% at typ. At other levels the fit holds less well; the model-records run checks two of them against transistor chains (datasheet, "Detector transfer").
+Fix: none is needed. The model takes n and U_T as fitted at each corner (both are parameters measured by the bench, not kT/q), and at -40 dBm the model's baseband output agrees with the chain's within 0.5% at typ. At other levels the fit holds less well; the model-records run checks two of them against transistor chains (datasheet, "Detector transfer").
 
 ## Choosing the model's planted fault
 
@@ -160,3 +168,11 @@ What failed: the fault that comes with the model had to be a slip in a block tha
 Cause: the S11 limit of -8 dB leaves room for a shunt arm half as large again at two of the corners, and the other two slips moved neither S11 nor the gain, the spread or the stability past a row's limit. Why they move so little was not studied further.
 
 Fix: tests/faults/rf_dc_block.patch writes the input DC block 5.77 um wide instead of 57.7 um, a slipped decimal point. S11 rises to -2.86, -3.17 and -2.53 dB (typ, slow_cold, fast_hot) and the gain into the detector, the model's rf_gain, falls by about 3 dB, to 22.5 to 23.1 dB. signoff's [[fault]] rf_dc_block_narrow plants it and expects the s11 row to fail; the rf bench runs in about a second.
+
+## A held trim leaves the limit 11 C away in samples with large offsets
+
+What failed: holding the code found at 27 C from -40 to 85 C (benches/retrim.sp, typ, core extracted, `make records-retrim` and `make records-retrim-samples`) kept the nominal part within 250 uV at every temperature (172.3 uV at -40 C), but mismatch sample 1, whose untrimmed offset of -5.37 mV is the largest of the 20, reached 685.2 uV at 85 C and -379.1 uV at -40 C, and sample 3 (-3.91 mV) passed 250 uV between 10 and 45 C.
+
+Cause: the DAC step is I_unit / gm of the baseband pair and follows n U_T, so a code that cancels an offset at 27 C cancels it in proportion to absolute temperature; the part of the offset set by threshold mismatch does not scale so. The drift is about 8.5 uV/C for the largest offset against 1 to 3 uV/C for the nominal part.
+
+Fix: none in the circuit. The datasheet asks for en to be cycled, with the input quiet, after a temperature change of more than 10 C. A DAC whose step does not follow n U_T was not tried.
