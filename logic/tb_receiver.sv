@@ -50,28 +50,7 @@ module tb_receiver;
     real  edge_base = 0.0;
     logic rx_history [0:HistoryLength-1];
 
-    receiver_model dut (
-        .emf_pk      (emf_pk),
-        .clk         (clk),
-        .en          (en),
-        .thr         (thr),
-        .rf_gain     (rf_gain),
-        .det_n       (det_n),
-        .det_ut      (det_ut),
-        .det_tau_rise(det_tau_rise),
-        .det_tau_fall(det_tau_fall),
-        .bb_gain     (bb_gain),
-        .bb_offset   (bb_offset),
-        .bb_tau      (bb_tau),
-        .dac_step    (dac_step),
-        .dac_half    (dac_half),
-        .cmp_offset  (cmp_offset),
-        .rx_data     (rx_data),
-        .trim_done   (trim_done),
-        .trim_code   (trim_code),
-        .det_out     (det_out),
-        .bb_out      (bb_out)
-    );
+    receiver_model dut (.*);
 
     // Run the clock with rising edges a quarter nanosecond past each period,
     // clear of the model's steps on the half nanosecond

@@ -4,6 +4,8 @@
 
 module tb_chain;
 
+    import model_plusargs::*;
+
     real   rf_gain;
     real   det_n;
     real   det_ut;
@@ -62,34 +64,21 @@ module tb_chain;
         .v_out (bb_out)
     );
 
-    // Read one figure, stopping on a missing or garbled one
-    function automatic real number(input string name);
-        string text;
-        string rest;
-        real   value;
-
-        if (!$value$plusargs({name, "=%s"}, text))
-            $fatal(1, "tb_chain: +%s is missing", name);
-        if ($sscanf(text, "%f%s", value, rest) != 1 || value != value)
-            $fatal(1, "tb_chain: +%s=%s is not a number", name, text);
-        return value;
-    endfunction
-
     initial begin
-        rf_gain = number("rf_gain");
-        det_n = number("det_n");
-        det_ut = number("det_ut");
-        det_tau_rise = number("det_tau_rise");
-        det_tau_fall = number("det_tau_fall");
-        bb_gain = number("bb_gain");
-        bb_offset = number("bb_offset");
-        bb_tau = number("bb_tau");
-        dac_step = number("dac_step");
-        dac_half = number("dac_half");
-        emf = number("emf");
-        burst_on = number("burst_on");
-        burst_off = number("burst_off");
-        stop = number("stop");
+        rf_gain = number("tb_chain", "rf_gain");
+        det_n = number("tb_chain", "det_n");
+        det_ut = number("tb_chain", "det_ut");
+        det_tau_rise = number("tb_chain", "det_tau_rise");
+        det_tau_fall = number("tb_chain", "det_tau_fall");
+        bb_gain = number("tb_chain", "bb_gain");
+        bb_offset = number("tb_chain", "bb_offset");
+        bb_tau = number("tb_chain", "bb_tau");
+        dac_step = number("tb_chain", "dac_step");
+        dac_half = number("tb_chain", "dac_half");
+        emf = number("tb_chain", "emf");
+        burst_on = number("tb_chain", "burst_on");
+        burst_off = number("tb_chain", "burst_off");
+        stop = number("tb_chain", "stop");
         if (!$value$plusargs("table=%s", table_path) || table_path == "")
             $fatal(1, "tb_chain: +table is missing");
         if (stop < 0.0 || burst_off < burst_on)

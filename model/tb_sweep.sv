@@ -4,6 +4,8 @@
 
 module tb_sweep;
 
+    import model_plusargs::*;
+
     localparam real ClockPeriod = 125.0;
     localparam real EnableTime = 560.0;
     localparam real PatternStart = 16000.0;
@@ -41,41 +43,7 @@ module tb_sweep;
 
     integer channel;
 
-    receiver_model dut (
-        .emf_pk      (emf_pk),
-        .clk         (clk),
-        .en          (en),
-        .thr         (thr),
-        .rf_gain     (rf_gain),
-        .det_n       (det_n),
-        .det_ut      (det_ut),
-        .det_tau_rise(det_tau_rise),
-        .det_tau_fall(det_tau_fall),
-        .bb_gain     (bb_gain),
-        .bb_offset   (bb_offset),
-        .bb_tau      (bb_tau),
-        .dac_step    (dac_step),
-        .dac_half    (dac_half),
-        .cmp_offset  (cmp_offset),
-        .rx_data     (rx_data),
-        .trim_done   (trim_done),
-        .trim_code   (trim_code),
-        .det_out     (det_out),
-        .bb_out      (bb_out)
-    );
-
-    // Read one figure, stopping on a missing or garbled one
-    function automatic real number(input string name);
-        string text;
-        string rest;
-        real   value;
-
-        if (!$value$plusargs({name, "=%s"}, text))
-            $fatal(1, "tb_sweep: +%s is missing", name);
-        if ($sscanf(text, "%f%s", value, rest) != 1 || value != value)
-            $fatal(1, "tb_sweep: +%s=%s is not a number", name, text);
-        return value;
-    endfunction
+    receiver_model dut (.*);
 
     // Give the peak EMF of a 50 ohm source of this available power
     function automatic real emf_of(input real dbm);
@@ -196,17 +164,17 @@ module tb_sweep;
     end
 
     initial begin
-        rf_gain = number("rf_gain");
-        det_n = number("det_n");
-        det_ut = number("det_ut");
-        det_tau_rise = number("det_tau_rise");
-        det_tau_fall = number("det_tau_fall");
-        bb_gain = number("bb_gain");
-        bb_offset = number("bb_offset");
-        bb_tau = number("bb_tau");
-        dac_step = number("dac_step");
-        dac_half = number("dac_half");
-        cmp_offset = number("cmp_offset");
+        rf_gain = number("tb_sweep", "rf_gain");
+        det_n = number("tb_sweep", "det_n");
+        det_ut = number("tb_sweep", "det_ut");
+        det_tau_rise = number("tb_sweep", "det_tau_rise");
+        det_tau_fall = number("tb_sweep", "det_tau_fall");
+        bb_gain = number("tb_sweep", "bb_gain");
+        bb_offset = number("tb_sweep", "bb_offset");
+        bb_tau = number("tb_sweep", "bb_tau");
+        dac_step = number("tb_sweep", "dac_step");
+        dac_half = number("tb_sweep", "dac_half");
+        cmp_offset = number("tb_sweep", "cmp_offset");
         if (!$value$plusargs("table=%s", table_path) || table_path == "")
             $fatal(1, "tb_sweep: +table is missing");
         if (!$value$plusargs("mode=%s", mode))

@@ -16,7 +16,7 @@ cistern-wake is a 2.45 GHz on-off-keyed wake-up receiver, delivered as hard IP f
 
 ## Results
 
-The offset core (detector pair, baseband, trim DAC and comparator) is drawn, and every bench simulates the netlist extracted from its layout (capacitance only, with parallel fingers merged and couplings under 0.1 fF grounded; see below). The RIC and the RF stage are not drawn: they are simulated from their schematics with junction areas and estimated wire loads, and so are the kit buffers and the wires between the core and the trim logic, which is co-simulated through d_cosim. signoff's table says "met on the schematic" for every row for that reason, as not every cell is extracted. Each figure comes from `signoff run signoff/cistern_wake.toml` in the whole CI run of 2026-12-24 on a clean clone of 43e10c4 (core extracted), except the model, logic and flow rows, which come from `signoff sim` runs of those benches on 2026-12-25 on the sources of the commit that added them, and the bench and corner are named beside it. doc/datasheet.md holds every characteristic with its run, and the records made outside CI (noise estimates, the model's transfer and sensitivity, the largest input, the trim over temperature and over mismatch).
+The offset core (detector pair, baseband, trim DAC and comparator) is drawn, and every bench simulates the netlist extracted from its layout (capacitance only, with parallel fingers merged and couplings under 0.1 fF grounded; see below). The RIC and the RF stage are not drawn: they are simulated from their schematics with junction areas and estimated wire loads, and so are the kit buffers and the wires between the core and the trim logic, which is co-simulated through d_cosim. signoff's table says "met on the schematic" for every row for that reason, as not every cell is extracted. Each figure comes from `signoff run signoff/cistern_wake.toml` in the whole CI run of 2026-12-25 on a clean clone of 65671a0 (core extracted), and the bench and corner are named beside it. doc/datasheet.md holds every characteristic with its run, and the records made outside CI (noise estimates, the model's transfer and sensitivity, the largest input, the trim over temperature and over mismatch).
 
 | Figure | Value | Row limit | Bench and corner |
 |---|---|---|---|
@@ -110,7 +110,7 @@ Single-thread CPU time of one run at the typical corner, with the offset core ex
 | model (five block decks, the transistor chain and the model, at one corner) | 286 s | | 2 min |
 | flow (the stock OpenROAD flow and its check) | 162 s | | 2 min |
 
-The trim run is over the plan's one minute by 20% with the extracted core, the model bench over the plan's two minutes by a factor of 2.4 and the flow by 35%; the plan's budget for every other bench did not foresee a bench that runs several transient decks at 10 ps steps, or a place-and-route flow. CI runs the model bench at typ only (its row is held there) and the flow once. The whole CI run stays within its limits (below). rf and start now load the RF stage with the whole extracted core, where before they used the detector pair alone. The whole `.ci/run` on a clean clone of 43e10c4 took 28 min 6 s on 8 cores and 160.5 CPU-minutes user time, as `time` printed it; it printed 195 passed and 1 failed, the one failure being signoff's demand to remove the residual_offset pending row, as every sample met the row (the next commit removed it). The run of 772b81d, the commit after it, which removed that row and changed only text, printed 196 passed, 0 failed and the same figures in 26 min 50 s (151.5 CPU-minutes). The run of 59cc6c8, after a tidying of the reduction script that left its netlist unchanged, printed 197 passed, 0 failed and the same figures in 28 min 40 s (160.1 CPU-minutes). The runs of 795d0b2 and 1e583f6, whose netlists grounded couplings under 1 fF, took 24 min 18 s (135.1 CPU-minutes) and 25 min 23 s (139.7 CPU-minutes). The same deck times here varied by up to 20% from run to run on this machine, so the 28 minutes leave little room under CI's 30. Before the core was drawn, the run of 97122bb took 21 minutes (124.8 CPU-minutes). doc/design_notes.md records how the trim run came within its budget on the schematic and how the extracted core was brought back near it.
+The trim run is over the plan's one minute by 20% with the extracted core, the model bench over the plan's two minutes by a factor of 2.4 and the flow by 35%; the plan's budget for every other bench did not foresee a bench that runs several transient decks at 10 ps steps, or a place-and-route flow. CI runs the model bench at typ only (its row is held there) and the flow once. The whole CI run stays within its limits (below). rf and start now load the RF stage with the whole extracted core, where before they used the detector pair alone. The whole `.ci/run` on a clean clone of 65671a0, the first with the model, logic and flow benches in CI, took 26 min 37 s on 8 cores and 149.6 CPU-minutes user time, as `time` printed it, and printed 277 passed, 0 failed, with SIGNOFF PASS for both configurations and all four planted faults caught (ric_startup_weak_pulldown, rf_dc_block_narrow and logic_rx_data_not_reset by the receiver's configuration, the layout fault by the offset core's). That it took less than the runs before it, with more benches, is the machine's variation. The run on a clean clone of 43e10c4 took 28 min 6 s on 8 cores and 160.5 CPU-minutes user time, as `time` printed it; it printed 195 passed and 1 failed, the one failure being signoff's demand to remove the residual_offset pending row, as every sample met the row (the next commit removed it). The run of 772b81d, the commit after it, which removed that row and changed only text, printed 196 passed, 0 failed and the same figures in 26 min 50 s (151.5 CPU-minutes). The run of 59cc6c8, after a tidying of the reduction script that left its netlist unchanged, printed 197 passed, 0 failed and the same figures in 28 min 40 s (160.1 CPU-minutes). The runs of 795d0b2 and 1e583f6, whose netlists grounded couplings under 1 fF, took 24 min 18 s (135.1 CPU-minutes) and 25 min 23 s (139.7 CPU-minutes). The same deck times here varied by up to 20% from run to run on this machine, so the 28 minutes leave little room under CI's 30. Before the core was drawn, the run of 97122bb took 21 minutes (124.8 CPU-minutes). doc/design_notes.md records how the trim run came within its budget on the schematic and how the extracted core was brought back near it.
 
 ## Files
 
@@ -121,7 +121,7 @@ The trim run is over the plan's one minute by 20% with the extracted core, the m
 | mk/ | Make rules of the trim logic, the drawn core, the model's checks and records, the flow and the datasheet's records |
 | benches/ | ngspice decks of the benches, and the lumped off-core coil |
 | logic/ | The trim logic, its d_cosim wrapper and its testbenches, among them the self-checking bench around the model |
-| model/ | The real-number model, one SystemVerilog module a block, its receiver top and its two testbenches (the chain against the transistors, and the sweeps of the records) |
+| model/ | The real-number model, one SystemVerilog module a block, its receiver top, its two testbenches (the chain against the transistors, and the sweeps of the records) and their plusarg reader |
 | flow/ | The stock OpenROAD flow's configuration for the trim logic, its constraints and track script, and the check of its routed design |
 | scripts/ | Tcl measurements that read the benches' waveforms, the model bench's driver, the noise estimate, the plot writer, the layout rule checks and their GDSII reader, and the test runner |
 | tests/ | tcltest files, test inputs (cases/), planted faults (faults/) and the writer of the rule checks' test layouts |

@@ -47,7 +47,7 @@ The full threshold holds for offsets up to 16 mV less thr steps, because code pl
 
 ## Characteristics
 
-Min and max are taken over the three sign-off corners, typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs), and over the 20 mismatch samples a corner where the conditions say so; Typ is the typ corner. "CI" is `signoff run signoff/cistern_wake.toml` in the whole CI run of 43e10c4 (2026-12-24) on a clean clone, whose netlists the present sources still write, except the model, logic and flow rows, from `signoff sim` runs on 2026-12-25; the other runs are named in the sections below. "Core extracted" means the offset core extracted from its layout, with the RIC and RF stage from their schematics.
+Min and max are taken over the three sign-off corners, typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs), and over the 20 mismatch samples a corner where the conditions say so; Typ is the typ corner. "CI" is `signoff run signoff/cistern_wake.toml` in the whole CI run of 2026-12-25 on a clean clone of 65671a0, which gave every figure that the run of 43e10c4 on the same netlists gave; the other runs are named in the sections below. "Core extracted" means the offset core extracted from its layout, with the RIC and RF stage from their schematics.
 
 | Characteristic | Conditions | Min | Typ | Max | Unit | Limit | Run, view |
 |---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ Min and max are taken over the three sign-off corners, typ (tt, 1.2 V, 27 C), sl
 
 ![RF gain and S11](rf_sweep.png)
 
-The plot is drawn by scripts/plots.tcl (`make plots`) from `make records-rf` (`signoff sim signoff/cistern_wake.toml rf_sweep --corner typ,slow_cold,fast_hot`, run on 2026-12-25 on the sources of the commit that added this text, core extracted as the tank's load). The received pattern below is from `make records-rx` (the rx_plot bench, the rx deck with its detector and baseband outputs saved, typ, -40 dBm, thr 3, same run date and sources), which gave 0 bit errors and 1.595 mW, as the rx run of CI did.
+The plot is drawn by scripts/plots.tcl (`make plots`) from `make records-rf` (`signoff sim signoff/cistern_wake.toml rf_sweep --corner typ,slow_cold,fast_hot`, run on 2026-12-25 on the sources of 65671a0, core extracted as the tank's load). The received pattern below is from `make records-rx` (the rx_plot bench, the rx deck with its detector and baseband outputs saved, typ, -40 dBm, thr 3, same run date and sources), which gave 0 bit errors and 1.595 mW, as the rx run of CI did.
 
 ![Received pattern at -40 dBm](rx_pattern.png)
 
@@ -103,7 +103,7 @@ model/ holds one SystemVerilog module a block, with real-valued signals (for sim
 
 Its parameters are measured, not typed in. The model bench (`signoff sim signoff/cistern_wake.toml model --corner C`, run by scripts/model.tcl) runs, at the corner it is given and with the netlists that signoff supplies (core extracted): the rf deck for the gain; benches/model_detector.sp, two carrier bursts at gate peaks of about 64 and 127 mV, fitted for n and U_T, with the time constants read from the edges; benches/model_baseband.sp for the gain, the offset at code 64, the pole and the DAC step; and then the transistor chain of benches/model_chain.sp (50 ohm source, coils, RF stage and the extracted core, comparator in precharge) at -40 dBm beside the model in Icarus. model.error_pct is the difference of their baseband differential outputs during the burst, in percent of the chain's. The chain and the detector bench take at most 10 ps a step and reltol 1e-5 (doc/design_notes.md, "Detector output read low with the simulator's own steps" and "Transfer check at -60 dBm read 36 to 46% apart").
 
-Parameters and agreement from `make model-check` run on 2026-12-25 on the sources of the commit that added this text (the bench at all three corners; CI runs it at typ):
+Parameters and agreement from `make model-check` run on 2026-12-25 on the sources of 65671a0 (the bench at all three corners; CI runs it at typ):
 
 | Parameter | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
@@ -125,7 +125,7 @@ The fitted U_T is not kT/q and n is not the device's slope factor: the fit takes
 
 ## Detector transfer and sensitivity (model)
 
-`make model-records` runs the model bench's measurements at each corner, then the model alone over levels, and the transistor chain at two levels. The figures below are from `make model-records` (`signoff sim signoff/cistern_wake.toml model_records --corner typ,slow_cold,fast_hot`, scripts/model.tcl records) run on 2026-12-25 on the sources of the commit that added this text, core extracted. Its parameters equal those of the table above.
+`make model-records` runs the model bench's measurements at each corner, then the model alone over levels, and the transistor chain at two levels. The figures below are from `make model-records` (`signoff sim signoff/cistern_wake.toml model_records --corner typ,slow_cold,fast_hot`, scripts/model.tcl records) run on 2026-12-25 on the sources of 65671a0, core extracted. Its parameters equal those of the table above.
 
 Detector transfer, the settled step of det_sig - det_ref against the available input power of the 50 ohm source at 2.45 GHz (model), with the transistor chain at two levels (benches/model_chain.sp, the step averaged over the last 40% of a 300 ns burst against the level before it):
 
@@ -179,7 +179,7 @@ At thr 0 the slicing level is the no-carrier level itself, shifted only by the r
 
 ngspice has no periodic noise analysis, and its devices make no noise in a transient run, so the noise of the clocked path is estimated from .noise at its operating point: benches/noise.sp holds the receiver enabled at code 64 with the comparator in precharge (its input pair a load) and integrates the noise at the comparator input (bb_p - bb_n) from 1 kHz to 10 GHz, each device's part kept; scripts/noise.tcl refers it to the detector output by the baseband gain, adds the comparator input pair's noise over its integration time (the time from the clock edge to the latch's first turn-on, from a transient of the same deck, sigma^2 = S_id / (gm^2 t)), and takes the threshold as three DAC steps (thr 3) at the detector output. The noise-limited sensitivity is the input level at which the detector's step reaches the threshold plus 3.09 sigma, a bit error probability of 1e-3 for a one decision by decision, using the detector's slope factor measured by a -50 dBm step in the same deck. These figures are estimates: the sampled, clocked path is treated as a stationary one, and a bit judged on five decisions does better than one decision.
 
-From `make records-noise` (`signoff sim signoff/cistern_wake.toml noise --corner typ,slow_cold,fast_hot`) run on 2026-12-25 on the sources of the commit that added this text, core extracted:
+From `make records-noise` (`signoff sim signoff/cistern_wake.toml noise --corner typ,slow_cold,fast_hot`) run on 2026-12-25 on the sources of 65671a0, core extracted:
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -200,7 +200,7 @@ The rx bench received -46 dBm without error at every corner (stretch row), which
 
 ## Largest input
 
-The rx bench (thr 3, pattern 101100, core extracted) was run above the rows' levels on 2026-12-25 on the sources of the commit that added this text: `signoff sim signoff/cistern_wake.toml rx --corner typ --at pin_dbm=-30,-20,-10 --at step_mv=0`, at -30 dBm at the other two corners, and at -36 and -33 dBm at slow_cold. The typ run at -10 dBm did not finish within the bench's 20 minutes, so its deck (run.sp and cells.spice of that run folder) was run again by hand with `ngspice -b` and read by scripts/bits.tcl; it took 28 CPU-minutes. Each bit is judged on the five decisions of its middle half, and a bit with any wrong decision is an error.
+The rx bench (thr 3, pattern 101100, core extracted) was run above the rows' levels on 2026-12-25 on the sources of 65671a0: `signoff sim signoff/cistern_wake.toml rx --corner typ --at pin_dbm=-30,-20,-10 --at step_mv=0`, at -30 dBm at the other two corners, and at -36 and -33 dBm at slow_cold. The typ run at -10 dBm did not finish within the bench's 20 minutes, so its deck (run.sp and cells.spice of that run folder) was run again by hand with `ngspice -b` and read by scripts/bits.tcl; it took 28 CPU-minutes. Each bit is judged on the five decisions of its middle half, and a bit with any wrong decision is an error.
 
 | Corner | Input (dBm) | Decisions in the six bits (pattern 101100) | Bit errors |
 |---|---|---|---|
@@ -216,7 +216,7 @@ The largest input received without error is therefore -30 dBm at typ and fast_ho
 
 ## Temperature after trim
 
-The DAC step follows n U_T while a threshold offset does not, so a trim made at one temperature drifts as the chip warms or cools. benches/retrim.sp holds the receiver at a fixed code, with the trim logic's outputs held and the comparator clocked, and reads the residual offset by the trim bench's own ramp; `make records-retrim` finds the code at 27 C with the trim bench (typ, nominal, code 69) and holds it from -40 to 85 C at 1.2 V (`signoff sim signoff/cistern_wake.toml retrim --corner typ --at code=69 --at temp=...`), core extracted, run on 2026-12-25 on the sources of the commit that added this text.
+The DAC step follows n U_T while a threshold offset does not, so a trim made at one temperature drifts as the chip warms or cools. benches/retrim.sp holds the receiver at a fixed code, with the trim logic's outputs held and the comparator clocked, and reads the residual offset by the trim bench's own ramp; `make records-retrim` finds the code at 27 C with the trim bench (typ, nominal, code 69) and holds it from -40 to 85 C at 1.2 V (`signoff sim signoff/cistern_wake.toml retrim --corner typ --at code=69 --at temp=...`), core extracted, run on 2026-12-25 on the sources of 65671a0.
 
 | Temperature (C) | -40 | -10 | 0 | 10 | 27 | 45 | 60 | 85 |
 |---|---|---|---|---|---|---|---|---|
@@ -238,7 +238,7 @@ The drift grows with the offset that the code cancels, as the DAC step follows n
 
 `make mc SEEDS=20` runs the 20 fixed-seed mismatch samples of sign-off at each corner (the trim bench) and the DAC line at the same corner (the dac bench, nominal), and scripts/mc.tcl reads them. The untrimmed offset is referred to the detector output at code 64, from the found code and the residual of the same run: offset = residual - (code - 64) x step.
 
-From `make mc SEEDS=20` run on 2026-12-25 on the sources of the commit that added this text (core extracted); all 60 trim runs gave a figure, and every figure equals the one of the whole CI run of 43e10c4 on the same netlist:
+From `make mc SEEDS=20` run on 2026-12-25 on the sources of 65671a0 (core extracted); all 60 trim runs gave a figure, and every figure equals the one of the whole CI run of 43e10c4 on the same netlist:
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -273,8 +273,8 @@ On the schematic (make mc of 2026-12-24, with kit buffers at the logic's clk and
 
 logic/trim_sar.sv is synthesisable SystemVerilog: the 96-clock wait, the search, the code plus thr, the comparator clock gate and the registered rx_data.
 
-- Self-checking bench: logic/tb_receiver.sv drives the trim logic inside the real-number model (model/receiver.sv) in Icarus through enable, search and receive, over a spread of offsets and thr words, and counts every wrong code, late done and wrongly received bit; logic/tb_reset.sv checks that no output is unknown after reset. `signoff sim signoff/cistern_wake.toml logic` run on 2026-12-25 on the sources of the commit that added this text printed failures = 0 (92 cases over five parameter sets: each an offset and a thr word, with the code, the time of trim_done, the pattern received above the slicing level and no bit read high below it checked, some of them with en dropped mid-search) and unknowns = 0. The bench's model parameters are five stimulus sets around and past what the model bench measures at the three corners, with U_T = kT/q; they test the logic, not the analog figures. Its baseband pole is held at or under 20 ns, below the 24.2 ns measured at slow_cold, because the bench expects the nearest code and the search gives each trial one clock: with a 24.2 ns pole a trial that moves the code 32 steps is still about 0.18 of a step from its final level at the next decision, by the single-pole estimate, which may cost a code near a rounding boundary. The transistor trim runs at slow_cold (residual_offset, all 20 samples within 142.4 uV) cover that pole.
-- Flow: `make flow` takes logic/trim_sar.sv through the kit's stock OpenROAD flow on sg13g2_stdcell at 8 MHz (flow/config.mk, flow/trim_sar.sdc), and flow/check.tcl reads the routed design: the router's DRC report, the antenna check, placement, slew, capacitance and fanout, the kit's KLayout DRC of the final GDS, and setup and hold slack with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate. `signoff sim signoff/cistern_wake.toml flow` run on 2026-12-25 on the sources of the commit that added this text printed violations = 0 (router DRC 0, antennas 0, placement 0, slew, capacitance and fanout 0, kit DRC 0), worst slack 0.423 ns at the slow corner (setup 36.733 ns, hold 0.423 ns) and 0.178 ns at the fast corner (setup 37.174 ns, hold 0.179 ns, the rounding of the 5% derate giving 0.178). The routed block is 150 um by 150 um with 3603 um2 of cells (30% of its core), and OpenSTA's power report gives 16.5 uW at the slow corner and 24.8 uW at the fast one at the default activity. The flow took 2 min 46 s on one thread. Nothing it writes is committed.
+- Self-checking bench: logic/tb_receiver.sv drives the trim logic inside the real-number model (model/receiver.sv) in Icarus through enable, search and receive, over a spread of offsets and thr words, and counts every wrong code, late done and wrongly received bit; logic/tb_reset.sv checks that no output is unknown after reset. `signoff sim signoff/cistern_wake.toml logic` run on 2026-12-25 on the sources of 65671a0 printed failures = 0 (92 cases over five parameter sets: each an offset and a thr word, with the code, the time of trim_done, the pattern received above the slicing level and no bit read high below it checked, some of them with en dropped mid-search) and unknowns = 0. The bench's model parameters are five stimulus sets around and past what the model bench measures at the three corners, with U_T = kT/q; they test the logic, not the analog figures. Its baseband pole is held at or under 20 ns, below the 24.2 ns measured at slow_cold, because the bench expects the nearest code and the search gives each trial one clock: with a 24.2 ns pole a trial that moves the code 32 steps is still about 0.18 of a step from its final level at the next decision, by the single-pole estimate, which may cost a code near a rounding boundary. The transistor trim runs at slow_cold (residual_offset, all 20 samples within 142.4 uV) cover that pole.
+- Flow: `make flow` takes logic/trim_sar.sv through the kit's stock OpenROAD flow on sg13g2_stdcell at 8 MHz (flow/config.mk, flow/trim_sar.sdc), and flow/check.tcl reads the routed design: the router's DRC report, the antenna check, placement, slew, capacitance and fanout, the kit's KLayout DRC of the final GDS, and setup and hold slack with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate. `signoff sim signoff/cistern_wake.toml flow` run on 2026-12-25 on the sources of 65671a0 printed violations = 0 (router DRC 0, antennas 0, placement 0, slew, capacitance and fanout 0, kit DRC 0), worst slack 0.423 ns at the slow corner (setup 36.733 ns, hold 0.423 ns) and 0.178 ns at the fast corner (setup 37.174 ns, hold 0.179 ns, the rounding of the 5% derate giving 0.178). The routed block is 150 um by 150 um with 3603 um2 of cells (30% of its core), and OpenSTA's power report gives 16.5 uW at the slow corner and 24.8 uW at the fast one at the default activity. The flow took 2 min 46 s on one thread. Nothing it writes is committed.
 
 ## Layout of the offset core
 
@@ -304,4 +304,4 @@ The published circuit (Discrete Modeling and Common Rail Powered Reliability Imp
 - A resistor-fed replica lets its current follow the supply by about 20% over 1.08 to 1.32 V. The replica is therefore closed in a constant-gm loop with an rppd source resistor, so the input device's gm follows 1/R of an rppd of the same kind as the load, and the gain is a ratio of two resistors. The loop needs a start-up branch, which the published circuit did not.
 - The common-gate device's gate no longer sits at the rail. It comes from the replica branch, which is cascoded by a copy of the common-gate device, so the input device's drain follows its replica at every supply instead of the supply itself.
 
-The measured effect is a gain spread of 0.10 dB over the three sign-off corners and 0.98 dB over all nine corners of doc/crossings.md (rf bench, schematic, before the core was drawn), and 0.11 dB over the three sign-off corners with the offset core extracted as the tank's load (rf bench, CI run of 43e10c4).
+The measured effect is a gain spread of 0.10 dB over the three sign-off corners and 0.98 dB over all nine corners of doc/crossings.md (rf bench, schematic, before the core was drawn), and 0.11 dB over the three sign-off corners with the offset core extracted as the tank's load (rf bench, CI run of 65671a0).
