@@ -110,21 +110,8 @@ module tb_receiver;
         endcase
     endtask
 
-    // Give ln I0(x) from its power series, enough for the few mV that the stimuli need
-    function automatic real ln_bessel_i0(input real x);
-        real term;
-        real sum;
-
-        term = 1.0;
-        sum = 1.0;
-        for (int k = 1; k <= 200 && term > 1e-17 * sum; k++) begin
-            term = term * x * x / 4.0 / (k * k);
-            sum = sum + term;
-        end
-        return $ln(sum);
-    endfunction
-
-    // Give the EMF whose settled detector step is this, by bisection of the detector law
+    // Give the EMF whose settled detector step is this, by bisection of the
+    // detector model's own law
     function automatic real emf_for_step(input real step_volts);
         real low;
         real high;
@@ -134,7 +121,7 @@ module tb_receiver;
         high = 40.0;
         repeat (60) begin
             middle = (low + high) / 2.0;
-            if (det_ut * ln_bessel_i0(middle) < step_volts)
+            if (det_ut * dut.detector.ln_bessel_i0(middle) < step_volts)
                 low = middle;
             else
                 high = middle;

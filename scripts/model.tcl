@@ -156,24 +156,6 @@ proc model::tau {rows start settled} {
     return $tau
 }
 
-# Read the figures that a deck echoed as "name = value"
-proc model::figures {path names} {
-    if {![file readable $path]} {
-        error "model: no log $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set found [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> value] || ![string is double -strict $value]} {
-            error "model: $path gives no number for $name"
-        }
-        dict set found $name $value
-    }
-    return $found
-}
-
 # Give the available-power EMF peak of a 50 ohm source
 proc model::emf {dbm} {
     expr {sqrt(8.0 * 50.0 * pow(10.0, $dbm / 10.0) / 1000.0)}
@@ -260,7 +242,7 @@ proc model::simulate {folder name} {
 # Measure the RF stage's gain into the detector gate with the rf bench's own deck
 proc model::rf_gain {folder} {
     set log [simulate $folder [file rootname [file tail [deck $folder rf {} 0]]]]
-    set gain_db [dict get [figures $log gain_db] gain_db]
+    set gain_db [dict get [wave::figures $log gain_db] gain_db]
     return [expr {pow(10.0, $gain_db / 20.0)}]
 }
 
@@ -309,7 +291,7 @@ proc model::baseband_parameters {found} {
 proc model::baseband {folder} {
     deck $folder model_baseband {}
     set log [simulate $folder model_baseband]
-    baseband_parameters [figures $log {out64 gain f3 out60 out68 out64h}]
+    baseband_parameters [wave::figures $log {out64 gain f3 out60 out68 out64h}]
 }
 
 # Run one of the model's testbenches in Icarus with the parameters as plusargs
@@ -334,7 +316,7 @@ proc model::verilog {folder top arguments} {
 proc model::comparator {folder parameters} {
     deck $folder model_comparator {}
     set log [simulate $folder model_comparator]
-    set flip [dict get [figures $log flip] flip]
+    set flip [dict get [wave::figures $log flip] flip]
     dict with parameters {}
     return [expr {$bb_gain * ($flip + $bb_offset)}]
 }

@@ -1,6 +1,7 @@
 # Clocked-path noise and sensitivity
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
+source [file join [file dirname [file normalize [info script]]] model.tcl]
 
 namespace eval noise {
     variable boltzmann 1.380649e-23
@@ -75,25 +76,6 @@ proc noise::spectra {path} {
         dict set table $name $column
     }
     return $table
-}
-
-# Read named figures that the deck printed as "name = number"
-proc noise::figures {path names} {
-    if {![file readable $path]} {
-        error "noise: no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set found [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)(\\s+at=.*)?\\s*$" $text -> value]
-            || ![string is double -strict $value]} {
-            error "noise: $path prints no figure $name"
-        }
-        dict set found $name $value
-    }
-    return $found
 }
 
 # Integrate a density squared over frequency, exactly for a power law between points
@@ -181,23 +163,9 @@ proc noise::rank {spectra} {
     lsort -real -decreasing -index 1 $ranked
 }
 
-# Give the modified Bessel function I0
-proc noise::bessel_i0 {x} {
-    set term 1.0
-    set sum 1.0
-    for {set k 1} {$k < 200} {incr k} {
-        set term [expr {$term * ($x / 2.0) ** 2 / ($k * $k)}]
-        set sum [expr {$sum + $term}]
-        if {$term < 1e-17 * $sum} {
-            break
-        }
-    }
-    return $sum
-}
-
 # Give the detector step for a normalised amplitude x = V_pk / (n U_T)
 proc noise::step {x thermal} {
-    expr {$thermal * log([bessel_i0 $x])}
+    expr {$thermal * [model::ln_i0 $x]}
 }
 
 # Find the normalised amplitude that gives a step
@@ -336,7 +304,7 @@ proc noise::measure {folder temperature} {
     variable check_frequency
     variable flicker_edge
 
-    set figures [figures [file join $folder run.log] {
+    set figures [wave::figures [file join $folder run.log] {
         pair_gm pair_sid out64 out67 test_r rf_gain_db follower_gain load_z
         clock_edge latch_first source_peak probe_step}]
     dict with figures {}

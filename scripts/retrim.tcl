@@ -104,16 +104,11 @@ proc retrim::leave {points direction} {
 # Read the signed residual that the post script printed in a run folder
 proc retrim::signed {folder} {
     set path [file join $folder post.log]
-    if {![file readable $path]} {
-        error "retrim: no file $path"
+    set residual [mc::residual $path]
+    if {$residual eq {}} {
+        error "retrim: $path gives no signed residual"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^signed_uv = (\S+)$} $text -> value] || ![string is double -strict $value]} {
-        error "retrim: $path prints no signed residual"
-    }
-    expr {$value * 1e-6}
+    return $residual
 }
 
 # Read the temperature of a run folder from its deck

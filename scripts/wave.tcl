@@ -126,6 +126,27 @@ proc wave::bit {table name time level} {
     expr {[at $table $name $time] > $level ? 1 : 0}
 }
 
+# Read named figures that a deck or script printed as "name = number", each on a
+# line of its own (a measure's trailing "at=..." allowed); a missing log, a missing
+# name or a value that is no number fails
+proc wave::figures {path names} {
+    if {![file readable $path]} {
+        error "wave: no log $path"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    set found [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)(\\s+at=.*)?\\s*\$" $text -> value]
+            || ![string is double -strict $value]} {
+            error "wave: $path gives no number for $name"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
 # Run a post script on its table: the argument, else the bench's file in SIGNOFF_DIR
 proc wave::post {script table main} {
     global argv env

@@ -114,26 +114,7 @@ test tau-4 {a falling edge read as a rise fails} -body {
     model::tau $rows 0.0 0.02
 } -returnCodes error -match glob -result {*never reaches*}
 
-puts "model_bench: figures and comparison"
-
-test figures-1 {echoed figures are read} -body {
-    set path [makeFile "gain = 12.0205\nout64 = 0.000330243\nf3 = 7.48028E+06\n" bb.log $::scratch]
-    dict get [model::figures $path {gain out64 f3}] f3
-} -result 7.48028E+06
-
-test figures-2 {a missing figure fails} -body {
-    set path [makeFile "gain = 12.0205\n" bb2.log $::scratch]
-    model::figures $path {gain out64}
-} -returnCodes error -match glob -result {*no number for out64*}
-
-test figures-3 {a figure with no number fails} -body {
-    set path [makeFile "gain = \nout64 = 1\n" bb3.log $::scratch]
-    model::figures $path {gain out64}
-} -returnCodes error -match glob -result {*no number for gain*}
-
-test figures-4 {a missing log fails} -body {
-    model::figures [file join $::scratch none.log] {gain}
-} -returnCodes error -match glob -result {*no log*}
+puts "model_bench: comparison"
 
 test emf-1 {-40 dBm available from 50 ohm is 6.32 mV of EMF} -body {
     format %.4f [expr {[model::emf -40] * 1e3}]

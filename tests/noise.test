@@ -127,7 +127,7 @@ test noise-6 "ranks the larger device first, given second" -body {
 } -result {n.xcore.x3.nsg13_lv_nmos n.xcore.x2.nr1}
 
 test noise-7 "gives I0 and the detector law's small-signal limit" -body {
-    list [format %.10f [noise::bessel_i0 1.0]] \
+    list [format %.10f [expr {exp([model::ln_i0 1.0])}]] \
         [format %.4f [expr {[noise::step 0.1 0.026] / (0.026 * 0.1 ** 2 / 4)}]]
 } -result {1.2660658778 0.9994}
 
@@ -208,7 +208,7 @@ test noise-17 "fails when the deck printed no figure it needs" -body {
     puts $channel "pair_gm = 1e-3\nsource_peak = x"
     close $channel
     noise::measure $folder 27
-} -returnCodes error -match glob -result "*prints no figure pair_sid"
+} -returnCodes error -match glob -result "*gives no number for pair_sid"
 
 test noise-18 "fails when the devices do not add up to the output" -body {
     set columns [plot_columns 0.6e-6 0.8e-6]
@@ -223,7 +223,7 @@ test noise-19 "prints the figures from the run folder and exits non-zero without
     set code [catch {exec tclsh $script [file join $scratch absent]} message]
     unset env(SIGNOFF_TEMP)
     list [regexp -line {^threshold_mv = 0\.8$} $output] [regexp -line {^rppd_ratio = } $output] $code \
-        [string match "*no file*" $message]
+        [string match "*no log*" $message]
 } -result {1 1 1 1}
 
 removeDirectory noise_scratch

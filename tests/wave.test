@@ -46,5 +46,34 @@ test wave-8 "refuses a logic column that never switches" -body {
     wave::threshold [wave::read $flat] a
 } -returnCodes error -match glob -result "*never switches*"
 
+test figures-1 {echoed figures are read} -body {
+    set path [makeFile "gain = 12.0205\nout64 = 0.000330243\nf3 = 7.48028E+06\n" bb.log $scratch]
+    dict get [wave::figures $path {gain out64 f3}] f3
+} -result 7.48028E+06
+
+test figures-2 {a missing figure fails} -body {
+    set path [makeFile "gain = 12.0205\n" bb2.log $scratch]
+    wave::figures $path {gain out64}
+} -returnCodes error -match glob -result {*no number for out64*}
+
+test figures-3 {a figure with no number fails} -body {
+    set path [makeFile "gain = \nout64 = 1\n" bb3.log $scratch]
+    wave::figures $path {gain out64}
+} -returnCodes error -match glob -result {*no number for gain*}
+
+test figures-4 {a missing log fails} -body {
+    wave::figures [file join $scratch none.log] {gain}
+} -returnCodes error -match glob -result {*no log*}
+
+test figures-5 {a measure's line with its time is read} -body {
+    set path [makeFile "s11_db              =  -2.09e+01 at=  2.45e+09\n" meas.log $scratch]
+    dict get [wave::figures $path {s11_db}] s11_db
+} -result -2.09e+01
+
+test figures-6 {a longer name that starts with the name asked for is not taken} -body {
+    set path [makeFile "out640 = 1.5\n" prefix.log $scratch]
+    wave::figures $path {out64}
+} -returnCodes error -match glob -result {*no number for out64*}
+
 removeDirectory wave_scratch
 cleanupTests
