@@ -40,7 +40,7 @@ The offset core (detector pair, baseband, trim DAC and comparator) is drawn, and
 | Trim logic through the stock OpenROAD flow on sg13g2_stdcell, 8 MHz | 0 violations (router DRC, antennas, placement, slew, capacitance, fanout, kit DRC); worst slack 0.423 ns slow, 0.178 ns fast, 5% derate | 0; at least 0 ns | flow |
 | Offset core: DRC, LVS | no DRC violation, LVS match of 120 devices and 17 ports, planted layout fault caught | signoff PASS | `signoff run signoff/offset_core.toml` |
 
-Outside CI (datasheet): the largest input received without error is -30 dBm at typ and fast_hot but -36 dBm at slow_cold, where a 0 after a 1 is misread from -33 dBm on, against the plan's -10 dBm; a trim drifts with temperature by up to 8.5 uV/C in a sample with a large offset, so en must be cycled after a temperature change of more than 10 C; the noise-limited sensitivity at thr 3 is estimated at -52.5 dBm at typ (-53.9 to -50.8 over the corners) from .noise.
+Outside CI (runs of 2026-12-25 on the sources of 65671a0, core extracted, each named in the datasheet: rx above the rows' levels, retrim, and noise, whose figures are estimates from .noise): the largest input received without error is -30 dBm at typ and fast_hot but -36 dBm at slow_cold, where a 0 after a 1 is misread from -33 dBm on, against the plan's -10 dBm; a trim drifts with temperature by up to 8.5 uV/C in a sample with a large offset, so en must be cycled after a temperature change of more than 10 C; the noise-limited sensitivity at thr 3 is estimated at -52.5 dBm at typ (-53.9 to -50.8 over the corners) from .noise.
 
 All 60 mismatch runs of the trim bench finished, so residual_offset is met in every sample with the core extracted. The simulator stop at a clock edge is not removed, only absent from these 60 runs: two of them stopped in the run of 795d0b2, whose netlist grounded couplings under 1 fF, and one of the 60 runs of a second draw (seed 7) on that netlist; the same second draw on this netlist finished all 60 (doc/design_notes.md). The stop is a Newton attempt that diverges and is then retried from its own NaN iterate; tests/cases/edge_stop.sp reproduces it with the comparator alone, and doc/design_notes.md records the trace and every change tried. With the drawn core the untrimmed offset has a mean of -1.0 to -2.2 mV (see the datasheet), which the trim removes. The figures on the schematic before the core was drawn (27.5 dB of gain, at most 142.5 uV of residual) are in the earlier commits' README; doc/design_notes.md says what the layout changed and why. The offset path at five crossings of the specification's ranges is in doc/crossings.md (schematic), and the untrimmed offset over the mismatch samples is in the datasheet.
 
@@ -108,9 +108,9 @@ Single-thread CPU time of one run at the typical corner, with the offset core ex
 | trim | 71.9 s | 53.7 s | 1 min |
 | rx | 502 s | 346 s | 12 min |
 | model (five block decks, the transistor chain and the model, at one corner) | 286 s | | 2 min |
-| flow (the stock OpenROAD flow and its check) | 162 s | | 2 min |
+| flow (the stock OpenROAD flow and its check) | 136 s | | 2 min |
 
-The trim run is over the plan's one minute by 20% with the extracted core, the model bench over the plan's two minutes by a factor of 2.4 and the flow by 35%; the plan's budget for every other bench did not foresee a bench that runs several transient decks at 10 ps steps, or a place-and-route flow. CI runs the model bench at typ only (its row is held there) and the flow once. The whole CI run stays within its limits (below). rf and start now load the RF stage with the whole extracted core, where before they used the detector pair alone. The whole `.ci/run` on a clean clone of 65671a0, the first with the model, logic and flow benches in CI, took 26 min 37 s on 8 cores and 149.6 CPU-minutes user time, as `time` printed it, and printed 277 passed, 0 failed, with SIGNOFF PASS for both configurations and all four planted faults caught (ric_startup_weak_pulldown, rf_dc_block_narrow and logic_rx_data_not_reset by the receiver's configuration, the layout fault by the offset core's). That it took less than the runs before it, with more benches, is the machine's variation. The run on a clean clone of 475a4ca, which shared the model testbenches' plusarg reader and changed text, printed the same 277 passed, 0 failed, SIGNOFF PASS for both, the same faults caught and the same figures in 25 min 47 s (154.5 CPU-minutes). The run on a clean clone of 43e10c4 took 28 min 6 s on 8 cores and 160.5 CPU-minutes user time, as `time` printed it; it printed 195 passed and 1 failed, the one failure being signoff's demand to remove the residual_offset pending row, as every sample met the row (the next commit removed it). The run of 772b81d, the commit after it, which removed that row and changed only text, printed 196 passed, 0 failed and the same figures in 26 min 50 s (151.5 CPU-minutes). The run of 59cc6c8, after a tidying of the reduction script that left its netlist unchanged, printed 197 passed, 0 failed and the same figures in 28 min 40 s (160.1 CPU-minutes). The runs of 795d0b2 and 1e583f6, whose netlists grounded couplings under 1 fF, took 24 min 18 s (135.1 CPU-minutes) and 25 min 23 s (139.7 CPU-minutes). The same deck times here varied by up to 20% from run to run on this machine, so the 28 minutes leave little room under CI's 30. Before the core was drawn, the run of 97122bb took 21 minutes (124.8 CPU-minutes). doc/design_notes.md records how the trim run came within its budget on the schematic and how the extracted core was brought back near it.
+The trim run is over the plan's one minute by 20% with the extracted core, the model bench over the plan's two minutes by a factor of 2.4 and the flow by 13%; the plan's budget for every other bench did not foresee a bench that runs several transient decks at 10 ps steps, or a place-and-route flow. CI runs the model bench at typ only (its row is held there) and the flow once. The whole CI run stays within its limits (below). rf and start now load the RF stage with the whole extracted core, where before they used the detector pair alone. The whole `.ci/run` on a clean clone of 65671a0, the first with the model, logic and flow benches in CI, took 26 min 37 s on 8 cores and 149.6 CPU-minutes user time, as `time` printed it, and printed 277 passed, 0 failed, with SIGNOFF PASS for both configurations and all four planted faults caught (ric_startup_weak_pulldown, rf_dc_block_narrow and logic_rx_data_not_reset by the receiver's configuration, the layout fault by the offset core's). That it took less than the runs before it, with more benches, is the machine's variation. The run on a clean clone of 475a4ca, which shared the model testbenches' plusarg reader and changed text, printed the same 277 passed, 0 failed, SIGNOFF PASS for both, the same faults caught and the same figures in 25 min 47 s (154.5 CPU-minutes). The run on a clean clone of 43e10c4 took 28 min 6 s on 8 cores and 160.5 CPU-minutes user time, as `time` printed it; it printed 195 passed and 1 failed, the one failure being signoff's demand to remove the residual_offset pending row, as every sample met the row (the next commit removed it). The run of 772b81d, the commit after it, which removed that row and changed only text, printed 196 passed, 0 failed and the same figures in 26 min 50 s (151.5 CPU-minutes). The run of 59cc6c8, after a tidying of the reduction script that left its netlist unchanged, printed 197 passed, 0 failed and the same figures in 28 min 40 s (160.1 CPU-minutes). The runs of 795d0b2 and 1e583f6, whose netlists grounded couplings under 1 fF, took 24 min 18 s (135.1 CPU-minutes) and 25 min 23 s (139.7 CPU-minutes). The same deck times here varied by up to 20% from run to run on this machine, so the 28 minutes leave little room under CI's 30. Before the core was drawn, the run of 97122bb took 21 minutes (124.8 CPU-minutes). doc/design_notes.md records how the trim run came within its budget on the schematic and how the extracted core was brought back near it.
 
 ## Files
 

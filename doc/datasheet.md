@@ -274,18 +274,18 @@ On the schematic (make mc of 2026-12-24, with kit buffers at the logic's clk and
 logic/trim_sar.sv is synthesisable SystemVerilog: the 96-clock wait, the search, the code plus thr, the comparator clock gate and the registered rx_data.
 
 - Self-checking bench: logic/tb_receiver.sv drives the trim logic inside the real-number model (model/receiver.sv) in Icarus through enable, search and receive, over a spread of offsets and thr words, and counts every wrong code, late done and wrongly received bit; logic/tb_reset.sv checks that no output is unknown after reset. `signoff sim signoff/cistern_wake.toml logic` run on 2026-12-25 on the sources of 65671a0 printed failures = 0 (92 cases over five parameter sets: each an offset and a thr word, with the code, the time of trim_done, the pattern received above the slicing level and no bit read high below it checked, some of them with en dropped mid-search) and unknowns = 0. The bench's model parameters are five stimulus sets around and past what the model bench measures at the three corners, with U_T = kT/q; they test the logic, not the analog figures. Its baseband pole is held at or under 20 ns, below the 24.2 ns measured at slow_cold, because the bench expects the nearest code and the search gives each trial one clock: with a 24.2 ns pole a trial that moves the code 32 steps is still about 0.18 of a step from its final level at the next decision, by the single-pole estimate, which may cost a code near a rounding boundary. The transistor trim runs at slow_cold (residual_offset, all 20 samples within 142.4 uV) cover that pole.
-- Flow: `make flow` takes logic/trim_sar.sv through the kit's stock OpenROAD flow on sg13g2_stdcell at 8 MHz (flow/config.mk, flow/trim_sar.sdc), and flow/check.tcl reads the routed design: the router's DRC report, the antenna check, placement, slew, capacitance and fanout, the kit's KLayout DRC of the final GDS, and setup and hold slack with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate. `signoff sim signoff/cistern_wake.toml flow` run on 2026-12-25 on the sources of 65671a0 printed violations = 0 (router DRC 0, antennas 0, placement 0, slew, capacitance and fanout 0, kit DRC 0), worst slack 0.423 ns at the slow corner (setup 36.733 ns, hold 0.423 ns) and 0.178 ns at the fast corner (setup 37.174 ns, hold 0.179 ns, the rounding of the 5% derate giving 0.178). The routed block is 150 um by 150 um with 3603 um2 of cells (30% of its core), and OpenSTA's power report gives 16.5 uW at the slow corner and 24.8 uW at the fast one at the default activity. The flow took 2 min 46 s on one thread. Nothing it writes is committed.
+- Flow: `make flow` takes logic/trim_sar.sv through the kit's stock OpenROAD flow on sg13g2_stdcell at 8 MHz (flow/config.mk, flow/trim_sar.sdc), and flow/check.tcl reads the routed design: the router's DRC report, the antenna check, placement, slew, capacitance and fanout, the kit's KLayout DRC of the final GDS, and setup and hold slack with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate. `signoff sim signoff/cistern_wake.toml flow` run on 2026-12-25 on the sources of 65671a0 printed violations = 0 (router DRC 0, antennas 0, placement 0, slew, capacitance and fanout 0, kit DRC 0), worst slack 0.423 ns at the slow corner (setup 36.733 ns, hold 0.423 ns) and 0.178 ns at the fast corner (setup 37.174 ns, hold 0.179 ns, the rounding of the 5% derate giving 0.178). The routed block is 150 um by 150 um with 3603 um2 of cells (30% of its core), and OpenSTA's power report gives 16.5 uW at the slow corner and 24.8 uW at the fast one at the default activity. `make flow` on the sources of 65671a0 gave the same figures again in 2 min 20 s (2 min 16 s user). Nothing it writes is committed.
 
 ## Layout of the offset core
 
 ![Offset core layout](offset_core.png)
 
-The offset core (detector pair, baseband stage, trim DAC and comparator with its clock gate) is drawn by layout/offset_core.tcl, which places the kit's own device generators in Magic and wires them; `make core-png` draws the picture above from build/core/offset_core.gds. It is 224.4 um by 297.9 um (65,876 um2 of drawn shapes, as `signoff run signoff/offset_core.toml` measures it), in fifteen device rows (eight of them the DAC array) between wiring channels, with the rppd bank and the MIM capacitors beside it at the top. The RF stage and the RIC are not drawn yet and are simulated from their schematics.
+The offset core (detector pair, baseband stage, trim DAC and comparator with its clock gate) is drawn by layout/offset_core.tcl, which places the kit's own device generators in Magic and wires them; `make core-png` draws the picture above from build/core/offset_core.gds. It is 224.4 um by 297.9 um (65,876 um2 of drawn shapes, as `signoff run signoff/offset_core.toml` measured it in the CI run of 65671a0), in fifteen device rows (eight of them the DAC array) between wiring channels, with the rppd bank and the MIM capacitors beside it at the top. The RF stage and the RIC are not drawn yet and are simulated from their schematics.
 
 - Matching: the detector followers are drawn AABBBBAA between dummy fingers and their current sinks ABBA between dummies; the baseband input pair is sixteen units ABBA-repeated on one diffusion with shorted end fingers; its cascodes ABBA between dummies; its rppd loads and the detector gate feeds ABBA in two halves each between dummy bars; the comparator input pair ABBA between dummies. The DAC's unit sources form an 8 by 11 array of unit pairs with a dummy unit at each row end: bits 2 to 6 and the bleeds have their centroid at the array's centre, bit 1 (one pair) and the reference diode (15 pairs) lie within half a row of it, and bit 0 and the half-step unit sit at the ends of the two middle rows.
-- Substrate and well ties run the full length of every row; no ring closes around a row, so the comparator's row is separated from the baseband's by its tie strips and the bias row only. The project's LU.b script (every point of an N+ area outside a well within 20 um of a substrate tie) and wide-line spacing script both count 0 violations on this GDS (`make rules`).
-- `signoff run signoff/offset_core.toml` reports no DRC violation in the kit's KLayout deck (density and antenna rules are not run by it), an LVS match of 120 devices and 17 ports, and catches the planted layout fault (one unit of the comparator's ABBA pair on the wrong input).
-- The receiver benches simulate the netlist that signoff extracts from this layout (capacitance only, 3.0 pF of wiring capacitance in all), with parallel fingers joined and couplings under 0.1 fF grounded at both ends by scripts/reduce_extracted.tcl; see doc/design_notes.md, "Extracted core four times slower to simulate".
+- Substrate and well ties run the full length of every row; no ring closes around a row, so the comparator's row is separated from the baseband's by its tie strips and the bias row only. The project's LU.b script (every point of an N+ area outside a well within 20 um of a substrate tie) and wide-line spacing script both count 0 violations on this GDS (`make rules`, run by `make test` in the CI run of 65671a0).
+- `signoff run signoff/offset_core.toml` (CI run of 65671a0) reports no DRC violation in the kit's KLayout deck (density and antenna rules are not run by it), an LVS match of 120 devices and 17 ports, and catches the planted layout fault (one unit of the comparator's ABBA pair on the wrong input).
+- The receiver benches simulate the netlist that signoff extracts from this layout (capacitance only, 3.0 pF of wiring capacitance in all in the extraction of 43e10c4, whose layout the present script still draws: `make mc` on it gave every figure of that run again), with parallel fingers joined and couplings under 0.1 fF grounded at both ends by scripts/reduce_extracted.tcl; see doc/design_notes.md, "Extracted core four times slower to simulate".
 
 ## Not yet characterised
 

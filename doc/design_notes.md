@@ -145,6 +145,14 @@ Cause: the follower charges its filter only near each carrier peak, and with abo
 
 Fix: the model's detector bench and chain cap the step at 10 ps, 40 steps a cycle, where halving the step from 20 ps moved the output by 4%. The rx and trim benches keep the simulator's own steps to stay within their CPU budget, so at -40 dBm their detector output is about 28% below the 10 ps figure: their bit-error rows understate the margin, they do not overstate it. The datasheet's detector transfer comes from the model, whose parameters were measured with the 10 ps cap.
 
+## Comparator deck stopped on its last line
+
+What failed: the first `make model-records` run of 2026-12-25 failed at every corner in benches/model_comparator.sp with "Error: &flip_current: no such variable", after the bisection had found the flip.
+
+Cause: the deck echoed the vector flip_current after an `op`, which starts a new plot where the vector of the previous one is not visible; scripts/model.tcl fails a deck on any error line, as it should.
+
+Fix: the deck keeps the flip current in a string variable, which survives the new plot. The records then ran at all three corners.
+
 ## Transfer check at -60 dBm read 36 to 46% apart
 
 What failed: the first model-records run (`make model-records`, core extracted) checked the model's detector transfer against the transistor chain at -60 and -20 dBm. At -20 dBm the two agreed within 4.4%, but at -60 dBm the model read 35.6%, 21.0% and 46.1% below the chain (typ, slow_cold, fast_hot; 0.207 against 0.322 mV at typ).
@@ -176,3 +184,12 @@ What failed: holding the code found at 27 C from -40 to 85 C (benches/retrim.sp,
 Cause: the DAC step is I_unit / gm of the baseband pair and follows n U_T, so a code that cancels an offset at 27 C cancels it in proportion to absolute temperature; the part of the offset set by threshold mismatch does not scale so. The drift is about 8.5 uV/C for the largest offset against 1 to 3 uV/C for the nominal part.
 
 Fix: none in the circuit. The datasheet asks for en to be cycled, with the input quiet, after a temperature change of more than 10 C. A DAC whose step does not follow n U_T was not tried.
+
+## Strong inputs misread below the plan's -10 dBm
+
+What failed: the rx bench above the rows' levels (thr 3, core extracted, `signoff sim signoff/cistern_wake.toml rx` on the sources of 65671a0) made 2 bit errors at -33 and -30 dBm at slow_cold and at -20 and -10 dBm at typ; -36 dBm at slow_cold and -30 dBm at typ and fast_hot were received without error. The plan's budget is -10 dBm at every corner. The typ run at -10 dBm also passed the bench's 20-minute time-out and was finished by hand with `ngspice -b` (28 CPU-minutes).
+
+Cause: in every misread bit the first one to three decisions of a 0 that follows a 1 read 1. In the rx_plot run at -20 dBm (typ) det_sig - det_ref reaches 471 mV during the 1 and falls at about 1.55 V/us when the carrier stops, as the follower's sink discharges the detector filter, so the baseband stays saturated for the first 0.25 us of the 0.
+
+Fix: not done here. The offset path must recover within a quarter of a bit from a strong carrier without giving up the small-signal time constant, the ripple or the noise bandwidth; the datasheet states the largest input as measured.
+
