@@ -110,7 +110,7 @@ Single-thread CPU time of one run at the typical corner, with the offset core ex
 | model (five block decks, the transistor chain and the model, at one corner) | 286 s | | 2 min |
 | flow (the stock OpenROAD flow and its check) | 136 s | | 2 min |
 
-The trim run is over the plan's one minute by 20% with the extracted core, the model bench over the plan's two minutes by a factor of 2.4 and the flow by 13%; the plan's budget for every other bench did not foresee a bench that runs several transient decks at 10 ps steps, or a place-and-route flow. CI runs the model bench at typ only (its row is held there) and the flow once. The whole CI run stays within its limits (below). rf and start now load the RF stage with the whole extracted core, where before they used the detector pair alone. The whole `.ci/run` on a clean clone of 65671a0, the first with the model, logic and flow benches in CI, took 26 min 37 s on 8 cores and 149.6 CPU-minutes user time, as `time` printed it, and printed 277 passed, 0 failed, with SIGNOFF PASS for both configurations and all four planted faults caught (ric_startup_weak_pulldown, rf_dc_block_narrow and logic_rx_data_not_reset by the receiver's configuration, the layout fault by the offset core's). That it took less than the runs before it, with more benches, is the machine's variation. The run on a clean clone of 475a4ca, which shared the model testbenches' plusarg reader and changed text, printed the same 277 passed, 0 failed, SIGNOFF PASS for both, the same faults caught and the same figures in 25 min 47 s (154.5 CPU-minutes). The run on a clean clone of 43e10c4 took 28 min 6 s on 8 cores and 160.5 CPU-minutes user time, as `time` printed it; it printed 195 passed and 1 failed, the one failure being signoff's demand to remove the residual_offset pending row, as every sample met the row (the next commit removed it). The run of 772b81d, the commit after it, which removed that row and changed only text, printed 196 passed, 0 failed and the same figures in 26 min 50 s (151.5 CPU-minutes). The run of 59cc6c8, after a tidying of the reduction script that left its netlist unchanged, printed 197 passed, 0 failed and the same figures in 28 min 40 s (160.1 CPU-minutes). The runs of 795d0b2 and 1e583f6, whose netlists grounded couplings under 1 fF, took 24 min 18 s (135.1 CPU-minutes) and 25 min 23 s (139.7 CPU-minutes). The same deck times here varied by up to 20% from run to run on this machine, so the 28 minutes leave little room under CI's 30. Before the core was drawn, the run of 97122bb took 21 minutes (124.8 CPU-minutes). doc/design_notes.md records how the trim run came within its budget on the schematic and how the extracted core was brought back near it.
+The trim run is over the plan's one minute by 20% with the extracted core, the model bench over the plan's two minutes by a factor of 2.4 and the flow by 13%; the plan's budget for every other bench did not foresee a bench that runs several transient decks at 10 ps steps, or a place-and-route flow. CI runs the model bench at typ only (its row is held there) and the flow once. The whole CI run stays within its limits (below). rf and start now load the RF stage with the whole extracted core, where before they used the detector pair alone. The whole `.ci/run` on a clean clone of 65671a0, the first with the model, logic and flow benches in CI, took 26 min 37 s on 8 cores and 149.6 CPU-minutes user time, as `time` printed it, and printed 277 passed, 0 failed, with SIGNOFF PASS for both configurations and all four planted faults caught (ric_startup_weak_pulldown, rf_dc_block_narrow and logic_rx_data_not_reset by the receiver's configuration, the layout fault by the offset core's). That it took less than the runs before it, with more benches, is the machine's variation. The run on a clean clone of 475a4ca, which shared the model testbenches' plusarg reader and changed text, printed the same 277 passed, 0 failed, SIGNOFF PASS for both, the same faults caught and the same figures in 25 min 47 s (154.5 CPU-minutes). The run on a clean clone of da0c453, after the Tcl scripts came to share one reader of printed figures, printed 279 passed, 0 failed (two more reader tests), SIGNOFF PASS for both, the same faults caught and the same figures in 28 min 33 s (160.3 CPU-minutes). The run on a clean clone of 43e10c4 took 28 min 6 s on 8 cores and 160.5 CPU-minutes user time, as `time` printed it; it printed 195 passed and 1 failed, the one failure being signoff's demand to remove the residual_offset pending row, as every sample met the row (the next commit removed it). The run of 772b81d, the commit after it, which removed that row and changed only text, printed 196 passed, 0 failed and the same figures in 26 min 50 s (151.5 CPU-minutes). The run of 59cc6c8, after a tidying of the reduction script that left its netlist unchanged, printed 197 passed, 0 failed and the same figures in 28 min 40 s (160.1 CPU-minutes). The runs of 795d0b2 and 1e583f6, whose netlists grounded couplings under 1 fF, took 24 min 18 s (135.1 CPU-minutes) and 25 min 23 s (139.7 CPU-minutes). The same deck times here varied by up to 20% from run to run on this machine, so the 28 minutes leave little room under CI's 30. Before the core was drawn, the run of 97122bb took 21 minutes (124.8 CPU-minutes). doc/design_notes.md records how the trim run came within its budget on the schematic and how the extracted core was brought back near it.
 
 ## Files
 

@@ -274,7 +274,7 @@ On the schematic (make mc of 2026-12-24, with kit buffers at the logic's clk and
 logic/trim_sar.sv is synthesisable SystemVerilog: the 96-clock wait, the search, the code plus thr, the comparator clock gate and the registered rx_data.
 
 - Self-checking bench: logic/tb_receiver.sv drives the trim logic inside the real-number model (model/receiver.sv) in Icarus through enable, search and receive, over a spread of offsets and thr words, and counts every wrong code, late done and wrongly received bit; logic/tb_reset.sv checks that no output is unknown after reset. `signoff sim signoff/cistern_wake.toml logic` run on 2026-12-25 on the sources of 65671a0 printed failures = 0 (92 cases over five parameter sets: each an offset and a thr word, with the code, the time of trim_done, the pattern received above the slicing level and no bit read high below it checked, some of them with en dropped mid-search) and unknowns = 0. The bench's model parameters are five stimulus sets around and past what the model bench measures at the three corners, with U_T = kT/q; they test the logic, not the analog figures. Its baseband pole is held at or under 20 ns, below the 24.2 ns measured at slow_cold, because the bench expects the nearest code and the search gives each trial one clock: with a 24.2 ns pole a trial that moves the code 32 steps is still about 0.18 of a step from its final level at the next decision, by the single-pole estimate, which may cost a code near a rounding boundary. The transistor trim runs at slow_cold (residual_offset, all 20 samples within 142.4 uV) cover that pole.
-- Flow: `make flow` takes logic/trim_sar.sv through the kit's stock OpenROAD flow on sg13g2_stdcell at 8 MHz (flow/config.mk, flow/trim_sar.sdc), and flow/check.tcl reads the routed design: the router's DRC report, the antenna check, placement, slew, capacitance and fanout, the kit's KLayout DRC of the final GDS, and setup and hold slack with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate. `signoff sim signoff/cistern_wake.toml flow` run on 2026-12-25 on the sources of 65671a0 printed violations = 0 (router DRC 0, antennas 0, placement 0, slew, capacitance and fanout 0, kit DRC 0), worst slack 0.423 ns at the slow corner (setup 36.733 ns, hold 0.423 ns) and 0.178 ns at the fast corner (setup 37.174 ns, hold 0.179 ns, the rounding of the 5% derate giving 0.178). The routed block is 150 um by 150 um with 3603 um2 of cells (30% of its core), and OpenSTA's power report gives 16.5 uW at the slow corner and 24.8 uW at the fast one at the default activity. `make flow` on the sources of 65671a0 gave the same figures again in 2 min 20 s (2 min 16 s user). Nothing it writes is committed.
+- Flow: `make flow` takes logic/trim_sar.sv through the kit's stock OpenROAD flow on sg13g2_stdcell at 8 MHz (flow/config.mk, flow/trim_sar.sdc), and flow/check.tcl reads the routed design: the router's DRC report, the antenna check, placement, slew, capacitance and fanout, the kit's KLayout DRC of the final GDS, and setup and hold slack with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate. `signoff sim signoff/cistern_wake.toml flow` run on 2026-12-25 on the sources of 65671a0 printed violations = 0 (router DRC 0, antennas 0, placement 0, slew, capacitance and fanout 0, kit DRC 0), worst slack 0.423 ns at the slow corner (setup 36.733 ns, hold 0.423 ns) and 0.178 ns at the fast corner (setup 37.174 ns, hold 0.179 ns to three decimals; flow/check.tcl rounds the slack figure down to the picosecond, so that a slack just under zero never prints as zero). The routed block is 150 um by 150 um with 3603 um2 of cells (30% of its core), and OpenSTA's power report gives 16.5 uW at the slow corner and 24.8 uW at the fast one at the default activity. `make flow` on the sources of 65671a0 gave the same figures again in 2 min 20 s (2 min 16 s user). Nothing it writes is committed.
 
 ## Layout of the offset core
 
