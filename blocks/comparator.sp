@@ -6,8 +6,9 @@
 Xm0 t clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.84p ad=0.6p ps=5.3u pd=3.2u
 
 * input pair, 2 um2 each; kept small to hold kickback into the 47 kohm baseband loads low
-Xm1 x1 inp t vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.84p ad=0.6p ps=5.3u pd=3.2u
-Xm2 x2 inn t vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.84p ad=0.6p ps=5.3u pd=3.2u
+* four 1 um units each, drawn ABBA in each half of the layout
+Xm1 x1 inp t vss sg13_lv_nmos w=4u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.8u pd=10.8u
+Xm2 x2 inn t vss sg13_lv_nmos w=4u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.8u pd=10.8u
 
 * regenerative pair
 Xm3 on op x1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u

@@ -1,12 +1,12 @@
 # Offset core layout
 #
 # Run by make core-layout: magic -dnull -noconsole -rcfile <kit magicrc> layout/offset_core.tcl
-# Writes build/core/offset_core.gds. The core is fifteen device rows (eight of them the
-# DAC array) of the kit's generators (sg13g2::sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim)
-# and the kit's and2 cell, each row with its substrate or well tie along its length.
-# Every device terminal rises or falls on Metal2 to a Metal3 track in the channel beside
-# its row; nets that reach more than one channel, and the ports, get a Metal4 trunk. The matching that the core needs is in the
-# row lists below: which unit sits where, and the dummies at the ends.
+# Writes build/core/offset_core.gds from rows of the kit's generators and its and2 cell,
+# each row tied along its length. The DAC array and the bias rows are free rows. Every row
+# of the signal path, from the DAC's output cascodes to the detector, is drawn as a left
+# half and its reflection about one axis, with the nets of each pair exchanged, and so are
+# their tracks, trunks and capacitors. Terminals rise or fall on Metal2 to Metal3 tracks in
+# the channel beside their row, and nets that reach more than one channel get Metal4 trunks.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build core]
@@ -131,6 +131,43 @@ proc times {count item} {
     lrepeat $count $item
 }
 
+# Mirror one described item about its own centre, with the nets of each pair exchanged.
+# Every generator cell used in a mirrored row is symmetric about its centre, so the same
+# cell serves both halves and only the wiring is reflected.
+proc mirror_item {item} {
+    set terms [lmap term [dict get $item terms] {
+        lassign $term dx dy dir net layer
+        list [expr {-$dx}] $dy $dir [partner $net] $layer
+    }]
+    set metal [lmap part [dict get $item metal] {
+        lassign $part x1 y1 x2 y2
+        list [expr {-$x2}] $y1 [expr {-$x1}] $y2
+    }]
+    set block [dict get $item block]
+    if {$block ne ""} {
+        lassign $block x1 y1 x2 y2
+        set block [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+    }
+    dict replace $item terms $terms metal $metal block $block \
+        left [expr {-[dict get $item right]}] right [expr {-[dict get $item left]}]
+}
+
+# Nets of the two halves, each the mirror image of its partner
+set pairs {
+    det_sig det_ref g_sig g_ref bb_n bb_p da db sump sumn x1 x2 on op ion iop qb q pa pb dec qd
+    n1 p1 n2 p2 n3 p3 fs1 fr1 fs2 fr2 fs3 fr3
+    d6 d6b d5 d5b d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b
+}
+set partner_of {}
+foreach {one other} $pairs {
+    dict set partner_of $one $other
+    dict set partner_of $other $one
+}
+proc partner {net} {
+    global partner_of
+    expr {[dict exists $partner_of $net] ? [dict get $partner_of $net] : $net}
+}
+
 puts "offset_core: reading the clock gate from the kit's standard cells"
 gds readonly true
 gds read [file join $kit libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
@@ -138,6 +175,8 @@ load offset_core
 box values 0 0 0 0
 
 puts "offset_core: describing the rows"
+# Each row is {kind mode items}. A free row lists its items from left to right. A mirror
+# row lists its left half from the left end to the axis; the right half is its reflection.
 
 # DAC unit array, 8 rows of 11 unit pairs, top row first
 # Units: 6..1 bit sources, d reference diode, p and n bleeds, x spare pair.
@@ -179,70 +218,69 @@ for {set r 0} {$r < 8} {incr r} {
         lappend gates vdac
     }
     set dummy [nmos 0.8 8 {vss vss} {vss}]
-    lappend rows [list n [list $dummy [nmos 0.8 8 $cols $gates] $dummy]]
+    lappend rows [list n free [list $dummy [nmos 0.8 8 $cols $gates] $dummy]]
 }
 
-# DAC reference, steering switches, bit complements and output cascodes
+# Bias and logic NMOS: DAC reference, bit complements, centring and half-step units,
+# detector and cascode bias diodes, core diode, and the clock gate
 set items [list [nmos 5 32 {rp vss} {vbn}]]
-foreach bit {6 5 4 3 2 1 0} {
-    lappend items {*}[singles nmos 0.5 0.13 [list sump s$bit sumn] [list d$bit d${bit}b]]
-}
-lappend items [nmos 0.5 0.13 {sumn sc} {vdd}] {*}[singles nmos 0.5 0.13 {sumn sh vdd} {half halfb}]
 foreach bit {6 5 4 3 2 1 0} {
     lappend items [nmos 0.5 0.13 [list d${bit}b vss] [list d$bit]]
 }
 lappend items [nmos 0.5 0.13 {halfb vss} {half}]
-lappend items [nmos 5 0.5 {sump bb_p sump} {vcas vcas}] [nmos 5 0.5 {sumn bb_n sumn} {vcas vcas}]
-lappend rows [list n $items]
+lappend items [nmos 0.5 0.13 {sumn sc} {vdd}] {*}[singles nmos 0.5 0.13 {sumn sh vdd} {half halfb}]
+lappend items [nmos 5 4 {vss ib_core vss} {ib_core ib_core}]
+lappend items [nmos 1 4 {pc vss x} {vbn x}] [nmos 2 4 {pg vss} {vbn}] [nmos 0.5 4 {vk vss} {vk}]
+lappend items [nmos 4 0.5 {vcas vk} {vcas}] [nmos 5 1 {x vgb x} {vgb vgb}]
+lappend items [rppd 0.5 19.6 ib_core vbn] [and2 clk_buf clk cmp_en]
+lappend rows [list n free $items]
 
-# Every PMOS, in one well
+# Bias and logic PMOS in one well
 set items {}
 lappend items [pmos 2 2 {pg vdd vgb} {pg pg}] [pmos 2 2 {pc vdd vcas} {pc pc}] [pmos 2 2 {rp vdd vdac} {rp rp}]
 foreach bit {6 5 4 3 2 1 0} {
     lappend items [pmos 1 0.13 [list d${bit}b vdd] [list d$bit]]
 }
 lappend items [pmos 1 0.13 {halfb vdd} {half}]
-lappend items {*}[singles pmos 2 0.13 {on vdd op} {op on}] {*}[singles pmos 1 0.13 {on vdd op} {clk_buf clk_buf}]
-lappend items {*}[singles pmos 1 0.13 {x1 vdd x2} {clk_buf clk_buf}] {*}[singles pmos 0.6 0.13 {ion vdd iop} {on op}]
-lappend items {*}[singles pmos 2 0.13 {vdd pa qb} {q ion}] {*}[singles pmos 2 0.13 {vdd pb q} {qb iop}]
-lappend items {*}[singles pmos 2 0.13 {dec vdd qd} {qb q}]
-lappend rows [list p $items]
+lappend rows [list p free $items]
 
-# Comparator NMOS, input pair ABBA between dummies, and the clock gate
-set items {}
-set dummy [nmos 2 0.5 {vss vss} {vss}]
-lappend items {*}[singles nmos 2 0.13 {vss t vss} {clk_buf clk_buf}] $dummy
-lappend items [nmos 2 0.5 {x1 t} {bb_p}] [nmos 2 0.5 {x2 t} {bb_n}]
-lappend items [nmos 2 0.5 {t x2} {bb_n}] [nmos 2 0.5 {t x1} {bb_p}] $dummy
-lappend items [nmos 1 0.13 {on x1} {op}] [nmos 1 0.13 {x2 op} {on}]
-lappend items {*}[singles nmos 0.3 0.13 {ion vss iop} {on op}]
-lappend items {*}[singles nmos 0.5 0.13 {vss qb vss} {ion q}] {*}[singles nmos 0.5 0.13 {vss q vss} {iop qb}]
-lappend items {*}[singles nmos 1 0.13 {dec vss qd} {qb q}]
-lappend items [and2 clk_buf clk cmp_en]
-lappend rows [list n $items]
-
-# Bias: tail, core diode, level and cascode-bias diodes
-set items {}
-lappend items [nmos 5 4 {vss tail vss tail vss} {vbn vbn vbn vbn}] [nmos 5 4 {vss ib_core vss} {ib_core ib_core}]
-lappend items [nmos 1 4 {pc vss x} {vbn x}] [nmos 2 4 {pg vss} {vbn}] [nmos 0.5 4 {vk vss} {vk}]
-lappend items [nmos 4 0.5 {vcas vk} {vcas}] [nmos 5 1 {x vgb x} {vgb vgb}]
-lappend rows [list n $items]
-
-# Baseband input pair, ABBA units on shared tails, and its cascodes
-set cols {tail tail}
-set gates {tail}
-foreach unit {a b b a a b b a a b b a a b b a} {
-    set drain [expr {$unit eq "a" ? "da" : "db"}]
-    set input [expr {$unit eq "a" ? "det_sig" : "det_ref"}]
-    lappend cols $drain tail
-    lappend gates $input $input
+# DAC steering switches and output cascodes: sump on the left, sumn on the right,
+# each bit's shared source on a track across the axis
+set items [list [nmos 5 0.5 {sump bb_p sump} {vcas vcas}]]
+foreach bit {0 1 2 3 4 5 6} {
+    lappend items [nmos 0.5 0.13 [list sump s$bit] [list d$bit]]
 }
-lappend cols tail
-lappend gates tail
-set items [list [nmos 5 0.5 $cols $gates]]
+lappend rows [list n mirror $items]
+
+# Comparator NMOS: output inverter, latch, buffer and regenerative device of the qb side,
+# then the input pair ABBA (BAAB on the right) between dummies, and the tail switch at the axis
+set items {}
+set dummy [nmos 1 0.5 {vss vss} {vss}]
+lappend items [nmos 1 0.13 {dec vss} {qb}]
+lappend items {*}[singles nmos 0.5 0.13 {vss qb vss} {ion q}]
+lappend items [nmos 0.3 0.13 {ion vss} {on}]
+lappend items [nmos 1 0.13 {on x1} {op}]
+lappend items $dummy
+lappend items [nmos 1 0.5 {x1 t} {bb_p}] [nmos 1 0.5 {x2 t} {bb_n}]
+lappend items [nmos 1 0.5 {t x2} {bb_n}] [nmos 1 0.5 {t x1} {bb_p}]
+lappend items $dummy
+lappend items [nmos 2 0.13 {vss t} {clk_buf}]
+lappend rows [list n mirror $items]
+
+# Comparator PMOS
+set items {}
+lappend items [pmos 2 0.13 {dec vdd} {qb}]
+lappend items {*}[singles pmos 2 0.13 {vdd pa qb} {q ion}]
+lappend items [pmos 0.6 0.13 {ion vdd} {on}]
+lappend items [pmos 1 0.13 {x1 vdd} {clk_buf}] [pmos 1 0.13 {on vdd} {clk_buf}]
+lappend items [pmos 2 0.13 {on vdd} {op}]
+lappend rows [list p mirror $items]
+
+# Baseband: cascodes ABBA and input pair ABBA ABBA between dummies, the tail at the axis
+set items {}
 set dummy [nmos 5 0.5 {vss vss vss} {vss vss}]
 lappend items $dummy
-foreach unit {a b b a a b b a} {
+foreach unit {a b b a} {
     if {$unit eq "a"} {
         lappend items [nmos 5 0.5 {da bb_n da} {vcas vcas}]
     } else {
@@ -250,75 +288,131 @@ foreach unit {a b b a a b b a} {
     }
 }
 lappend items $dummy
-lappend rows [list n $items]
-
-# Detector followers, AABBBBAA between dummies on vdd, and their sinks ABBA
-set items {}
-lappend items [nmos 5 1 {vdd vdd det_sig vdd det_ref vdd det_ref vdd det_sig vdd vdd} \
-    {vdd g_sig g_sig g_ref g_ref g_ref g_ref g_sig g_sig vdd}]
-set dummy [nmos 2 4 {vss vss} {vss}]
-lappend items $dummy [nmos 2 4 {det_sig vss} {vbn}] [nmos 2 4 {det_ref vss} {vbn}]
-lappend items [nmos 2 4 {vss det_ref} {vbn}] [nmos 2 4 {vss det_sig} {vbn}] $dummy
-lappend rows [list n $items]
-
-# Resistor bank: loads and gate feeds ABBA in two halves each, between dummies
-set load_dummy [rppd 1 90 vss vss]
-set feed_dummy [rppd 0.5 98 vss vss]
-set items [list $load_dummy [rppd 1 90 vdd ma] [rppd 1 90 vdd mb] [rppd 1 90 bb_p mb] [rppd 1 90 bb_n ma] $load_dummy]
-lappend items $feed_dummy [rppd 0.5 98 vgb ms] [rppd 0.5 98 vgb mr] [rppd 0.5 98 g_ref mr] [rppd 0.5 98 g_sig ms] $feed_dummy
-lappend items [rppd 0.5 19.6 ib_core vbn]
-lappend rows [list r $items]
-
-# MIM capacitors beside the bank: grid rows from the top, each cap as {top bottom side}
-set cap_grid {
-    {{rf_load g_sig 25.82} {vdd g_ref 25.82} {vgb vss 18} {vcas vss 18}}
-    {{det_sig vss 25.81} {det_ref vss 25.81} {vbn vss 25.82} {bb_n vss 12.9} {bb_p vss 12.9}}
-    {{det_ref vss 25.81} {det_sig vss 25.81} {vdac vss 25.82}}
+foreach unit {a b b a a b b a} {
+    if {$unit eq "a"} {
+        lappend items [nmos 5 0.5 {tail da tail} {det_sig det_sig}]
+    } else {
+        lappend items [nmos 5 0.5 {tail db tail} {det_ref det_ref}]
+    }
 }
+lappend items $dummy
+lappend items [nmos 5 4 {vss tail vss} {vbn vbn}]
+lappend rows [list n mirror $items]
+
+# Resistor bank: each load is four bars in series, ABBA on the left and BAAB on the right,
+# and each gate feed four bars on its own side
+set load_dummy [rppd 1 45 vss vss]
+set feed_dummy [rppd 0.5 49 vss vss]
+set items [list $load_dummy [rppd 1 45 n1 vdd] [rppd 1 45 p3 p2] [rppd 1 45 p3 bb_p] [rppd 1 45 n1 n2] $load_dummy]
+lappend items $feed_dummy [rppd 0.5 49 g_sig fs3] [rppd 0.5 49 fs2 fs3] [rppd 0.5 49 fs2 fs1] [rppd 0.5 49 vgb fs1]
+lappend rows [list r mirror $items]
+
+# Detector: sinks ABBA, followers ABBA, between dummies
+set items {}
+set dummy [nmos 1 4 {vss vss} {vss}]
+lappend items $dummy [nmos 1 4 {det_sig vss} {vbn}] [nmos 1 4 {det_ref vss} {vbn}]
+lappend items [nmos 1 4 {vss det_ref} {vbn}] [nmos 1 4 {vss det_sig} {vbn}] $dummy
+set dummy [nmos 5 1 {vdd vdd} {vdd}]
+lappend items $dummy [nmos 5 1 {vdd det_sig} {g_sig}] [nmos 5 1 {det_ref vdd} {g_ref}]
+lappend items [nmos 5 1 {vdd det_ref} {g_ref}] [nmos 5 1 {det_sig vdd} {g_sig}] $dummy
+lappend rows [list n mirror $items]
+
+# MIM capacitors of the pairs above the rows, grid rows from the top, each cap as
+# {top bottom side}. Each grid row lists its left half from the left end to the axis.
+# The coupling capacitors sit at the axis above the followers, and the mirror of the
+# signal one takes vdd for rf_load.
+set cap_grid {
+    {{det_sig vss 25.81} {det_ref vss 25.81}}
+    {{bb_n vss 12.9} {rf_load g_sig 25.82}}
+}
+
+# Bias capacitors below the DAC array, from left to right, away from the pairs
+set bias_caps {{vbn vss 25.82} {vgb vss 18} {vcas vss 18} {vdac vss 25.82}}
 set ports {rf_load det_sig det_ref d6 d5 d4 d3 d2 d1 d0 half clk cmp_en dec ib_core vdd vss}
 
 puts "offset_core: placing rows in x"
-set width 0
+# Find the axis: every mirror half and every free row must fit
+set half_width 0
+foreach row $rows {
+    lassign $row kind mode items
+    set span [expr {$mode eq "mirror" ? $gap / 2.0 : 0}]
+    foreach item $items {
+        set span [expr {$span + [dict get $item right] - [dict get $item left] + $gap}]
+    }
+    set half_width [expr {max($half_width, $mode eq "mirror" ? $span : $span / 2.0)}]
+}
+foreach grid_row $cap_grid {
+    set span 2.0
+    foreach cap $grid_row {
+        set span [expr {$span + [lindex $cap 2] + 4.2}]
+    }
+    set half_width [expr {max($half_width, $span)}]
+}
+set axis_slot [expr {int(ceil(($half_width + 3.0) / $pitch_trunk))}]
+set axis [expr {$axis_slot * $pitch_trunk}]
+set width [expr {2 * $axis}]
+puts [format "offset_core: axis at %.1f um" $axis]
+
 set placed {}
 foreach row $rows {
-    lassign $row kind items
-    set x 2.0
+    lassign $row kind mode items
     set row_items {}
-    foreach item $items {
-        set origin [expr {$x - [dict get $item left]}]
-        lappend row_items [dict replace $item x $origin]
-        set x [expr {$origin + [dict get $item right] + $gap}]
+    if {$mode eq "free"} {
+        set span 0
+        foreach item $items {
+            set span [expr {$span + [dict get $item right] - [dict get $item left] + $gap}]
+        }
+        set x [expr {$axis - $span / 2.0}]
+        foreach item $items {
+            set origin [expr {$x - [dict get $item left]}]
+            lappend row_items [dict replace $item x $origin]
+            set x [expr {$origin + [dict get $item right] + $gap}]
+        }
+    } else {
+        set x [expr {$axis - $gap / 2.0}]
+        set left {}
+        foreach item [lreverse $items] {
+            set origin [expr {$x - [dict get $item right]}]
+            set left [linsert $left 0 [dict replace $item x $origin]]
+            set x [expr {$origin + [dict get $item left] - $gap}]
+        }
+        set right {}
+        foreach item [lreverse $left] {
+            lappend right [dict replace [mirror_item $item] x [expr {2 * $axis - [dict get $item x]}]]
+        }
+        set row_items [concat $left $right]
     }
-    set width [expr {max($width, $x + 1.2)}]
-    lappend placed [list $kind $row_items]
+    lappend placed [list $kind $mode $row_items]
 }
 set rows $placed
-set bank_right [expr {$x - $gap}]
+set row_count [llength $rows]
 
-# Size the capacitor grid beside the bank
-set cap_left [expr {$bank_right + 4.0}]
-set cap_height 0
-set cap_right 0
-foreach grid_row $cap_grid {
-    set side 0
-    set x $cap_left
-    foreach cap $grid_row {
-        set side [expr {max($side, [lindex $cap 2])}]
-        set x [expr {$x + [lindex $cap 2] + 4.2}]
+proc row_extent {items} {
+    set low 1e9
+    set high -1e9
+    foreach item $items {
+        if {[dict get $item cell] eq "sg13g2_and2_2"} continue
+        set low [expr {min($low, [dict get $item x] + [dict get $item left])}]
+        set high [expr {max($high, [dict get $item x] + [dict get $item right])}]
     }
-    set cap_height [expr {$cap_height + $side + 8.0}]
-    set cap_right [expr {max($cap_right, $x)}]
+    list $low $high
 }
-set width [expr {max($width, $cap_right)}]
 
 puts "offset_core: collecting terminals by channel"
-# Channel k lies below row k: group lo holds nets that rise from row k-1, group hi nets that fall from row k
+# Channel k lies below row k: group lo holds nets that rise from row k-1, group hi nets that fall from row k.
+# A group takes the mode of its row.
 set terms_of {}
-set row_count [llength $rows]
+set mode_of {}
 for {set k 0} {$k < $row_count} {incr k} {
-    lassign [lindex $rows $k] kind items
+    lassign [lindex $rows $k] kind mode items
+    dict set mode_of [list $k hi] $mode
+    dict set mode_of [list [expr {$k + 1}] lo] $mode
     set tie [expr {$kind eq "p" ? "vdd" : "vss"}]
-    dict lappend terms_of [list $k hi] [list $tie 1.1]
+    lassign [row_extent $items] low high
+    dict lappend terms_of [list $k hi] [list $tie [expr {$low - 0.9}]]
+    if {$mode eq "mirror"} {
+        dict lappend terms_of [list $k hi] [list $tie [expr {$high + 0.9}]]
+    }
     foreach item $items {
         foreach term [dict get $item terms] {
             lassign $term dx dy dir net
@@ -332,89 +426,186 @@ for {set k 0} {$k < $row_count} {incr k} {
     }
 }
 
-# Give every capacitor plate a tab on its own trunk slot
+# Take trunk slots on a 0.8 um pitch. The axis is a slot, and a slot at k has its mirror at
+# 2 axis_slot - k. A guarded trunk keeps both neighbouring slots empty.
 set slot_used {}
-# A guarded trunk keeps both neighbouring slots empty
-proc take_slot {x {low 0} {high 1e9} {guard 0}} {
-    global slot_used pitch_trunk width
-    set best {}
-    for {set k 1} {$k * $pitch_trunk < $width - 1.0} {incr k} {
-        set slot [expr {$k * $pitch_trunk}]
-        if {$slot < $low || $slot > $high} continue
-        set busy 0
-        for {set j [expr {$k - $guard}]} {$j <= $k + $guard} {incr j} {
-            if {[dict exists $slot_used $j]} {set busy 1}
-        }
-        if {$busy} continue
-        if {$best eq "" || abs($slot - $x) < abs($best - $x)} {
-            set best $slot
-        }
+proc slot_free {k guard} {
+    global slot_used
+    for {set j [expr {$k - $guard}]} {$j <= $k + $guard} {incr j} {
+        if {[dict exists $slot_used $j]} {return 0}
     }
-    if {$best eq ""} {error "no free trunk slot near $x"}
-    set k [expr {round($best / $pitch_trunk)}]
+    return 1
+}
+proc slot_take {k guard} {
+    global slot_used
     for {set j [expr {$k - $guard}]} {$j <= $k + $guard} {incr j} {
         dict set slot_used $j 1
     }
-    return $best
+}
+proc take_slot {x {guard 0}} {
+    global pitch_trunk width
+    set best {}
+    for {set k 1} {$k * $pitch_trunk < $width - 1.0} {incr k} {
+        if {![slot_free $k $guard]} continue
+        if {$best eq "" || abs($k * $pitch_trunk - $x) < abs($best * $pitch_trunk - $x)} {
+            set best $k
+        }
+    }
+    if {$best eq ""} {error "no free trunk slot near $x"}
+    slot_take $best $guard
+    expr {$best * $pitch_trunk}
 }
 
-set tall [expr {$row_count - 1}]
+# Take a slot left of the axis and its mirror
+proc take_mirror_slots {x {guard 0}} {
+    global pitch_trunk axis_slot
+    set best {}
+    for {set k 1} {$k < $axis_slot - $guard} {incr k} {
+        if {![slot_free $k $guard] || ![slot_free [expr {2 * $axis_slot - $k}] $guard]} continue
+        if {$best eq "" || abs($k * $pitch_trunk - $x) < abs($best * $pitch_trunk - $x)} {
+            set best $k
+        }
+    }
+    if {$best eq ""} {error "no free mirror slots near $x"}
+    slot_take $best $guard
+    slot_take [expr {2 * $axis_slot - $best}] $guard
+    list [expr {$best * $pitch_trunk}] [expr {(2 * $axis_slot - $best) * $pitch_trunk}]
+}
+
+# The comparator's clock takes the axis, so that it couples alike to both halves
+slot_take $axis_slot 1
+
+puts "offset_core: sizing the capacitor grid"
+# Place each grid row's left half from the axis outward, then its reflection
 set caps {}
-set y_from_top 0
+set cap_height 0
+set from_top 0
+set grid_index 0
 foreach grid_row $cap_grid {
     set side 0
     foreach cap $grid_row {
         set side [expr {max($side, [lindex $cap 2])}]
     }
-    set x $cap_left
-    foreach cap $grid_row {
+    set edge [expr {$axis - 1.5}]
+    set left {}
+    foreach cap [lreverse $grid_row] {
         lassign $cap top bottom size
-        set centre [expr {$x + $size / 2.0 + 0.6}]
-        set bottom_tab [take_slot [expr {$centre - $size / 4.0}]]
-        set top_tab [take_slot [expr {$centre + $size / 4.0}]]
-        lappend caps [list $top $bottom $size $centre $y_from_top $side $top_tab $bottom_tab]
-        dict lappend terms_of [list $tall hi] [list $top $top_tab] [list $bottom $bottom_tab]
-        set x [expr {$x + $size + 4.2}]
+        set centre [expr {$edge - $size / 2.0 - 0.6}]
+        set left [linsert $left 0 [list $top $bottom $size $centre]]
+        set edge [expr {$centre - $size / 2.0 - 0.6 - 3.0}]
     }
-    set y_from_top [expr {$y_from_top + $side + 8.0}]
+    foreach cap $left {
+        lassign $cap top bottom size centre
+        lassign [take_mirror_slots [expr {$centre - $size / 4.0}]] bottom_tab mirror_bottom_tab
+        lassign [take_mirror_slots [expr {$centre + $size / 4.0}]] top_tab mirror_top_tab
+        lappend caps [list $top $bottom $size $centre $from_top $side $top_tab $bottom_tab]
+        set mirror_top [expr {$top eq "rf_load" ? "vdd" : [partner $top]}]
+        set mirror_bottom [partner $bottom]
+        lappend caps [list $mirror_top $mirror_bottom $size [expr {2 * $axis - $centre}] $from_top $side \
+            $mirror_top_tab $mirror_bottom_tab]
+    }
+    set from_top [expr {$from_top + $side + 8.0}]
+}
+set cap_height $from_top
+set top_channel [list $row_count lo]
+
+# Bias capacitors: tabs rise to the lowest channel from the row's common top edge
+set bias_side 0
+set span 0
+foreach cap $bias_caps {
+    set bias_side [expr {max($bias_side, [lindex $cap 2])}]
+    set span [expr {$span + [lindex $cap 2] + 4.2}]
+}
+set bias_top [expr {$bias_side + 1.2}]
+set bias_height [expr {$bias_top + 6.0}]
+set x [expr {$axis - $span / 2.0}]
+set low_caps {}
+foreach cap $bias_caps {
+    lassign $cap top bottom size
+    set centre [expr {$x + $size / 2.0 + 0.6}]
+    set bottom_tab [take_slot [expr {$centre - $size / 4.0}]]
+    set top_tab [take_slot [expr {$centre + $size / 4.0}]]
+    lappend low_caps [list $top $bottom $size $centre $top_tab $bottom_tab]
+    dict lappend terms_of {0 hi} [list $top $top_tab] [list $bottom $bottom_tab]
+    set x [expr {$x + $size + 4.2}]
+}
+foreach cap $caps {
+    lassign $cap top bottom size centre from_top side top_tab bottom_tab
+    dict lappend terms_of $top_channel [list $bottom $bottom_tab]
+    # rf_load is labelled on its tab, which stops above the tracks
+    if {$top ne "rf_load"} {
+        dict lappend terms_of $top_channel [list $top $top_tab]
+    }
 }
 
-# Find which nets need a trunk: more than one track, or a port
+puts "offset_core: taking trunk slots"
+# Find which nets need a trunk: more than one group, or a port
 set groups_of {}
 set xs_of {}
+set mirror_nets {}
+set mirror_xs_of {}
 dict for {key list} $terms_of {
     foreach term $list {
         lassign $term net x
         dict lappend xs_of $net $x
+        if {[dict get $mode_of $key] eq "mirror"} {
+            dict lappend mirror_xs_of $net $x
+        }
         if {![dict exists $groups_of $net] || $key ni [dict get $groups_of $net]} {
             dict lappend groups_of $net $key
         }
+        if {[dict get $mode_of $key] eq "mirror"} {
+            dict set mirror_nets $net 1
+        }
     }
 }
-set trunks {}
-set top_channel [list $row_count lo]
-# The detector outputs take their trunks first, each with empty slots beside it:
-# between the comparator's x1 and x2 trunks det_sig took 2.15 fF from x1 alone,
-# which swings the full supply every clock
+proc needs_trunk {net} {
+    global groups_of ports
+    expr {$net ne "rf_load" && ([llength [dict get $groups_of $net]] > 1 || $net in $ports)}
+}
+proc left_xs {net} {
+    global mirror_xs_of axis
+    if {![dict exists $mirror_xs_of $net]} {return {}}
+    lmap x [dict get $mirror_xs_of $net] {if {$x >= $axis} continue; set x}
+}
+
+# Mirror nets first: each pair on mirrored slots, each net without a partner on a slot and
+# its mirror. The detector outputs go first with empty slots beside them: between the
+# comparator's x1 and x2 trunks det_sig once took 2.15 fF from x1 alone.
+set trunks {clk_buf {}}
+dict set trunks clk_buf [list $axis]
 set quiet {det_sig det_ref}
-set others [lsort [lmap net [dict keys $groups_of] {if {$net in $quiet} continue; set net}]]
-foreach net [concat $quiet $others] {
-    set keys [dict get $groups_of $net]
-    if {[llength $keys] < 2 && $net ni $ports} continue
-    set want [median [dict get $xs_of $net]]
+set order [concat $quiet [lsort [lmap net [dict keys $mirror_nets] {if {$net in $quiet} continue; set net}]]]
+foreach net $order {
+    if {[dict exists $trunks $net] || ![needs_trunk $net]} continue
+    set other [partner $net]
     set guard [expr {$net in $quiet}]
-    if {$top_channel in $keys} {
-        dict set trunks $net [take_slot $want 1.0 $bank_right $guard]
+    set xs [left_xs $net]
+    if {$other ne $net && $xs eq ""} {
+        lassign [take_mirror_slots [median [left_xs $other]] $guard] left right
+        dict set trunks $other [list $left]
+        dict set trunks $net [list $right]
     } else {
-        dict set trunks $net [take_slot $want 0 1e9 $guard]
+        lassign [take_mirror_slots [median $xs] $guard] left right
+        if {$other eq $net} {
+            dict set trunks $net [list $left $right]
+        } else {
+            dict set trunks $net [list $left]
+            dict set trunks $other [list $right]
+        }
     }
 }
 
+# Then the free nets
+foreach net [lsort [dict keys $groups_of]] {
+    if {[dict exists $trunks $net] || ![needs_trunk $net]} continue
+    dict set trunks $net [list [take_slot [median [dict get $xs_of $net]]]]
+}
+
 puts "offset_core: assigning tracks"
-# Each net's track in a group spans its stubs and its trunks; tracks share lines where they do not overlap
-set lines_of {}
-set line_count {}
-dict for {key list} $terms_of {
+# Each net's track in a group spans its stubs and its trunks
+proc spans_of {list} {
+    global trunks
     set spans {}
     foreach term $list {
         lassign $term net x
@@ -427,30 +618,135 @@ dict for {key list} $terms_of {
     dict for {net span} $spans {
         lassign $span low high
         if {[dict exists $trunks $net]} {
-            set low [expr {min($low, [dict get $trunks $net])}]
-            set high [expr {max($high, [dict get $trunks $net])}]
+            foreach x [dict get $trunks $net] {
+                set low [expr {min($low, $x)}]
+                set high [expr {max($high, $x)}]
+            }
         }
         dict set spans $net [list [expr {$low - 0.25}] [expr {max($high + 0.25, $low + 0.35)}]]
     }
-    set order {}
-    dict for {net span} $spans {
-        lappend order [list {*}$span $net]
+    return $spans
+}
+
+# Lines are lists of spans; a span fits where it keeps 0.45 um from every other.
+# A kept span holds a line empty beside a pair that crosses the axis, and may meet another kept span.
+proc fits {lines line low high {kept 0}} {
+    if {$line < 0} {return 1}
+    if {$line >= [llength $lines]} {return 1}
+    foreach span [lindex $lines $line] {
+        lassign $span other_low other_high other_kept
+        if {$kept && $other_kept} continue
+        if {$low < $other_high + 0.45 && $other_low < $high + 0.45} {return 0}
     }
-    set ends {}
-    foreach entry [lsort -real -index 0 $order] {
-        lassign $entry low high net
+    return 1
+}
+proc occupy {lines line low high {kept 0}} {
+    if {$line < 0} {return $lines}
+    while {[llength $lines] <= $line} {
+        lappend lines {}
+    }
+    lset lines $line [concat [lindex $lines $line] [list [list $low $high $kept]]]
+    return $lines
+}
+
+# A free group: tracks share lines where they do not overlap
+proc assign_free {key spans} {
+    global lines_of
+    set lines {}
+    foreach entry [lsort -real -index 1 [lmap {net span} $spans {list $net {*}$span}]] {
+        lassign $entry net low high
         set line 0
-        while {$line < [llength $ends] && [lindex $ends $line] + 0.45 > $low} {
+        while {![fits $lines $line $low $high]} {
             incr line
         }
-        if {$line == [llength $ends]} {
-            lappend ends $high
-        } else {
-            lset ends $line $high
-        }
+        set lines [occupy $lines $line $low $high]
         dict set lines_of [list {*}$key $net] [list $line $low $high]
     }
-    dict set line_count $key [llength $ends]
+    llength $lines
+}
+
+# A mirror group: a net without a partner gets a track symmetric about the axis, a pair
+# that stays on its sides shares one line, and a pair whose nets cross the axis takes
+# two neighbouring lines, each track the reflection of the other, with the lines either
+# side of them kept empty: a bias track beside one of them alone gave det_sig 21 fF to
+# vcas against 1.3 fF on det_ref
+proc assign_mirror {key spans} {
+    global lines_of axis
+    set objects {}
+    set seen {}
+    dict for {net span} $spans {
+        if {[dict exists $seen $net]} continue
+        set other [partner $net]
+        dict set seen $net 1
+        dict set seen $other 1
+        lassign $span low high
+        if {[dict exists $spans $other]} {
+            lassign [dict get $spans $other] other_low other_high
+            set low [expr {min($low, 2 * $axis - $other_high)}]
+            set high [expr {max($high, 2 * $axis - $other_low)}]
+        }
+        if {$other eq $net} {
+            set low [expr {min($low, 2 * $axis - $high)}]
+            lappend objects [list $low self $net [expr {2 * $axis - $low}]]
+        } elseif {$high + 0.225 < $axis} {
+            lappend objects [list $low side $net $high $other]
+        } elseif {2 * $axis - $low + 0.225 < $axis} {
+            lappend objects [list [expr {2 * $axis - $high}] side $other [expr {2 * $axis - $low}] $net]
+        } else {
+            lappend objects [list [expr {min($low, 2 * $axis - $high)}] cross $net $low $high $other]
+        }
+    }
+    set lines {}
+    foreach object [lsort -real -index 0 $objects] {
+        set kind [lindex $object 1]
+        set line 0
+        switch $kind {
+            self {
+                lassign $object low kind net high
+                while {![fits $lines $line $low $high]} {incr line}
+                set lines [occupy $lines $line $low $high]
+                dict set lines_of [list {*}$key $net] [list $line $low $high]
+            }
+            side {
+                lassign $object low kind net high other
+                set mirror_low [expr {2 * $axis - $high}]
+                set mirror_high [expr {2 * $axis - $low}]
+                while {![fits $lines $line $low $high] || ![fits $lines $line $mirror_low $mirror_high]} {incr line}
+                set lines [occupy $lines $line $low $high]
+                set lines [occupy $lines $line $mirror_low $mirror_high]
+                dict set lines_of [list {*}$key $net] [list $line $low $high]
+                dict set lines_of [list {*}$key $other] [list $line $mirror_low $mirror_high]
+            }
+            cross {
+                lassign $object start kind net low high other
+                set mirror_low [expr {2 * $axis - $high}]
+                set mirror_high [expr {2 * $axis - $low}]
+                set outer_low [expr {min($low, $mirror_low) - 1.0}]
+                set outer_high [expr {max($high, $mirror_high) + 1.0}]
+                while {![fits $lines $line $low $high] || ![fits $lines [expr {$line + 1}] $mirror_low $mirror_high]
+                       || ![fits $lines [expr {$line - 1}] $outer_low $outer_high 1]
+                       || ![fits $lines [expr {$line + 2}] $outer_low $outer_high 1]} {incr line}
+                set lines [occupy $lines $line $low $high]
+                set lines [occupy $lines [expr {$line + 1}] $mirror_low $mirror_high]
+                set lines [occupy $lines [expr {$line - 1}] $outer_low $outer_high 1]
+                set lines [occupy $lines [expr {$line + 2}] $outer_low $outer_high 1]
+                dict set lines_of [list {*}$key $net] [list $line $low $high]
+                dict set lines_of [list {*}$key $other] [list [expr {$line + 1}] $mirror_low $mirror_high]
+            }
+        }
+    }
+    llength $lines
+}
+
+set lines_of {}
+set line_count {}
+dict for {key list} $terms_of {
+    set spans [spans_of $list]
+    if {[dict get $mode_of $key] eq "mirror"} {
+        dict set line_count $key [assign_mirror $key $spans]
+    } else {
+        dict set line_count $key [assign_free $key $spans]
+    }
 }
 
 puts "offset_core: stacking rows and channels"
@@ -458,7 +754,7 @@ proc count {key} {
     global line_count
     expr {[dict exists $line_count $key] ? [dict get $line_count $key] : 0}
 }
-set y 0
+set y $bias_height
 set row_base {}
 set line_y {}
 for {set k 0} {$k <= $row_count} {incr k} {
@@ -473,18 +769,20 @@ for {set k 0} {$k <= $row_count} {incr k} {
     }
     set y [expr {$start + $high * $pitch_line + 0.4}]
     if {$k == $row_count} break
-    lassign [lindex $rows $k] kind items
+    lassign [lindex $rows $k] kind mode items
     dict set row_base $k $y
+    if {$mode eq "mirror" && ![info exists mirror_base]} {
+        set mirror_base $y
+        puts [format "offset_core: mirror rows from %.2f um" $y]
+    }
     set tallest 0
     foreach item $items {
         set tallest [expr {max($tallest, [dict get $item top] - [dict get $item bottom])}]
     }
-    if {$k == $tall} {
-        set tallest [expr {max($tallest, $cap_height)}]
-    }
     set y [expr {$y + $device_base + $tallest + 0.6}]
 }
-set height $y
+set cap_bottom [expr {$y + 1.0}]
+set height [expr {$cap_bottom + $cap_height}]
 
 proc track_y {channel group net} {
     global lines_of line_y
@@ -496,9 +794,8 @@ puts "offset_core: placing devices"
 set blocks {}
 set count 0
 for {set k 0} {$k < $row_count} {incr k} {
-    lassign [lindex $rows $k] kind items
+    lassign [lindex $rows $k] kind mode items
     set base [dict get $row_base $k]
-    set right 0
     foreach item $items {
         set x [dict get $item x]
         set y [expr {$base + $device_base - [dict get $item bottom]}]
@@ -507,9 +804,6 @@ for {set k 0} {$k < $row_count} {incr k} {
         if {[dict get $item block] ne ""} {
             lassign [dict get $item block] x1 y1 x2 y2
             lappend blocks [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
-        }
-        if {[dict get $item cell] ne "sg13g2_and2_2"} {
-            set right [expr {$x + [dict get $item right]}]
         }
 
         foreach part [dict get $item metal] {
@@ -537,29 +831,40 @@ for {set k 0} {$k < $row_count} {incr k} {
         }
     }
 
-    # Tie the row's substrate or well along its length
+    # Tie the row's substrate or well along its length, fed at one end, or at both in a mirror row
     set tie [expr {$kind eq "p" ? "vdd" : "vss"}]
     set diffusion [expr {$kind eq "p" ? "nsd" : "psd"}]
     set contact [expr {$kind eq "p" ? "nsc" : "psc"}]
-    rect $diffusion 0.8 $base $right [expr {$base + $tie_height}]
-    rect $contact 0.95 [expr {$base + 0.2}] [expr {$right - 0.15}] [expr {$base + 0.5}]
-    rect m1 0.8 [expr {$base + 0.1}] $right [expr {$base + 0.6}]
-    rect via1 1.0 [expr {$base + 0.25}] 1.2 [expr {$base + 0.45}]
+    lassign [row_extent $items] low high
+    set low [expr {$low - 1.2}]
+    if {$mode eq "mirror"} {
+        set high [expr {$high + 1.2}]
+    }
+    rect $diffusion $low $base $high [expr {$base + $tie_height}]
+    rect $contact [expr {$low + 0.15}] [expr {$base + 0.2}] [expr {$high - 0.15}] [expr {$base + 0.5}]
+    rect m1 $low [expr {$base + 0.1}] $high [expr {$base + 0.6}]
     set line [track_y $k hi $tie]
-    rect m2 1.0 [expr {$base + 0.5}] 1.2 [expr {$line - 0.2}]
-    rect via2 1.0 [expr {$line - 0.15}] 1.2 [expr {$line + 0.15}]
+    set feeds [list [expr {$low + 0.3}]]
+    if {$mode eq "mirror"} {
+        lappend feeds [expr {$high - 0.3}]
+    }
+    foreach tx $feeds {
+        rect via1 [expr {$tx - 0.1}] [expr {$base + 0.25}] [expr {$tx + 0.1}] [expr {$base + 0.45}]
+        rect m2 [expr {$tx - 0.1}] [expr {$base + 0.5}] [expr {$tx + 0.1}] [expr {$line - 0.2}]
+        rect via2 [expr {$tx - 0.1}] [expr {$line - 0.15}] [expr {$tx + 0.1}] [expr {$line + 0.15}]
+    }
     if {$kind eq "p"} {
         set top 0
         foreach item $items {
             set top [expr {max($top, [dict get $item top] - [dict get $item bottom])}]
         }
-        rect nwell 0.4 [expr {$base - 0.4}] [expr {$right + 0.4}] [expr {$base + $device_base + $top + 0.1}]
+        rect nwell [expr {$low - 0.4}] [expr {$base - 0.4}] [expr {$high + 0.4}] [expr {$base + $device_base + $top + 0.1}]
     }
 }
 puts "offset_core: placed $count devices in $row_count rows"
 
 puts "offset_core: drawing capacitors"
-set cap_top [expr {[dict get $row_base $tall] + $device_base + $cap_height}]
+set cap_top $height
 foreach cap $caps {
     lassign $cap top bottom size centre from_top side top_tab bottom_tab
     set middle [expr {$cap_top - $from_top - $side / 2.0 - 0.6}]
@@ -567,23 +872,54 @@ foreach cap $caps {
     getcell $cell child 0 0 parent [fmt $centre]um [fmt $middle]um
     set plate [expr {$middle - $size / 2.0 - 0.6}]
 
-    # Bottom plate: a Metal5 tab down to the trunk
+    # Bottom plate: a Metal5 tab down to the track
     set via [expr {$plate - 2.0}]
     rect m5 [expr {$bottom_tab - 0.5}] [expr {$via - 0.4}] [expr {$bottom_tab + 0.5}] [expr {$plate + 0.3}]
     rect via4 [expr {$bottom_tab - 0.15}] [expr {$via - 0.15}] [expr {$bottom_tab + 0.15}] [expr {$via + 0.15}]
-    set line [track_y $tall hi $bottom]
+    set line [track_y {*}$top_channel $bottom]
     rect m4 [expr {$bottom_tab - 0.15}] [expr {$line - 0.2}] [expr {$bottom_tab + 0.15}] [expr {$via + 0.2}]
     rect via3 [expr {$bottom_tab - 0.15}] [expr {$line - 0.15}] [expr {$bottom_tab + 0.15}] [expr {$line + 0.15}]
 
-    # Top plate: a TopMetal1 tab, TopVia1 onto Metal5, then down to the trunk
+    # Top plate: a TopMetal1 tab, TopVia1 onto Metal5, then down to the track
     set upper [expr {$plate - 3.6}]
     set via [expr {$upper - 1.2}]
     rect m6 [expr {$top_tab - 1.0}] [expr {$upper - 1.0}] [expr {$top_tab + 1.0}] [expr {$plate + 1.6}]
     rect via5 [expr {$top_tab - 0.5}] [expr {$upper - 0.5}] [expr {$top_tab + 0.5}] [expr {$upper + 0.5}]
     rect m5 [expr {$top_tab - 0.6}] [expr {$via - 0.4}] [expr {$top_tab + 0.6}] [expr {$upper + 0.6}]
+    if {$top eq "rf_load"} {
+        box values [fmt [expr {$top_tab - 0.5}]]um [fmt [expr {$via - 0.3}]]um [fmt [expr {$top_tab + 0.5}]]um [fmt [expr {$via + 0.3}]]um
+        label rf_load c metal5
+        continue
+    }
     rect via4 [expr {$top_tab - 0.15}] [expr {$via - 0.15}] [expr {$top_tab + 0.15}] [expr {$via + 0.15}]
-    set line [track_y $tall hi $top]
+    set line [track_y {*}$top_channel $top]
     rect m4 [expr {$top_tab - 0.15}] [expr {$line - 0.2}] [expr {$top_tab + 0.15}] [expr {$via + 0.2}]
+    rect via3 [expr {$top_tab - 0.15}] [expr {$line - 0.15}] [expr {$top_tab + 0.15}] [expr {$line + 0.15}]
+}
+
+# Bias capacitors: the same tabs, rising from the top edge
+foreach cap $low_caps {
+    lassign $cap top bottom size centre top_tab bottom_tab
+    set plate $bias_top
+    set middle [expr {$plate - $size / 2.0 - 0.6}]
+    set cell [master cap_cmim w $size l $size]
+    getcell $cell child 0 0 parent [fmt $centre]um [fmt $middle]um
+
+    set via [expr {$plate + 2.0}]
+    rect m5 [expr {$bottom_tab - 0.5}] [expr {$plate - 0.3}] [expr {$bottom_tab + 0.5}] [expr {$via + 0.4}]
+    rect via4 [expr {$bottom_tab - 0.15}] [expr {$via - 0.15}] [expr {$bottom_tab + 0.15}] [expr {$via + 0.15}]
+    set line [track_y 0 hi $bottom]
+    rect m4 [expr {$bottom_tab - 0.15}] [expr {$via - 0.2}] [expr {$bottom_tab + 0.15}] [expr {$line + 0.2}]
+    rect via3 [expr {$bottom_tab - 0.15}] [expr {$line - 0.15}] [expr {$bottom_tab + 0.15}] [expr {$line + 0.15}]
+
+    set upper [expr {$plate + 3.6}]
+    set via [expr {$upper + 1.2}]
+    rect m6 [expr {$top_tab - 1.0}] [expr {$plate - 1.6}] [expr {$top_tab + 1.0}] [expr {$upper + 1.0}]
+    rect via5 [expr {$top_tab - 0.5}] [expr {$upper - 0.5}] [expr {$top_tab + 0.5}] [expr {$upper + 0.5}]
+    rect m5 [expr {$top_tab - 0.6}] [expr {$upper - 0.6}] [expr {$top_tab + 0.6}] [expr {$via + 0.4}]
+    rect via4 [expr {$top_tab - 0.15}] [expr {$via - 0.15}] [expr {$top_tab + 0.15}] [expr {$via + 0.15}]
+    set line [track_y 0 hi $top]
+    rect m4 [expr {$top_tab - 0.15}] [expr {$via - 0.2}] [expr {$top_tab + 0.15}] [expr {$line + 0.2}]
     rect via3 [expr {$top_tab - 0.15}] [expr {$line - 0.15}] [expr {$top_tab + 0.15}] [expr {$line + 0.15}]
 }
 
@@ -595,34 +931,34 @@ dict for {key place} $lines_of {
     rect m3 $low [expr {$y - 0.15}] $high [expr {$y + 0.15}]
 }
 set trunk_low {}
-dict for {net x} $trunks {
+dict for {net xs} $trunks {
     set low 1e9
     set high -1e9
     foreach key [dict get $groups_of $net] {
         set y [track_y {*}$key $net]
         set low [expr {min($low, $y)}]
         set high [expr {max($high, $y)}]
-        rect via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    }
-    # Port trunks run to the lower edge, except rf_load: the tank node is labelled where its
-    # track meets the trunk, beside the capacitors, as 200 um of trunk to the lower edge added 25 fF to the tank
-    if {$net in $ports && $net ne "rf_load"} {
-        set low 0.4
+        foreach x $xs {
+            rect via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        }
     }
     # a trunk on one track only still needs the Metal4 minimum area (M4.d, 0.144 um2)
     set low [expr {min($low, $high - 0.3)}]
-    rect m4 [expr {$x - 0.15}] [expr {$low - 0.2}] [expr {$x + 0.15}] [expr {$high + 0.2}]
+    foreach x $xs {
+        rect m4 [expr {$x - 0.15}] [expr {$low - 0.2}] [expr {$x + 0.15}] [expr {$high + 0.2}]
+    }
     dict set trunk_low $net $low
+    puts [format "offset_core: trunk %s at %s, %.2f to %.2f um" $net [join [lmap x $xs {format %.1f $x}] " and "] $low $high]
 }
 
 # Label every port on its trunk at its lower end
 foreach net $ports {
-    set x [dict get $trunks $net]
+    if {$net eq "rf_load"} continue
+    set x [lindex [dict get $trunks $net] 0]
     set y [dict get $trunk_low $net]
     box values [fmt [expr {$x - 0.15}]]um [fmt [expr {$y - 0.1}]]um [fmt [expr {$x + 0.15}]]um [fmt [expr {$y + 0.1}]]um
     label $net c metal4
 }
-
 # Add EXTBlock over each rppd, which Magic does not write.
 # Magic keeps a cell read with 'gds readonly true' as it is, so the blocks go in through a small GDS.
 puts "offset_core: adding EXTBlock over [llength $blocks] resistors"
