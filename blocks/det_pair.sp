@@ -38,4 +38,23 @@ XFs2 det_sig vss cap_cmim w=25.81u l=25.81u
 XFr1 det_ref vss cap_cmim w=25.81u l=25.81u
 XFr2 det_ref vss cap_cmim w=25.81u l=25.81u
 
+* strong-carrier clamps, one PMOS per side in its own well
+* Each turns on exponentially once its output rises above the rest level, and so discharges the filter
+* after a strong carrier far faster than the 4 uA sink. At rest each carries about 1.5% of the sink current,
+* so it adds about 1% to the output conductance at typ and the same on both sides.
+Xks vss vcl det_sig det_sig sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+Xkf vss vcl det_ref det_ref sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+
+* clamp gate bias
+* a replica four times a clamp, fed from x at the output level, sets vk one clamp Vsg below it;
+* the 80 kohm drop from vk to vcp lowers the clamp current a further 40 mV, PTAT with the 0.5 uA
+Xkr vcl vcp x x sg13_lv_pmos w=20u l=0.5u ng=4 as=4.1p ad=3.4p ps=26.7u pd=21.4u
+XRk vcl vcp vss rppd w=0.5u l=157u b=0
+* sink 0.5 uA from vbn, an eighth of a follower sink
+Xkn vcp vbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* return the replica current to x, so the level diode keeps its 2 uA
+Xkp x pg vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* hold vk against the clamps' gate coupling during a carrier edge
+XCk vcl vss cap_cmim w=18u l=18u
+
 .ends det_pair

@@ -175,8 +175,11 @@ load offset_core
 box values 0 0 0 0
 
 puts "offset_core: describing the rows"
-# Each row is {kind mode items}. A free row lists its items from left to right. A mirror
+# Each row is {kind mode items ?tie?}. A free row lists its items from left to right. A mirror
 # row lists its left half from the left end to the axis; the right half is its reflection.
+# Kind n and r rows are tied to vss and p rows to vdd unless a tie is given. A w row is a
+# mirror row of PMOS with a well for each half, tied to the given net on the left and to
+# its partner on the right.
 
 # DAC unit array, 8 rows of 11 unit pairs, top row first
 # Units: 6..1 bit sources, d reference diode, p and n bleeds, x spare pair.
@@ -231,9 +234,19 @@ lappend items [nmos 0.5 0.13 {halfb vss} {half}]
 lappend items [nmos 0.5 0.13 {sumn sc} {vdd}] {*}[singles nmos 0.5 0.13 {sumn sh vdd} {half halfb}]
 lappend items [nmos 5 4 {vss ib_core vss} {ib_core ib_core}]
 lappend items [nmos 1 4 {pc vss x} {vbn x}] [nmos 2 4 {pg vss} {vbn}] [nmos 0.5 4 {vk vss} {vk}]
-lappend items [nmos 4 0.5 {vcas vk} {vcas}] [nmos 5 1 {x vgb x} {vgb vgb}]
-lappend items [rppd 0.5 19.6 ib_core vbn] [and2 clk_buf clk cmp_en]
+lappend items [nmos 4 0.5 {vcas vk} {vcas}] [nmos 5 1 {x vgb x} {vgb vgb}] [nmos 0.5 4 {vcp vss} {vbn}]
+lappend items [and2 clk_buf clk cmp_en]
 lappend rows [list n free $items]
+
+# Bias resistors: the clamp bias drop as eight bars in series, no taller than the vbn filter
+set chain {vcl k1 k2 k3 k4 k5 k6 k7 vcp}
+set items {}
+for {set i 0} {$i < 8} {incr i} {
+    set ends [lrange $chain $i [expr {$i + 1}]]
+    lappend items [rppd 0.5 19.6 {*}[expr {$i % 2 ? [lreverse $ends] : $ends}]]
+}
+lappend items [rppd 0.5 19.6 ib_core vbn]
+lappend rows [list r free $items]
 
 # Bias and logic PMOS in one well
 set items {}
@@ -241,8 +254,11 @@ lappend items [pmos 2 2 {pg vdd vgb} {pg pg}] [pmos 2 2 {pc vdd vcas} {pc pc}] [
 foreach bit {6 5 4 3 2 1 0} {
     lappend items [pmos 1 0.13 [list d${bit}b vdd] [list d$bit]]
 }
-lappend items [pmos 1 0.13 {halfb vdd} {half}]
+lappend items [pmos 1 0.13 {halfb vdd} {half}] [pmos 0.5 2 {x vdd} {pg}]
 lappend rows [list p free $items]
+
+# Clamp bias replica, in a well of its own on x
+lappend rows [list p free [list [pmos 5 0.5 {vcl x vcl x vcl} {vcp vcp vcp vcp}]] x]
 
 # DAC steering switches and output cascodes: sump on the left, sumn on the right,
 # each bit's shared source on a track across the axis
@@ -317,6 +333,9 @@ lappend items $dummy [nmos 5 1 {vdd det_sig} {g_sig}] [nmos 5 1 {det_ref vdd} {g
 lappend items [nmos 5 1 {vdd det_ref} {g_ref}] [nmos 5 1 {det_sig vdd} {g_sig}] $dummy
 lappend rows [list n mirror $items]
 
+# Strong-carrier clamps, each in a well on its own detector output
+lappend rows [list w mirror [list [pmos 5 0.5 {det_sig vss} {vcl}]] det_sig]
+
 # MIM capacitors of the pairs above the rows, grid rows from the top, each cap as
 # {top bottom side}. Each grid row lists its left half from the left end to the axis.
 # The coupling capacitors sit at the axis above the followers, and the mirror of the
@@ -327,7 +346,7 @@ set cap_grid {
 }
 
 # Bias capacitors below the DAC array, from left to right, away from the pairs
-set bias_caps {{vbn vss 25.82} {vgb vss 18} {vcas vss 18} {vdac vss 25.82}}
+set bias_caps {{vbn vss 25.82} {vgb vss 18} {vcl vss 18} {vcas vss 18} {vdac vss 25.82}}
 set ports {rf_load det_sig det_ref d6 d5 d4 d3 d2 d1 d0 half clk cmp_en dec ib_core vdd vss}
 
 puts "offset_core: placing rows in x"
@@ -335,7 +354,7 @@ puts "offset_core: placing rows in x"
 set half_width 0
 foreach row $rows {
     lassign $row kind mode items
-    set span [expr {$mode eq "mirror" ? $gap / 2.0 : 0}]
+    set span [expr {$mode eq "mirror" ? ($kind eq "w" ? 2.0 : $gap / 2.0) : 0}]
     foreach item $items {
         set span [expr {$span + [dict get $item right] - [dict get $item left] + $gap}]
     }
@@ -355,7 +374,10 @@ puts [format "offset_core: axis at %.1f um" $axis]
 
 set placed {}
 foreach row $rows {
-    lassign $row kind mode items
+    lassign $row kind mode items tie
+    if {$tie eq ""} {
+        set tie [expr {$kind eq "p" ? "vdd" : "vss"}]
+    }
     set row_items {}
     if {$mode eq "free"} {
         set span 0
@@ -369,7 +391,8 @@ foreach row $rows {
             set x [expr {$origin + [dict get $item right] + $gap}]
         }
     } else {
-        set x [expr {$axis - $gap / 2.0}]
+        # two wells on different nets keep 1.8 um apart (NW.b1)
+        set x [expr {$axis - ($kind eq "w" ? 2.0 : $gap / 2.0)}]
         set left {}
         foreach item [lreverse $items] {
             set origin [expr {$x - [dict get $item right]}]
@@ -382,7 +405,7 @@ foreach row $rows {
         }
         set row_items [concat $left $right]
     }
-    lappend placed [list $kind $mode $row_items]
+    lappend placed [list $kind $mode $row_items $tie]
 }
 set rows $placed
 set row_count [llength $rows]
@@ -404,14 +427,13 @@ puts "offset_core: collecting terminals by channel"
 set terms_of {}
 set mode_of {}
 for {set k 0} {$k < $row_count} {incr k} {
-    lassign [lindex $rows $k] kind mode items
+    lassign [lindex $rows $k] kind mode items tie
     dict set mode_of [list $k hi] $mode
     dict set mode_of [list [expr {$k + 1}] lo] $mode
-    set tie [expr {$kind eq "p" ? "vdd" : "vss"}]
     lassign [row_extent $items] low high
     dict lappend terms_of [list $k hi] [list $tie [expr {$low - 0.9}]]
     if {$mode eq "mirror"} {
-        dict lappend terms_of [list $k hi] [list $tie [expr {$high + 0.9}]]
+        dict lappend terms_of [list $k hi] [list [partner $tie] [expr {$high + 0.9}]]
     }
     foreach item $items {
         foreach term [dict get $item terms] {
@@ -580,20 +602,18 @@ foreach net $order {
     if {[dict exists $trunks $net] || ![needs_trunk $net]} continue
     set other [partner $net]
     set guard [expr {$net in $quiet}]
-    set xs [left_xs $net]
-    if {$other ne $net && $xs eq ""} {
-        lassign [take_mirror_slots [median [left_xs $other]] $guard] left right
-        dict set trunks $other [list $left]
-        dict set trunks $net [list $right]
-    } else {
-        lassign [take_mirror_slots [median $xs] $guard] left right
-        if {$other eq $net} {
-            dict set trunks $net [list $left $right]
-        } else {
-            dict set trunks $net [list $left]
-            dict set trunks $other [list $right]
-        }
+    if {$other eq $net} {
+        dict set trunks $net [take_mirror_slots [median [left_xs $net]] $guard]
+        continue
     }
+    # the net whose terminals lie mostly left of the axis takes the left slot
+    set centre [median [dict get $mirror_xs_of $net]]
+    if {$centre > $axis} {
+        lassign [list $other $net [expr {2 * $axis - $centre}]] net other centre
+    }
+    lassign [take_mirror_slots $centre $guard] left right
+    dict set trunks $net [list $left]
+    dict set trunks $other [list $right]
 }
 
 # Then the free nets
@@ -699,7 +719,7 @@ proc assign_mirror {key spans} {
     set lines {}
     foreach object [lsort -real -index 0 $objects] {
         set kind [lindex $object 1]
-        set line 0
+        set line [expr {$kind eq "cross" ? 1 : 0}]
         switch $kind {
             self {
                 lassign $object low kind net high
@@ -794,7 +814,7 @@ puts "offset_core: placing devices"
 set blocks {}
 set count 0
 for {set k 0} {$k < $row_count} {incr k} {
-    lassign [lindex $rows $k] kind mode items
+    lassign [lindex $rows $k] kind mode items tie
     set base [dict get $row_base $k]
     foreach item $items {
         set x [dict get $item x]
@@ -832,33 +852,37 @@ for {set k 0} {$k < $row_count} {incr k} {
     }
 
     # Tie the row's substrate or well along its length, fed at one end, or at both in a mirror row
-    set tie [expr {$kind eq "p" ? "vdd" : "vss"}]
-    set diffusion [expr {$kind eq "p" ? "nsd" : "psd"}]
-    set contact [expr {$kind eq "p" ? "nsc" : "psc"}]
+    set well [expr {$kind in {p w}}]
+    set diffusion [expr {$well ? "nsd" : "psd"}]
+    set contact [expr {$well ? "nsc" : "psc"}]
     lassign [row_extent $items] low high
     set low [expr {$low - 1.2}]
     if {$mode eq "mirror"} {
         set high [expr {$high + 1.2}]
     }
-    rect $diffusion $low $base $high [expr {$base + $tie_height}]
-    rect $contact [expr {$low + 0.15}] [expr {$base + 0.2}] [expr {$high - 0.15}] [expr {$base + 0.5}]
-    rect m1 $low [expr {$base + 0.1}] $high [expr {$base + 0.6}]
-    set line [track_y $k hi $tie]
-    set feeds [list [expr {$low + 0.3}]]
-    if {$mode eq "mirror"} {
-        lappend feeds [expr {$high - 0.3}]
+    set strips [list [list $low $high $tie [expr {$low + 0.3}]]]
+    if {$kind eq "w"} {
+        set strips [list [list $low [expr {$axis - 1.5}] $tie [expr {$low + 0.3}]] \
+            [list [expr {$axis + 1.5}] $high [partner $tie] [expr {$high - 0.3}]]]
+    } elseif {$mode eq "mirror"} {
+        lappend strips [list $low $high $tie [expr {$high - 0.3}]]
     }
-    foreach tx $feeds {
+    set top 0
+    foreach item $items {
+        set top [expr {max($top, [dict get $item top] - [dict get $item bottom])}]
+    }
+    foreach strip $strips {
+        lassign $strip start end net tx
+        rect $diffusion $start $base $end [expr {$base + $tie_height}]
+        rect $contact [expr {$start + 0.15}] [expr {$base + 0.2}] [expr {$end - 0.15}] [expr {$base + 0.5}]
+        rect m1 $start [expr {$base + 0.1}] $end [expr {$base + 0.6}]
+        set line [track_y $k hi $net]
         rect via1 [expr {$tx - 0.1}] [expr {$base + 0.25}] [expr {$tx + 0.1}] [expr {$base + 0.45}]
         rect m2 [expr {$tx - 0.1}] [expr {$base + 0.5}] [expr {$tx + 0.1}] [expr {$line - 0.2}]
         rect via2 [expr {$tx - 0.1}] [expr {$line - 0.15}] [expr {$tx + 0.1}] [expr {$line + 0.15}]
-    }
-    if {$kind eq "p"} {
-        set top 0
-        foreach item $items {
-            set top [expr {max($top, [dict get $item top] - [dict get $item bottom])}]
+        if {$well} {
+            rect nwell [expr {$start - 0.4}] [expr {$base - 0.4}] [expr {$end + 0.4}] [expr {$base + $device_base + $top + 0.1}]
         }
-        rect nwell [expr {$low - 0.4}] [expr {$base - 0.4}] [expr {$high + 0.4}] [expr {$base + $device_base + $top + 0.1}]
     }
 }
 puts "offset_core: placed $count devices in $row_count rows"

@@ -4,7 +4,7 @@ namespace eval pairs {
     # names as the extraction gives them, inner nets under their instance
     variable pairs {
         det_sig det_ref xdet_g_sig xdet_g_ref bb_p bb_n xbb_da xbb_db xdac_sump xdac_sumn
-        xcmp_x1 xcmp_x2 xcmp_on xcmp_op xcmp_ion xcmp_iop xcmp_q xcmp_qb
+        xcmp_x1 xcmp_x2 xcmp_on xcmp_op xcmp_ion xcmp_iop xcmp_q xcmp_qb dec xcmp_qd
     }
     variable scale {m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
 }
