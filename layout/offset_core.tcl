@@ -155,7 +155,7 @@ proc mirror_item {item} {
 # Nets of the two halves, each the mirror image of its partner
 set pairs {
     det_sig det_ref g_sig g_ref bb_n bb_p da db sump sumn x1 x2 on op ion iop qb q pa pb dec qd
-    n1 p1 n2 p2 n3 p3 fs1 fr1 fs2 fr2 fs3 fr3
+    n1 p1 n2 p2 n3 p3 fs1 fr1
     d6 d6b d5 d5b d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b
 }
 set partner_of {}
@@ -316,11 +316,11 @@ lappend items [nmos 5 4 {vss tail vss} {vbn vbn}]
 lappend rows [list n mirror $items]
 
 # Resistor bank: each load is four bars in series, ABBA on the left and BAAB on the right,
-# and each gate feed four bars on its own side
+# and each gate feed two bars on its own side
 set load_dummy [rppd 1 45 vss vss]
 set feed_dummy [rppd 0.5 49 vss vss]
 set items [list $load_dummy [rppd 1 45 n1 vdd] [rppd 1 45 p3 p2] [rppd 1 45 p3 bb_p] [rppd 1 45 n1 n2] $load_dummy]
-lappend items $feed_dummy [rppd 0.5 49 g_sig fs3] [rppd 0.5 49 fs2 fs3] [rppd 0.5 49 fs2 fs1] [rppd 0.5 49 vgb fs1]
+lappend items $feed_dummy [rppd 0.5 49 g_sig fs1] [rppd 0.5 49 vgb fs1]
 lappend rows [list r mirror $items]
 
 # Detector: sinks ABBA, followers ABBA, between dummies
@@ -687,9 +687,9 @@ proc assign_free {key spans} {
 
 # A mirror group: a net without a partner gets a track symmetric about the axis, a pair
 # that stays on its sides shares one line, and a pair whose nets cross the axis takes
-# two neighbouring lines, each track the reflection of the other, with the lines either
+# two neighbouring lines, each track the reflection of the other, with two lines either
 # side of them kept empty: a bias track beside one of them alone gave det_sig 21 fF to
-# vcas against 1.3 fF on det_ref
+# vcas against 1.3 fF on det_ref, and one empty line still left 3 fF against 0.1 fF
 proc assign_mirror {key spans} {
     global lines_of axis
     set objects {}
@@ -719,7 +719,7 @@ proc assign_mirror {key spans} {
     set lines {}
     foreach object [lsort -real -index 0 $objects] {
         set kind [lindex $object 1]
-        set line [expr {$kind eq "cross" ? 1 : 0}]
+        set line [expr {$kind eq "cross" ? 2 : 0}]
         switch $kind {
             self {
                 lassign $object low kind net high
@@ -743,13 +743,17 @@ proc assign_mirror {key spans} {
                 set mirror_high [expr {2 * $axis - $low}]
                 set outer_low [expr {min($low, $mirror_low) - 1.0}]
                 set outer_high [expr {max($high, $mirror_high) + 1.0}]
+                set kept [list [expr {$line - 2}] [expr {$line - 1}] [expr {$line + 2}] [expr {$line + 3}]]
                 while {![fits $lines $line $low $high] || ![fits $lines [expr {$line + 1}] $mirror_low $mirror_high]
-                       || ![fits $lines [expr {$line - 1}] $outer_low $outer_high 1]
-                       || ![fits $lines [expr {$line + 2}] $outer_low $outer_high 1]} {incr line}
+                       || [lsearch [lmap spare $kept {fits $lines $spare $outer_low $outer_high 1}] 0] >= 0} {
+                    incr line
+                    set kept [lmap spare $kept {expr {$spare + 1}}]
+                }
                 set lines [occupy $lines $line $low $high]
                 set lines [occupy $lines [expr {$line + 1}] $mirror_low $mirror_high]
-                set lines [occupy $lines [expr {$line - 1}] $outer_low $outer_high 1]
-                set lines [occupy $lines [expr {$line + 2}] $outer_low $outer_high 1]
+                foreach spare $kept {
+                    set lines [occupy $lines $spare $outer_low $outer_high 1]
+                }
                 dict set lines_of [list {*}$key $net] [list $line $low $high]
                 dict set lines_of [list {*}$key $other] [list [expr {$line + 1}] $mirror_low $mirror_high]
             }
