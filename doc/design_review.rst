@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work began, by reviewers who had only the specification, the locked limits and the plan. Each finding below is a failing case they worked through the plan. The fix is in the design, and the last column names the run or test that covers it. A second reading of the plan later added cases R1 to R3. A change to the plan, the comparator clock gated by the trim logic and the trim ramp's two directions interleaved, was reviewed the same way, by a reviewer with only the specification and the changed plan, and added cases C1 to C7. A review of the first landing of the whole receiver added L1 and L2.
+The architecture was reviewed before design work began, by reviewers who had only the specification, the locked limits and the plan. Each finding below is a failing case they worked through the plan. The fix is in the design, and the last column names the run or test that covers it. A second reading of the plan later added cases R1 to R3. A change to the plan, the comparator clock gated by the trim logic and the trim ramp's two directions interleaved, was reviewed the same way, by a reviewer with only the specification and the changed plan, and added cases C1 to C7. A review of the first landing of the whole receiver added L1 and L2. A later change to the plan, a strong-carrier clamp on each detector output with shorter gate feeds, was reviewed by a reviewer with only the specification and the changed plan, and added cases S1 to S7; where a case rests on a reading of the plan's words that the design does not share, the fix column says so, and the plan's words were corrected.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,38 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - minor
      - None needed. The return ratio, broken at the degenerated device's gate by double injection, is a positive-feedback gain of -6.1 dB (typ), -6.0 dB (slow_cold) and -5.7 dB (fast_hot) at low frequency (ric_loop bench, schematic), falling above a few MHz, so it never reaches unity.
      - ric_loop_gain at every corner; tests/loopgain.test
+   * - S1
+     - At -10 dBm and 1.32 V the tank node peaks above 2 V, so the common-gate device's drain-source and drain-bulk voltages pass the kit's 1.6 V, and the detector gate's swing takes its gate-bulk voltage near 1.9 V. The plan's largest-input row and its device-voltage row cannot both hold, and no absolute maximum input is stated.
+     - critical
+     - benches/stress.sp measures every terminal pair at fast_hot from -30 to -5 dBm. Gate and drain-source voltages stay within 1.6 V up to -20 dBm (cascode drain-source 1.55 V), which the datasheet states as the absolute maximum RF input. The cascode's drain-bulk voltage passes the model's 1.6 V flag at -25 dBm (1.67 V), far below the 12 V junction breakdown of the process specification. Reception from -20 to -10 dBm is listed as outside the rating; a limit on the tank's swing is not built.
+     - stress bench (datasheet record, fast_hot)
+   * - S2
+     - Read as written, the 80 kohm drop raises each clamp's source-gate voltage by 40 mV above the replica's, so each clamp carries about 10% of its sink at rest, not 1.5%, costing 7.5% of the -40 dBm step and the -46 dBm budget at 85 C.
+     - major
+     - The drop sits between the replica's drain (vcl) and its gate, so vcl lies 40 mV above the replica's gate and each clamp carries less than a quarter of the replica's current per width. Measured at rest: 62 nA at typ (1.6% of the sink), 18 nA at slow_cold and 95 nA at fast_hot. The plan's words were corrected.
+     - noise bench's follower gain at typ, 0.880 on the schematic without the clamps, 0.870 with them and 0.872 with the core extracted; rx_40dbm, rx_44dbm, rx_46dbm (stretch)
+   * - S3
+     - At ss, 1.08 V and -40 C the clamp bias stack may not close: the 0.5 uA sink under the replica leaves saturation and the clamps' rest current falls, which moves the clamp's knee up and slows the fall after a strong carrier.
+     - major
+     - Confirmed in part: vcl sits at 91 mV at slow_cold, so the sink has about 70 mV across it, and each clamp carries 0.86% of its sink there against 1.6% at typ. Not mended in this change; it is part of why the -10 dBm row misses at slow_cold (S4).
+     - detector study at slow_cold (design notes, "Strong inputs misread below the plan's -10 dBm")
+   * - S4
+     - After a -10 dBm one at slow_cold the follower falls at 1.05 V/us below the clamp's knee, then with a 19 to 32 ns tail, and the gate's own recovery adds to it: the output reaches the zero margin only after about 250 ns, past the quarter bit.
+     - major
+     - Confirmed: the rx bench at slow_cold and -10 dBm reads the first decision of both zeros after a one as 1 (2 bit errors), while typ and fast_hot receive without error. Three attempts are recorded in the design notes; the row rx_10dbm stays pending with its figure. Shorter feeds (25 kohm) would not mend it, as the gate's recovery is already done by 200 ns at 50 kohm and the follower's tail is what remains.
+     - rx_10dbm (own row at slow_cold, pending); rx runs at typ and fast_hot (design notes)
+   * - S5
+     - If the reference coupling capacitor returns to vss, a supply step moves only the signal gate, and a 10 mV step reads wrong for about 140 ns.
+     - major
+     - Not a fault of the design: the reference capacitor returns to vdd (det_pair.sp, XCr), as the signal one returns to vdd through the load coil, so a supply step reaches both gates alike. The plan's words "AC-grounded" now say "returned to vdd".
+     - rx_supply_step (5 mV step during the pattern, typ)
+   * - S6
+     - If the DAC step follows n U_T, it is 0.20 mV at -40 C and thr 3 gives only 0.61 mV, 0.36 mV above the residual.
+     - minor
+     - Not a fault of the change: the DAC reference's long device cancels most of the n U_T growth, and the step at slow_cold is 0.284 mV (dac bench), so thr 3 is 0.85 mV there.
+     - dac bench step figure at every corner (datasheet)
+   * - S7
+     - The clamp's conductance lowers the small-signal step, so the -46 dBm step at 85 C and minimum gain falls below the plan's 2.4 mV, and the model's detector law omits the clamp.
+     - minor
+     - The clamps lower the follower's conversion by about 1% (the noise bench's follower gain, 0.880 to 0.870 on the schematic at typ). The model takes n and U_T from the model bench with the clamps present, so model_agreement includes them, and -46 dBm is received at every corner.
+     - rx_46dbm (stretch); model_agreement

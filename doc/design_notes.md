@@ -135,7 +135,44 @@ What failed: with the core extracted, the untrimmed offset over the 20 mismatch 
 
 Cause: the channel wiring gives the comparator's differential nodes unequal loads: x2 22.1 fF against x1 17.7 fF, op 29.1 fF against on 30.8 fF (extraction of 795d0b2). A StrongARM resolves as its x and output nodes discharge, so a difference in their capacitance acts as an offset at its input, which the baseband's gain of about ten divides at the detector output. Adding 4.47 fF from x1 and 1.69 fF from op to vss in the netlist of the nominal typ run moved the found code to 63 with -12.1 uV left, an untrimmed offset of +0.26 mV (`ngspice -b run.sp` on a copy of that run's folder, then scripts/residual.tcl).
 
-Fix: not done. Giving x1, x2, on and op guarded trunks as for the detector outputs was tried and withdrawn: the loads stayed unequal (x1 17.0 fF, x2 20.8 fF; on 27.8 fF, op 29.2 fF), because most of the difference lies in the channel tracks, and bb_n moved beside both detector outputs. Equal track lengths for x1 and x2, on and op, and ion and iop (each pair's spans joined in every channel they share) were tried next and withdrawn: the loads came close (x1 22.5 fF, x2 23.7 fF; on 32.4 fF, op 32.7 fF), but the nominal typ run still found code 69 with +12.4 uV left, an untrimmed offset of -1.33 mV against -1.48 mV. The inverters' inputs couple unequally to their own outputs (on to ion 6.4 fF, op to iop 3.5 fF), and adding 2.86 fF from op to iop in that run's netlist moved the offset to -2.05 mV (code 71, -161.1 uV left), so couplings between switching nets move it by about a quarter of a millivolt per femtofarad and balancing totals to ground is not enough. The repair is to draw the comparator's inner nets and its inverters as mirror images of each other, by hand in the script rather than through the channel tracks. The signoff/pending row comparator_symmetry holds it open.
+Fix, first two attempts, withdrawn. Giving x1, x2, on and op guarded trunks as for the detector outputs was tried and withdrawn: the loads stayed unequal (x1 17.0 fF, x2 20.8 fF; on 27.8 fF, op 29.2 fF), because most of the difference lies in the channel tracks, and bb_n moved beside both detector outputs. Equal track lengths for x1 and x2, on and op, and ion and iop (each pair's spans joined in every channel they share) were tried next and withdrawn: the loads came close (x1 22.5 fF, x2 23.7 fF; on 32.4 fF, op 32.7 fF), but the nominal typ run still found code 69 with +12.4 uV left, an untrimmed offset of -1.33 mV against -1.48 mV. The inverters' inputs couple unequally to their own outputs (on to ion 6.4 fF, op to iop 3.5 fF), and adding 2.86 fF from op to iop in that run's netlist moved the offset to -2.05 mV (code 71, -161.1 uV left), so couplings between switching nets move it by about a quarter of a millivolt per femtofarad and balancing totals to ground is not enough. The repair is to draw the comparator's inner nets and its inverters as mirror images of each other.
+
+Fix, third attempt, kept: every row of the signal path, from the DAC's output cascodes to the detector and its clamps, is drawn as a left half and its reflection about one axis (layout/offset_core.tcl). The right half is the left half's items mirrored, with the nets of each pair exchanged, so every device, stub and track of one net has its image on the partner. Tracks of a mirror row are assigned on spans symmetric about the axis: a net without a partner (tail, vcas, vss) gets one track across the axis, a pair whose nets stay on their own sides shares one line, and a pair whose nets reach both halves (the common-centroid groups) takes two neighbouring lines, each the reflection of the other, with two lines either side kept empty. Trunks are taken in mirrored slots, the comparator clock on the axis, and the capacitors of the pairs form a mirrored grid above the rows with the coupling capacitors at the axis, above the followers. The bias capacitors moved below the DAC array, away from the pairs. Each half keeps its common-centroid groups: ABBA on the left and BAAB on the right, so each pair's centroid stays on the axis. The DAC array and the bias rows keep their channel tracks.
+
+Three intermediate drawings showed what the symmetry needs. With the bias capacitors in the mirrored grid, their one-sided tracks ran across the top channel beside one detector output (det_sig 21.4 fF to vcas against 1.3 fF on det_ref). With one empty line beside each crossing pair, a track two lines away still coupled to one net of the pair only (det_sig 2.95 fF to vcas against 0.08 fF, q 1.37 fF to on against 0.28 fF from qb to op), and the nominal typ trim run found code 66 with -100.0 uV left, an untrimmed offset of -0.64 mV. With two empty lines the same run found code 65 with +100.8 uV left, -0.17 mV (`signoff sim signoff/cistern_wake.toml trim --corner typ --samples 0`, core extracted, sources of dc50720). The schematic's nominal run finds code 64 with -24.8 uV left.
+
+Wiring capacitance of each pair, printed by `tclsh scripts/pair_caps.tcl build/extracted/offset_core.spice` (Magic's extraction through signoff, before the reduction), with the three largest couplings of either net, each beside its image on the partner. Before, the channel-routed core (extraction of 86cdd47):
+
+| Pair | Total (fF) | Between them (fF) | Largest couplings (fF) |
+|---|---|---|---|
+| det_sig / det_ref | 91.56 / 87.09 | 16.90 | vss 31.97 / vss 30.94, vdd 5.55 / vdd 17.14, xdet_vgb 8.56 / xdet_vgb 11.49 |
+| xdet_g_sig / xdet_g_ref | 52.02 / 56.44 | 8.29 | vss 33.76 / vss 30.33, bb_n 1.55 / bb_p 7.81, vdd 2.98 / vdd 3.14 |
+| bb_p / bb_n | 119.99 / 109.90 | 35.87 | vss 25.27 / vss 17.43, vbn 0.25 / vbn 22.65, ib_core 20.77 / ib_core 0.87 |
+| xbb_da / xbb_db | 39.66 / 40.09 | 9.94 | xbb_tail 15.73 / xbb_tail 11.58, vss 4.13 / vss 8.58, bb_n 6.12 / bb_p 6.36 |
+| xdac_sump / xdac_sumn | 92.55 / 97.15 | 10.94 | xdac_s6 19.76 / xdac_s6 14.41, xdac_s4 18.70 / xdac_s4 9.24, xdac_s5 2.00 / xdac_s5 16.53 |
+| xcmp_x1 / xcmp_x2 | 17.67 / 22.14 | 1.79 | vdd 6.54 / vdd 1.20, vcas 0.05 / vcas 5.56, vss 3.39 / vss 1.82 |
+| xcmp_on / xcmp_op | 30.81 / 29.12 | 8.75 | vss 6.12 / vss 2.10, xcmp_iop 0.10 / xcmp_ion 3.98, vdd 2.70 / vdd 3.54 |
+| xcmp_ion / xcmp_iop | 23.43 / 22.39 | 5.32 | xcmp_op 3.98 / xcmp_on 0.10, vss 3.71 / vss 3.72, vdd 1.21 / vdd 3.07 |
+| xcmp_q / xcmp_qb | 28.00 / 27.38 | 3.78 | vss 5.33 / vss 4.82, xdac_d1b 3.18 / xdac_d1b 0.10, d1 2.84 / d1 0.04 |
+| dec / xcmp_qd | 20.04 / 8.29 | 1.95 | vss 6.59 / vss 3.48, vcas 2.63 / vcas 0.05, xdet_vgb 1.75 / xdet_vgb 0.00 |
+
+After, the mirrored core (extraction of dc50720):
+
+| Pair | Total (fF) | Between them (fF) | Largest couplings (fF) |
+|---|---|---|---|
+| det_sig / det_ref | 91.12 / 90.55 | 29.33 | vss 41.04 / vss 38.98, vdd 3.52 / vdd 4.48, xdet_g_ref 2.91 / xdet_g_sig 2.91 |
+| xdet_g_sig / xdet_g_ref | 33.21 / 32.96 | 3.54 | vss 17.82 / vss 18.05, vdd 3.18 / vdd 4.68, det_ref 2.91 / det_sig 2.91 |
+| bb_p / bb_n | 58.48 / 57.91 | 18.30 | vss 17.00 / vss 16.68, xbb_db 7.06 / xbb_da 6.74, xbb_tail 2.93 / xbb_tail 1.11 |
+| xbb_da / xbb_db | 48.14 / 49.39 | 16.29 | xbb_tail 14.01 / xbb_tail 14.67, vss 7.41 / vss 5.21, bb_n 6.74 / bb_p 7.06 |
+| xdac_sump / xdac_sumn | 80.12 / 88.00 | 0.04 | xdac_s6 36.69 / xdac_s6 21.49, vss 14.25 / vss 16.07, xdac_s3 1.52 / xdac_s3 15.15 |
+| xcmp_x1 / xcmp_x2 | 18.77 / 19.27 | 2.76 | vss 7.03 / vss 7.24, vdd 4.75 / vdd 4.75, xcmp_t 2.17 / xcmp_t 2.37 |
+| xcmp_on / xcmp_op | 23.31 / 23.22 | 5.36 | xcmp_qb 4.37 / xcmp_q 4.51, vss 4.05 / vss 3.82, vdd 3.41 / vdd 3.42 |
+| xcmp_ion / xcmp_iop | 11.98 / 12.00 | 0.00 | vss 3.40 / vss 3.38, xcmp_on 3.12 / xcmp_op 3.13, dec 2.27 / xcmp_qd 2.26 |
+| xcmp_q / xcmp_qb | 27.88 / 28.44 | 9.40 | vss 7.13 / vss 8.05, xcmp_op 4.51 / xcmp_on 4.37, vdd 2.32 / vdd 3.03 |
+| dec / xcmp_qd | 8.03 / 8.03 | 0.00 | vss 3.51 / vss 3.51, xcmp_ion 2.27 / xcmp_iop 2.26, vdd 1.24 / vdd 1.25 |
+The pairs of the signal path now match within 1.3 fF in total, and their couplings to a switching net within 1 fF. Two couplings to quiet nets still differ by about 2 fF (det_sig 1.7 fF to vcas against 0.1 fF, bb_p 2.9 fF to the baseband tail against 1.1 fF): the net of a crossing pair on the lower line lies nearer the row below. What remains unequal otherwise lies in the free rows: sump and sumn reach the DAC array's channel tracks (80.1 against 88.0 fF, and 36.7 against 21.5 fF to s6), behind the output cascodes, and the coupling capacitor's top plate on rf_load reaches g_sig only (2.0 fF), as the reflection of that plate is on vdd. The signoff/pending row comparator_symmetry was removed.
+
+MC_RESULTS
 
 ## Detector output read low with the simulator's own steps
 
