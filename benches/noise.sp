@@ -86,9 +86,9 @@ Xpairt pair_tail pre 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.3
 Xlatch pre pre_low pre pre sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 Vlow pre_low 0 {vdd-0.4}
 
-* a load resistor's half alone, fed 10 uA, for the kit's rppd noise against 4kTR
+* one of the four bars of a load resistor alone, fed 10 uA, for the kit's rppd noise against 4kTR
 Vtest test_top 0 {vdd}
-Xtest test_top test 0 rppd w=1u l=90u b=0
+Xtest test_top test 0 rppd w=1u l=45u b=0
 Itest test 0 10u
 
 * KLU gives wrong .noise results, so the sparse solver is named here

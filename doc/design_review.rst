@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work began, by reviewers who had only the specification, the locked limits and the plan. Each finding below is a failing case they worked through the plan. The fix is in the design, and the last column names the run or test that covers it. A second reading of the plan later added cases R1 to R3. A change to the plan, the comparator clock gated by the trim logic and the trim ramp's two directions interleaved, was reviewed the same way, by a reviewer with only the specification and the changed plan, and added cases C1 to C7. A review of the first landing of the whole receiver added L1 and L2. A later change to the plan, a strong-carrier clamp on each detector output with shorter gate feeds, was reviewed by a reviewer with only the specification and the changed plan, and added cases S1 to S7; where a case rests on a reading of the plan's words that the design does not share, the fix column says so, and the plan's words were corrected.
+The architecture was reviewed before design work began, by reviewers who had only the specification, the locked limits and the plan. Each finding below is a failing case they worked through the plan. The fix is in the design, and the last column names the run or test that covers it. A second reading of the plan later added cases R1 to R3. A change to the plan, the comparator clock gated by the trim logic and the trim ramp's two directions interleaved, was reviewed the same way, by a reviewer with only the specification and the changed plan, and added cases C1 to C7. A review of the first landing of the whole receiver added L1 and L2. A later change to the plan, a strong-carrier clamp on each detector output with shorter gate feeds, was reviewed by a reviewer with only the specification and the changed plan, and added cases S1 to S7; where a case rests on words of the reviewed text that the design does not share, the fix column says so.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
    * - S2
      - Read as written, the 80 kohm drop raises each clamp's source-gate voltage by 40 mV above the replica's, so each clamp carries about 10% of its sink at rest, not 1.5%, costing 7.5% of the -40 dBm step and the -46 dBm budget at 85 C.
      - major
-     - The drop sits between the replica's drain (vcl) and its gate, so vcl lies 40 mV above the replica's gate and each clamp carries less than a quarter of the replica's current per width. Measured at rest: 62 nA at typ (1.6% of the sink), 18 nA at slow_cold and 95 nA at fast_hot. The plan's words were corrected.
+     - The reviewed text had the sense of the drop wrong. The drop sits between the replica's drain (vcl) and its gate, so vcl lies 40 mV above the replica's gate and each clamp carries less than a quarter of the replica's current per width (blocks/det_pair.sp). Measured at rest: 62 nA at typ (1.6% of the sink), 18 nA at slow_cold and 95 nA at fast_hot.
      - noise bench's follower gain at typ, 0.880 on the schematic without the clamps, 0.870 with them and 0.872 with the core extracted; rx_40dbm, rx_44dbm, rx_46dbm (stretch)
    * - S3
      - At ss, 1.08 V and -40 C the clamp bias stack may not close: the 0.5 uA sink under the replica leaves saturation and the clamps' rest current falls, which moves the clamp's knee up and slows the fall after a strong carrier.
@@ -150,7 +150,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
    * - S5
      - If the reference coupling capacitor returns to vss, a supply step moves only the signal gate, and a 10 mV step reads wrong for about 140 ns.
      - major
-     - Not a fault of the design: the reference capacitor returns to vdd (det_pair.sp, XCr), as the signal one returns to vdd through the load coil, so a supply step reaches both gates alike. The plan's words "AC-grounded" now say "returned to vdd".
+     - Not a fault of the design: the reviewed text said only "AC-grounded", but the reference capacitor returns to vdd (blocks/det_pair.sp, XCr), as the signal one returns to vdd through the load coil, so a supply step reaches both gates alike.
      - rx_supply_step (5 mV step during the pattern, typ)
    * - S6
      - If the DAC step follows n U_T, it is 0.20 mV at -40 C and thr 3 gives only 0.61 mV, 0.36 mV above the residual.

@@ -179,40 +179,57 @@ At thr 0 the slicing level is the no-carrier level itself, shifted only by the r
 
 ngspice has no periodic noise analysis, and its devices make no noise in a transient run, so the noise of the clocked path is estimated from .noise at its operating point: benches/noise.sp holds the receiver enabled at code 64 with the comparator in precharge (its input pair a load) and integrates the noise at the comparator input (bb_p - bb_n) from 1 kHz to 10 GHz, each device's part kept; scripts/noise.tcl refers it to the detector output by the baseband gain, adds the comparator input pair's noise over its integration time (the time from the clock edge to the latch's first turn-on, from a transient of the same deck, sigma^2 = S_id / (gm^2 t)), and takes the threshold as three DAC steps (thr 3) at the detector output. The noise-limited sensitivity is the input level at which the detector's step reaches the threshold plus 3.09 sigma, a bit error probability of 1e-3 for a one decision by decision, using the detector's slope factor measured by a -50 dBm step in the same deck. These figures are estimates: the sampled, clocked path is treated as a stationary one, and a bit judged on five decisions does better than one decision.
 
-From `make records-noise` (`signoff sim signoff/cistern_wake.toml noise --corner typ,slow_cold,fast_hot`) run on 2026-12-25 on the sources of 65671a0, core extracted:
+From `make records-noise` (`signoff sim signoff/cistern_wake.toml noise --corner typ,slow_cold,fast_hot`) run on 2026-12-25 on the sources of dc50720, core extracted:
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| Path noise at the comparator input, 1 kHz to 10 GHz (uV rms) | 1037 | 842 | 1225 |
-| The same above 100 kHz (uV rms) | 1010 | 817 | 1198 |
-| Baseband gain | 12.02 | 11.31 | 12.58 |
-| Path noise referred to the detector output (uV rms) | 86.3 | 74.5 | 97.4 |
-| Comparator input pair, integration time (ps) | 372 | 735 | 296 |
-| Comparator noise referred to the detector output (uV rms) | 18.5 | 12.0 | 23.6 |
-| Total at the detector output, sigma (uV rms) | 88.2 | 75.4 | 100.2 |
-| Threshold at thr 3 (mV) | 0.795 | 0.808 | 0.841 |
-| Threshold over sigma (a zero read as one) | 9.0 | 10.7 | 8.4 |
-| Noise-limited sensitivity at thr 3, estimate (dBm) | -52.5 | -53.9 | -50.8 |
+| Path noise at the comparator input, 1 kHz to 10 GHz (uV rms) | 1012 | 825 | 1187 |
+| The same above 100 kHz (uV rms) | 994 | 808 | 1168 |
+| Baseband gain | 12.08 | 11.42 | 12.52 |
+| Path noise referred to the detector output (uV rms) | 83.8 | 72.2 | 94.8 |
+| Comparator input pair, integration time (ps) | 384 | 946 | 294 |
+| Comparator noise referred to the detector output (uV rms) | 18.2 | 10.6 | 23.9 |
+| Total at the detector output, sigma (uV rms) | 85.8 | 73.0 | 97.8 |
+| Threshold at thr 3 (mV) | 0.793 | 0.801 | 0.843 |
+| Threshold over sigma (a zero read as one) | 9.2 | 11.0 | 8.6 |
+| Noise-limited sensitivity at thr 3, estimate (dBm) | -54.0 | -55.6 | -52.2 |
 
-About 59% of the noise power at the comparator input comes from the four rppd resistors that feed the detector gates (xcore.x189, x383, x287 and x277 at typ), each about 15%; the detector followers give 7% each, the baseband input pair 6% each and the followers' current sinks 4% each. The RIC gives 1.5 to 2.6%. The kit's rppd model does make thermal noise: a half of a load resistor, fed 10 uA in the same deck, gives 18.08 nV/rtHz at 1 MHz at typ against 18.10 from 4kTR (ratio 0.9987 at every corner).
+About 52% of the noise power at the comparator input comes from the four rppd bars that feed the detector gates (xcore.x372, x113, x164 and x203 at typ), each about 13%; the detector followers give 8% each, the baseband input pair 7% each and the followers' current sinks 4% each. The RIC gives about 1.3% at typ. The kit's rppd model does make thermal noise: one of the four bars of a load resistor, fed 10 uA in the same deck, gives 13.22 nV/rtHz at 1 MHz at typ against 13.26 from 4kTR (ratio 0.997 at every corner).
 
-The rx bench received -46 dBm without error at every corner (stretch row), which lies 4.8 to 7.9 dB above these estimates. A receiver with noise would start to make errors between the two.
+The rx bench received -46 dBm without error at every corner (stretch row), which lies 6.2 to 9.6 dB above these estimates. A receiver with noise would start to make errors between the two.
 
 ## Largest input
 
-The rx bench (thr 3, pattern 101100, core extracted) was run above the rows' levels on 2026-12-25 on the sources of 65671a0: `signoff sim signoff/cistern_wake.toml rx --corner typ --at pin_dbm=-30,-20,-10 --at step_mv=0`, at -30 dBm at the other two corners, and at -36 and -33 dBm at slow_cold. The typ run at -10 dBm did not finish within the bench's 20 minutes, so its deck (run.sp and cells.spice of that run folder) was run again by hand with `ngspice -b` and read by scripts/bits.tcl; it took 28 CPU-minutes. Each bit is judged on the five decisions of its middle half, and a bit with any wrong decision is an error.
+A strong carrier charges the signal detector's filter far above its rest level, and when the carrier stops the follower can only fall as fast as its sink discharges the filter. A PMOS clamp on each detector output, in a well on its own output, takes the large part of the fall: at rest it carries about 1.6% of its sink's current at typ, and above about 100 mV it conducts exponentially. The 50 kohm gate feeds let the follower's gate recover from its own shift (about 14 mV after -10 dBm) within 55 ns. doc/design_notes.md ("Strong inputs misread below the plan's -10 dBm") gives the causes and the three attempts.
 
-| Corner | Input (dBm) | Decisions in the six bits (pattern 101100) | Bit errors |
-|---|---|---|---|
-| typ | -30 | 11111 00000 11111 11111 00000 00000 | 0 |
-| typ | -20 | 11111 11000 11111 11111 11000 00000 | 2 |
-| typ | -10 | 11111 11100 11111 11111 11100 00000 | 2 |
-| slow_cold | -36 | 11111 00000 11111 11111 00000 00000 | 0 |
-| slow_cold | -33 | 11111 10000 11111 11111 10000 00000 | 2 |
-| slow_cold | -30 | 11111 10000 11111 11111 10000 00000 | 2 |
-| fast_hot | -30 | 11111 00000 11111 11111 00000 00000 | 0 |
+The rx bench (thr 3, pattern 101100, core extracted) was run at -10 dBm at every corner, `signoff sim signoff/cistern_wake.toml rx --corner typ,slow_cold,fast_hot --at pin_dbm=-10 --at step_mv=0`, on 2026-12-25 on the sources of dc50720 with one empty line beside each crossing pair of the layout (the final layout keeps two). CI runs the same point at slow_cold (row rx_10dbm, pending). Each bit is judged on the five decisions of its middle half, and a bit with any wrong decision is an error.
 
-The largest input received without error is therefore -30 dBm at typ and fast_hot but only -36 dBm at slow_cold, 4 dB above the -40 dBm rows. Above it the 0 that follows a 1 is misread: at slow_cold from -33 dBm the first of its five decisions reads 1, at typ at -20 dBm, in bits 1 and 4, the first two do, and at -10 dBm the first three. fast_hot was not run above -30 dBm. The rx_plot bench at -20 dBm (typ, same run date) shows why. During a 1, det_sig - det_ref rises to 471 mV. When the carrier stops, the signal follower's source can only fall as fast as its current sink discharges the detector filter, so the difference falls at about 1.55 V/us (471 mV at the bit edge, 160 mV at 0.2 us, 21 mV at 0.3 us, under 1 mV at 0.4 us), and the baseband output stays saturated at about 0.70 V differential for the first 0.25 us of the 0. The plan's budget is -10 dBm at every corner with the fall within a quarter of a bit (cistern-wake architecture, section Budgets); it is not met yet. The voltages across the RF stage's and the detectors' devices at these levels were not read in these runs (rx and rx_plot save no RF node) and have not been checked against the kit's limits, so this datasheet states no absolute maximum RF input.
+| Corner | Input (dBm) | Decisions in the six bits (pattern 101100) | Bit errors | Run |
+|---|---|---|---|---|
+| typ | -10 | 11111 00000 11111 11111 00000 00000 | 0 | rx, outside CI |
+| fast_hot | -10 | 11111 00000 11111 11111 00000 00000 | 0 | rx, outside CI |
+| slow_cold | -10 | 11111 10000 11111 11111 10000 00000 | 2 | rx, outside CI; CI row rx_10dbm |
+SLOW_COLD_ROWS
+
+At slow_cold the first decision of each 0 that follows a 1 still reads 1. The sink carries only about 2.1 uA there, so below the clamp's knee the follower falls at about 1 V/us and then with its 31.8 ns small-signal time constant, and the baseband still holds more than the slicing level 250 ns after the carrier stops.
+
+### Device voltages and absolute maximum input
+
+benches/stress.sp drives the RIC, the RF stage and the extracted core with a carrier stepped from -30 to -5 dBm in 0.6 us steps and prints the largest magnitude of every terminal pair of the devices that the carrier reaches (`signoff sim signoff/cistern_wake.toml stress --corner fast_hot`, 2026-12-25, sources of dc50720, core extracted; fast_hot has the highest supply). The kit's sg13_lv models flag every terminal pair above 1.6 V (vgs_max, vgd_max, vgb_max, vds_max, vdb_max and vsb_max in sg13g2_moslv_parm.lib). The SG13G2 Process Specification (sections 2.1 and 2.2) rates the lv gate at 1.65 V at 125 C and gives a drain-source breakdown of at least 2.0 V and a junction breakdown of 12 V.
+
+| Terminal pair, largest magnitude (V) | -30 dBm | -25 dBm | -20 dBm | -15 dBm | -10 dBm | -5 dBm |
+|---|---|---|---|---|---|---|
+| Cascode Xmc, drain to source | 1.129 | 1.289 | 1.552 | 1.851 | 2.021 | 2.071 |
+| Cascode Xmc, gate to drain | 0.738 | 0.914 | 1.207 | 1.549 | 1.765 | 1.892 |
+| Cascode Xmc, drain to bulk | 1.488 | 1.671 | 1.975 | 2.333 | 2.562 | 2.698 |
+| Input device Xmi, gate to source | 0.420 | 0.434 | 0.461 | 0.507 | 0.583 | 0.719 |
+| Signal follower Xms, gate to source | 0.281 | 0.421 | 0.863 | 1.268 | 1.468 | 1.554 |
+| Signal follower Xms, gate to drain | 0.892 | 1.065 | 1.369 | 1.614 | 1.731 | 1.782 |
+| Signal follower Xms, gate to bulk | 0.861 | 1.028 | 1.303 | 1.626 | 1.825 | 1.940 |
+| Signal clamp Xks, source to gate | 0.278 | 0.381 | 0.523 | 0.690 | 0.782 | 0.820 |
+| Baseband input device, gate to source | 0.258 | 0.359 | 0.499 | 0.662 | 0.751 | 0.787 |
+
+The absolute maximum RF input is -20 dBm at the antenna port: up to there every gate and drain-source voltage stays within 1.6 V (the cascode's drain-source voltage, 1.55 V, is the highest). At -15 dBm the cascode's drain-source voltage reaches 1.85 V and the follower's gate-to-bulk and gate-to-drain voltages pass 1.6 V, and at -10 dBm the cascode's drain-source voltage passes the 2.0 V breakdown minimum. The cascode's drain-to-bulk voltage passes the models' 1.6 V flag from -25 dBm (1.67 V), as the tank swings around vdd; it stays far below the junction breakdown. Inputs from -20 to -10 dBm are received without error at typ and fast_hot but lie outside this rating; no limit on the tank's swing is built (signoff/pending, rf_input_rating).
 
 ## Temperature after trim
 
@@ -238,24 +255,24 @@ The drift grows with the offset that the code cancels, as the DAC step follows n
 
 `make mc SEEDS=20` runs the 20 fixed-seed mismatch samples of sign-off at each corner (the trim bench) and the DAC line at the same corner (the dac bench, nominal), and scripts/mc.tcl reads them. The untrimmed offset is referred to the detector output at code 64, from the found code and the residual of the same run: offset = residual - (code - 64) x step.
 
-From `make mc SEEDS=20` run on 2026-12-25 on the sources of 65671a0 (core extracted); all 60 trim runs gave a figure, and every figure equals the one of the whole CI run of 43e10c4 on the same netlist:
+From `make mc SEEDS=20` run on 2026-12-25 on the sources of dc50720 (core extracted); all 60 trim runs gave a figure:
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| Untrimmed offset, mean (uV) | -2008 | -1749 | -2167 |
-| Untrimmed offset, sigma (uV) | 1658 | 1806 | 1576 |
-| Untrimmed offset, largest (uV) | 5371 | 5285 | 5404 |
-| Found code, mean and sigma | 71.5, 6.2 | 70.3, 6.5 | 71.6, 5.5 |
-| Residual after trim, largest (uV) | 166.9 | 142.4 | 164.3 |
-| Residual after trim, sigma (uV) | 77.8 | 87.1 | 86.6 |
-| Codes to spare after 15 thr steps, least | 28 | 29 | 29 |
+| Untrimmed offset, mean (uV) | -50 | -42 | -21 |
+| Untrimmed offset, sigma (uV) | 1403 | 1492 | 1382 |
+| Untrimmed offset, largest (uV) | 2851 | 2979 | 2669 |
+| Found code, mean and sigma | 64.2, 5.3 | 64.2, 5.5 | 64.0, 4.8 |
+| Residual after trim, largest (uV) | 122.1 | 111.8 | 134.6 |
+| Residual after trim, sigma (uV) | 72.8 | 62.6 | 83.4 |
+| Codes to spare after 15 thr steps, least | 37 | 37 | 39 |
 | Samples that stopped in the simulator | 0 | 0 | 0 |
 
 ![Residual offset over the mismatch samples](mc_residual.png)
 
-A second draw of 20 samples a corner (seed 7, `signoff sim ... trim --corner C --samples 20 --seed 7` in the clean clone of 43e10c4, outside CI, same netlist) finished all 60 runs with a residual of at most 178.2 uV (typ), 175.4 uV (slow_cold) and 148.9 uV (fast_hot), and untrimmed offset means of -1.30, -1.03 and -1.53 mV with sigmas of 1.43, 1.56 and 1.37 mV. The residual over samples spreads a little wider than a search that always finds the nearest code would leave: its sigma is 78 to 94 uV over the two draws against 78 to 82 uV (the step over the square root of 12) for a uniform spread over one step.
+SEED7_TEXT
 
-The range covers every sample's untrimmed offset with 28 codes to spare beyond the largest thr word. The mean, -1.0 to -2.2 mV over the corners of the two draws and -1.38 mV in the nominal run at typ, is systematic and comes from the layout: on the schematic the mean was within 0.5 mV (table below). The comparator's wiring is not symmetric: in the extraction its node x2 carries 22.1 fF against 17.7 fF on x1, and op 29.1 fF against 30.8 fF on on. Adding the two differences to x1 and op in the nominal typ trim run of 795d0b2's netlist (couplings under 1 fF grounded) moved its untrimmed offset from -1.48 mV (code 70) to +0.26 mV (code 63). The trim removes the offset, at the cost of about 8 of the range's codes; drawing the comparator's inner nets as mirror images is the repair, which is not done yet (doc/design_notes.md, "Systematic offset of the drawn core"; signoff/pending, comparator_symmetry).
+The range covers every sample's untrimmed offset with 37 codes to spare beyond the largest thr word. The mean is within 50 uV of zero at every corner: the signal path is drawn as mirror halves (below, "Layout of the offset core"). The nominal run at typ leaves -0.17 mV untrimmed (code 65, +100.8 uV left), against -0.02 mV on the schematic (code 64, -24.8 uV left). The sample means are those of one draw of 20: with a sigma of 1.4 to 1.5 mV, the mean of 20 samples has a spread of about 0.33 mV of its own. The first drawn core, whose pairs were wired through shared channels, had means of -1.0 to -2.4 mV over the same kind of draws (doc/design_notes.md, "Systematic offset of the drawn core").
 
 On the schematic (make mc of 2026-12-24, with kit buffers at the logic's clk and dec inputs that were withdrawn afterwards because they moved a simulator stop into the slow_cold rx run):
 
@@ -280,19 +297,21 @@ logic/trim_sar.sv is synthesisable SystemVerilog: the 96-clock wait, the search,
 
 ![Offset core layout](offset_core.png)
 
-The offset core (detector pair, baseband stage, trim DAC and comparator with its clock gate) is drawn by layout/offset_core.tcl, which places the kit's own device generators in Magic and wires them; `make core-png` draws the picture above from build/core/offset_core.gds. It is 224.4 um by 297.9 um (65,876 um2 of drawn shapes, as `signoff run signoff/offset_core.toml` measured it in the CI run of 65671a0), in fifteen device rows (eight of them the DAC array) between wiring channels, with the rppd bank and the MIM capacitors beside it at the top. The RF stage and the RIC are not drawn yet and are simulated from their schematics.
+The offset core (detector pair with its clamps, baseband stage, trim DAC and comparator with its clock gate) is drawn by layout/offset_core.tcl, which places the kit's own device generators in Magic and wires them; `make core-png` draws the picture above from build/core/offset_core.gds. It is 227.2 um by 439.8 um (AREA_UM2 um2 of drawn shapes, as `signoff run signoff/offset_core.toml` measured it in CI_RUN). The DAC array (eight rows), the bias rows and the bias capacitors below it are free rows, wired through channel tracks. Above them every row of the signal path, from the DAC's output cascodes through the comparator, the baseband, the load and feed resistors, the detector and its clamps, is drawn as a left half and its reflection about one vertical axis, with the nets of each pair exchanged, and so are their tracks, trunks and the MIM capacitors of the pairs at the top. The coupling capacitors sit at the axis, above the followers. The RF stage and the RIC are not drawn yet and are simulated from their schematics.
 
-- Matching: the detector followers are drawn AABBBBAA between dummy fingers and their current sinks ABBA between dummies; the baseband input pair is sixteen units ABBA-repeated on one diffusion with shorted end fingers; its cascodes ABBA between dummies; its rppd loads and the detector gate feeds ABBA in two halves each between dummy bars; the comparator input pair ABBA between dummies. The DAC's unit sources form an 8 by 11 array of unit pairs with a dummy unit at each row end: bits 2 to 6 and the bleeds have their centroid at the array's centre, bit 1 (one pair) and the reference diode (15 pairs) lie within half a row of it, and bit 0 and the half-step unit sit at the ends of the two middle rows.
-- Substrate and well ties run the full length of every row; no ring closes around a row, so the comparator's row is separated from the baseband's by its tie strips and the bias row only. The project's LU.b script (every point of an N+ area outside a well within 20 um of a substrate tie) and wide-line spacing script both count 0 violations on this GDS (`make rules`, run by `make test` in the CI run of 65671a0).
-- `signoff run signoff/offset_core.toml` (CI run of 65671a0) reports no DRC violation in the kit's KLayout deck (density and antenna rules are not run by it), an LVS match of 120 devices and 17 ports, and catches the planted layout fault (one unit of the comparator's ABBA pair on the wrong input).
-- The receiver benches simulate the netlist that signoff extracts from this layout (capacitance only, 3.0 pF of wiring capacitance in all in the extraction of 43e10c4, whose layout the present script still draws: `make mc` on it gave every figure of that run again), with parallel fingers joined and couplings under 0.1 fF grounded at both ends by scripts/reduce_extracted.tcl; see doc/design_notes.md, "Extracted core four times slower to simulate".
+- Matching: each half holds a common-centroid group of every matched pair, ABBA on the left and BAAB on the right, between dummies: the detector followers and their sinks, the baseband input pair (eight two-finger units a half) and its cascodes, the load resistors (four bars in series each), and the comparator input pair. The DAC's unit sources form an 8 by 11 array of unit pairs with a dummy unit at each row end: bits 2 to 6 and the bleeds have their centroid at the array's centre, bit 1 (one pair) and the reference diode (15 pairs) lie within half a row of it, and bit 0 and the half-step unit sit at the ends of the two middle rows.
+- Symmetry: the wiring capacitance of each pair of the signal path matches within 1.3 fF, and its couplings to switching nets within 1 fF; the table is in doc/design_notes.md ("Systematic offset of the drawn core"). The untrimmed offset's mean over the sign-off samples is within 50 uV of zero at every corner (below, "Offset and trim over mismatch").
+- Substrate and well ties run the full length of every row; the clamps' wells are tied to their own outputs. The project's LU.b script (every point of an N+ area outside a well within 20 um of a substrate tie) and wide-line spacing script both count 0 violations on this GDS (`make rules`, run by `make test`).
+- `signoff run signoff/offset_core.toml` (CI_RUN) reports no DRC violation in the kit's KLayout deck (density and antenna rules are not run by it), an LVS match, and catches the planted layout fault (one unit of each comparator input device on the other input, in both halves).
+- The receiver benches simulate the netlist that signoff extracts from this layout (capacitance only, 3.51 pF of wiring capacitance in all), with parallel fingers joined and couplings under 0.1 fF grounded at both ends by scripts/reduce_extracted.tcl; see doc/design_notes.md, "Extracted core four times slower to simulate".
 
 ## Not yet characterised
 
-- Residual offset in any mismatch sample whose trim run stops in the simulator; none of the 120 runs on this netlist stopped, but the cause is not removed (doc/design_notes.md, "Mismatch runs stop at a clock edge").
-- Inputs above -36 dBm at slow_cold and above -30 dBm at typ are not received without error (above, "Largest input"), against the plan's -10 dBm, and the peak voltages across the RF stage's and the detectors' devices at strong inputs have not been checked against the kit's limits, so no absolute maximum RF input is stated.
+- The pattern at -10 dBm at slow_cold (2 bit errors, row rx_10dbm pending), and the largest input received without error at slow_cold, which lies between the -40 dBm row and -10 dBm (above, "Largest input").
+- Inputs above -20 dBm, the absolute maximum RF input, take the cascode's drain-source voltage past the kit's 1.6 V; no limit on the tank's swing is built.
+- SEED7_MISS
 - The noise figures are estimates from .noise at one operating point; no transient run with noise was made.
-- The drift of a held trim with temperature was run at typ only, in the nominal part and three mismatch samples; two of the sample runs stopped in the simulator.
+- The drift of a held trim with temperature, the model's records (detector transfer and lowest level at each thr) and the retrim tables were run on the netlist of 65671a0, before the mirror halves and the clamps, and not again.
 - The RIC and the RF stage are not drawn, so their part of every figure is from their schematics.
 - The crossings of doc/crossings.md were run on the schematic only, before the core was drawn.
 

@@ -228,5 +228,16 @@ What failed: the rx bench above the rows' levels (thr 3, core extracted, `signof
 
 Cause: in every misread bit the first one to three decisions of a 0 that follows a 1 read 1. In the rx_plot run at -20 dBm (typ) det_sig - det_ref reaches 471 mV during the 1 and falls at about 1.55 V/us when the carrier stops, as the follower's sink discharges the detector filter, so the baseband stays saturated for the first 0.25 us of the 0.
 
-Fix: not done here. The offset path must recover within a quarter of a bit from a strong carrier without giving up the small-signal time constant, the ripple or the noise bandwidth; the datasheet states the largest input as measured.
+A study deck made the causes visible (the RIC, the RF stage and the offset core from their schematics, the comparator clock gated off, the DAC at code 64, carrier bursts of 1 and 2 us; the time below is when det_sig - det_ref last falls below 0.8 mV after the carrier stops, and "baseband" is bb_p - bb_n 250 ns after it stops, when the second decision of the bit, the first one judged, is made; thr 3 slices it at about 8 mV). Three things set the fall:
 
+- The follower slews its filter at its sink current: 529 mV at -20 dBm (typ) takes 385 ns, 731 mV at -10 dBm 510 ns.
+- The sink current follows the core bias, which is lowest at slow_cold (about 2.1 uA, against 3.9 uA at typ and 6.5 uA at fast_hot), so both the slew (0.85 V/us) and the small-signal tail (31.8 ns, datasheet) are slowest there. A 96 mV step at -33 dBm took 189 ns.
+- The follower gate comes back about 14 mV high after a strong carrier, from the follower's nonlinear gate charge and a 3 mV rise of rf_load as the RF stage's current falls, and it decays with the gate feed's time constant (0.11 us at 100 kohm).
+
+First attempt, a clamp on each detector output (blocks/det_pair.sp): a PMOS from the output to ground, in a well on its own output, with its gate on a bias vcl that a replica four clamps wide sets from the level node x. At rest each clamp carries about 1.6% of its sink at typ (62 nA; 18 nA at slow_cold, 95 nA at fast_hot), and above about 100 mV it discharges the filter far faster than the sink. The fall at -10 dBm took 288 ns at typ and 377 ns at slow_cold: the gate's own recovery was left.
+
+Second attempt, kept: the same clamps with the gate feeds shortened from 100 to 50 kohm (55 ns). The fall at -10 dBm took 191 ns at typ, 142 ns at fast_hot and 246 ns at slow_cold, where the baseband still held 19.5 mV at the first judged decision. The -40 dBm step fell from 25.6 to 23.6 mV at typ, about 0.35 dB of input, most of it the gate's own rectified shift that the shorter feed removes. On the extracted core (the rx bench at thr 3, `signoff sim signoff/cistern_wake.toml rx --corner typ,slow_cold,fast_hot --at pin_dbm=-10 --at step_mv=0`, sources of dc50720 but with one empty line beside each crossing pair), the pattern was received without error at typ and at fast_hot, and at slow_cold the first decision of each 0 that follows a 1 read 1 (decisions 11111 10000 11111 11111 10000 00000, 2 bit errors). Each run took 22 to 24 minutes on a loaded machine.
+
+Third attempt, not kept (study deck, slow_cold, -10 dBm): stronger clamps and a limit on the tank. A replica two clamps wide, which doubles the clamps' rest current, left 12.7 mV on the baseband at the judged decision; the replica's drop resistor halved left 16.2 mV; two 10 um PMOS diodes from rf_load to vdd, one each way, left 19.9 mV and rf_load still reached 2.01 V at typ. None reached the 8 mV slicing level, and the stronger clamps double the small-signal conductance that they add at typ (to about 3%), which the detector's time constant and gain would feel.
+
+The row rx_10dbm at slow_cold stays pending with its 2 bit errors. The fall below the clamp's knee at slow_cold is set by the 2.1 uA sink and the 31.8 ns tail, which the specification's small-signal time constant fixes, and by the clamp's weak bias there (vcl at 91 mV leaves the replica's 0.5 uA sink about 70 mV, so each clamp carries 0.86% of its sink against 1.6% at typ). In the study deck the baseband at the judged decision at slow_cold held 13.3 mV at -20 dBm, 17.0 mV at -15 dBm and 1.3 mV at -33 dBm.
