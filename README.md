@@ -24,25 +24,26 @@ The offset core (detector pair, baseband, trim DAC and comparator) is drawn, and
 | Bit errors at -44 dBm | 0 | 0 | rx, typ |
 | Bit errors at -46 dBm (stretch) | 0 at every corner | 0 | rx, typ, slow_cold, fast_hot |
 | Bit errors at -40 dBm with a 5 mV supply step | 0 | 0 (own row) | rx, typ |
-| Receive power at -40 dBm | 1.595 mW (0.970 at slow_cold, 2.553 at fast_hot) | at most 3 mW at typ | rx |
-| RF gain into the detector at 2.45 GHz | 25.94 to 26.06 dB, spread 0.11 dB | spread at most 2.5 dB | rf, three corners |
-| S11 at 2.45 GHz | -19.3 dB worst (fast_hot) | at most -8 dB | rf |
-| Stability factor mu, 0.1 to 10 GHz | 1.075 least (slow_cold) | at least 1 | rf |
+| Bit errors at -10 dBm | 2 at slow_cold (pending); 0 at typ and fast_hot, outside CI | 0 (own row, slow_cold) | rx |
+| Receive power at -40 dBm | 1.595 mW (0.970 at slow_cold, 2.554 at fast_hot) | at most 3 mW at typ | rx |
+| RF gain into the detector at 2.45 GHz | 27.23 to 27.33 dB, spread 0.10 dB | spread at most 2.5 dB | rf, three corners |
+| S11 at 2.45 GHz | -19.0 dB worst (fast_hot) | at most -8 dB | rf |
+| Stability factor mu, 0.1 to 10 GHz | 1.084 least (slow_cold) | at least 1 | rf |
 | RIC settling after en or a supply ramp | 1.15 us worst (slow_cold, ramp) | at most 5 us | start |
 | Enable to trim done, detectors settled | 13.69 us at every corner | at most 20 us | trim |
-| Residual offset after trim, nominal | 36.3, 13.3 and 143.3 uV (typ, slow_cold, fast_hot) | at most 250 uV | trim |
-| Residual offset after trim, mismatch samples | at most 166.9 uV in all 60 runs (166.9 typ, 142.4 slow_cold, 164.3 fast_hot) | at most 250 uV | trim, 20 samples a corner |
-| Trim range, lesser direction | 16.93 mV (17.28 slow_cold, 17.93 fast_hot) | at least 16 mV at typ | dac |
-| DAC step at the detector output | 0.269 mV (0.275, 0.284) | plan: at most 0.31 mV | dac |
+| Residual offset after trim, nominal | 100.8, 34.0 and 118.8 uV (typ, slow_cold, fast_hot) | at most 250 uV | trim |
+| Residual offset after trim, mismatch samples | at most 134.6 uV in all 60 runs (122.1 typ, 111.8 slow_cold, 134.6 fast_hot) | at most 250 uV | trim, 20 samples a corner |
+| Trim range, lesser direction | 16.89 mV (17.16 slow_cold, 17.99 fast_hot) | at least 16 mV at typ | dac |
+| DAC step at the detector output | 0.268 mV (0.272, 0.285) | plan: at most 0.31 mV | dac |
 | RIC loop gain, highest from 1 kHz to 10 GHz | -6.1 dB (-6.0 slow_cold, -5.7 fast_hot), positive feedback below unity | at most -3 dB (own row) | ric_loop |
-| Real-number model against the transistor chain, baseband output at -40 dBm | 0.50% | at most 15% at typ | model, typ |
+| Real-number model against the transistor chain, baseband output at -40 dBm | 3.61% | at most 15% at typ | model, typ |
 | Trim logic's self-checking bench around the model; reset test | 0 failures in 92 cases; 0 unknown outputs | 0; 0 | logic |
 | Trim logic through the stock OpenROAD flow on sg13g2_stdcell, 8 MHz | 0 violations (router DRC, antennas, placement, slew, capacitance, fanout, kit DRC); worst slack 0.423 ns slow, 0.178 ns fast, 5% derate | 0; at least 0 ns | flow |
-| Offset core: DRC, LVS | no DRC violation, LVS match of 120 devices and 17 ports, planted layout fault caught | signoff PASS | `signoff run signoff/offset_core.toml` |
+| Offset core: DRC, LVS | no DRC violation, LVS match, planted layout fault caught | signoff PASS | `signoff run signoff/offset_core.toml` |
 
-Outside CI (runs of 2026-12-25 on the sources of 65671a0, core extracted, each named in the datasheet: rx above the rows' levels, retrim, and noise, whose figures are estimates from .noise): the largest input received without error is -30 dBm at typ and fast_hot but -36 dBm at slow_cold, where a 0 after a 1 is misread from -33 dBm on, against the plan's -10 dBm; a trim drifts with temperature by up to 8.5 uV/C in a sample with a large offset, so en must be cycled after a temperature change of more than 10 C; the noise-limited sensitivity at thr 3 is estimated at -52.5 dBm at typ (-53.9 to -50.8 over the corners) from .noise.
+These are the figures of the whole CI run on a clean clone of 867c141. The receiver's configuration ends SIGNOFF OPEN, as its one failing row, rx_10dbm, is on the pending list; the offset core's ends SIGNOFF PASS.
 
-All 60 mismatch runs of the trim bench finished, so residual_offset is met in every sample with the core extracted. The simulator stop at a clock edge is not removed, only absent from these 60 runs: two of them stopped in the run of 795d0b2, whose netlist grounded couplings under 1 fF, and one of the 60 runs of a second draw (seed 7) on that netlist; the same second draw on this netlist finished all 60 (doc/design_notes.md). The stop is a Newton attempt that diverges and is then retried from its own NaN iterate; tests/cases/edge_stop.sp reproduces it with the comparator alone, and doc/design_notes.md records the trace and every change tried. With the drawn core the untrimmed offset has a mean of -1.0 to -2.2 mV (see the datasheet), which the trim removes. The figures on the schematic before the core was drawn (27.5 dB of gain, at most 142.5 uV of residual) are in the earlier commits' README; doc/design_notes.md says what the layout changed and why. The offset path at five crossings of the specification's ranges is in doc/crossings.md (schematic), and the untrimmed offset over the mismatch samples is in the datasheet.
+Outside CI (runs of 2026-12-25 on the sources of dc50720, whose netlist is that of 867c141, core extracted, each named in the datasheet): `make mc SEEDS=20` gives untrimmed offset means of -50, -42 and -21 uV (typ, slow_cold, fast_hot) and sigmas of 1.40, 1.49 and 1.38 mV, now that the signal path is drawn as mirror halves; the second draw (seed 7) gives means of -133, -213 and -344 uV, and 3 of its 60 runs stopped at the simulator's clock-edge stop. The largest input received without error is -10 dBm at typ and fast_hot and -30 dBm at slow_cold. The absolute maximum RF input, where every gate and drain-source voltage of the RF stage and the detectors stays within the kit's 1.6 V at fast_hot, is -20 dBm. The noise estimates from .noise give a noise-limited sensitivity of -54.0 dBm at typ (-52.2 dBm at fast_hot).
 
 Rows that are not met or not built yet are listed in signoff/pending, which CI prints.
 
@@ -96,21 +97,24 @@ signoff sim signoff/cistern_wake.toml trim --corner typ --samples 0
 
 ## CPU time
 
-Single-thread CPU time of one run at the typical corner, with the offset core extracted: each deck of the whole CI run of 43e10c4 (run.sp and cells.spice from its run folder) was run again by hand with `ngspice -b` and its user time read from /usr/bin/time, five of them side by side with three trim runs of another draw beside them; ric_loop was timed through `signoff sim` (it simulates only the RIC and the RF stage), logic, model and flow were timed through `signoff sim` (logic and model) or `make flow` with /usr/bin/time or the shell's time on 2026-12-25, with other runs beside them, their user time counting every process they started. The budgets are the plan's (cistern-wake architecture, section Budgets).
+Single-thread CPU time of one run at the typical corner, with the offset core extracted: each deck of the whole CI run of 867c141 (run.sp and cells.spice from its run folder) was run again by hand with `ngspice -b` and `set num_threads=1`, its user time read from /usr/bin/time, with the three corners of `make model-check` beside them. The rx run at -10 dBm is its time in that CI run, where it ran alone on one core at the end. ric_loop, logic, model and flow were not timed again: their figures are from the CI run of 43e10c4 (ric_loop, through `signoff sim`) and from 2026-12-25 on the sources of 65671a0 (logic, model and flow, their user time counting every process they started). The budgets are the plan's (cistern-wake architecture, section Budgets).
 
 | Bench | CPU time, core extracted | On the schematic, before the core was drawn | Budget |
 |---|---|---|---|
-| rf | 1.2 s | 1.3 s | 2 min |
-| start | 9.1 s | 2.3 s | 2 min |
-| dac | 6.8 s | 6.5 s | 2 min |
+| rf | 1.0 s | 1.3 s | 2 min |
+| start | 6.6 s | 2.3 s | 2 min |
+| dac | 5.9 s | 6.5 s | 2 min |
 | logic (Icarus, the bench around the model and the reset test) | 3.7 s | under 1 s | 2 min |
 | ric_loop | 1.6 s | 1.5 s | 2 min |
-| trim | 71.9 s | 53.7 s | 1 min |
-| rx | 502 s | 346 s | 12 min |
+| trim | 49.0 s | 53.7 s | 1 min |
+| rx at -40 dBm | 409 s | 346 s | 12 min |
+| rx at -10 dBm, slow_cold | about 1300 s | | 12 min |
 | model (five block decks, the transistor chain and the model, at one corner) | 286 s | | 2 min |
 | flow (the stock OpenROAD flow and its check) | 136 s | | 2 min |
 
-The trim run is over the plan's one minute by 20% with the extracted core, the model bench over the plan's two minutes by a factor of 2.4 and the flow by 13%; the plan's budget for every other bench did not foresee a bench that runs several transient decks at 10 ps steps, or a place-and-route flow. CI runs the model bench at typ only (its row is held there) and the flow once. The whole CI run stays within its limits (below). rf and start now load the RF stage with the whole extracted core, where before they used the detector pair alone. The whole `.ci/run` on a clean clone of 65671a0, the first with the model, logic and flow benches in CI, took 26 min 37 s on 8 cores and 149.6 CPU-minutes user time, as `time` printed it, and printed 277 passed, 0 failed, with SIGNOFF PASS for both configurations and all four planted faults caught (ric_startup_weak_pulldown, rf_dc_block_narrow and logic_rx_data_not_reset by the receiver's configuration, the layout fault by the offset core's). That it took less than the runs before it, with more benches, is the machine's variation. The run on a clean clone of 475a4ca, which shared the model testbenches' plusarg reader and changed text, printed the same 277 passed, 0 failed, SIGNOFF PASS for both, the same faults caught and the same figures in 25 min 47 s (154.5 CPU-minutes). The run on a clean clone of da0c453, after the Tcl scripts came to share one reader of printed figures, printed 279 passed, 0 failed (two more reader tests), SIGNOFF PASS for both, the same faults caught and the same figures in 28 min 33 s (160.3 CPU-minutes). The run on a clean clone of 43e10c4 took 28 min 6 s on 8 cores and 160.5 CPU-minutes user time, as `time` printed it; it printed 195 passed and 1 failed, the one failure being signoff's demand to remove the residual_offset pending row, as every sample met the row (the next commit removed it). The run of 772b81d, the commit after it, which removed that row and changed only text, printed 196 passed, 0 failed and the same figures in 26 min 50 s (151.5 CPU-minutes). The run of 59cc6c8, after a tidying of the reduction script that left its netlist unchanged, printed 197 passed, 0 failed and the same figures in 28 min 40 s (160.1 CPU-minutes). The runs of 795d0b2 and 1e583f6, whose netlists grounded couplings under 1 fF, took 24 min 18 s (135.1 CPU-minutes) and 25 min 23 s (139.7 CPU-minutes). The same deck times here varied by up to 20% from run to run on this machine, so the 28 minutes leave little room under CI's 30. Before the core was drawn, the run of 97122bb took 21 minutes (124.8 CPU-minutes). doc/design_notes.md records how the trim run came within its budget on the schematic and how the extracted core was brought back near it.
+The rx run at -10 dBm takes about 22 minutes, as the RF stage and the detector are driven hard: it needs about 91,000 time points for each microsecond of carrier, against 40,000 at -40 dBm. The model bench is over the plan's two minutes by a factor of 2.4 and the flow by 13%; the plan's budget for every other bench did not foresee a bench that runs several transient decks at 10 ps steps, or a place-and-route flow. CI runs the model bench at typ only (its row is held there) and the flow once.
+
+The whole `.ci/run` on a clean clone of 867c141 took 38 min 44 s on 8 cores and 156.8 CPU-minutes user time, as `time` printed it, and printed 289 passed, 0 failed, with SIGNOFF OPEN for the receiver's configuration (its one failing row, rx_10dbm, is pending) and SIGNOFF PASS for the offset core's, and all four planted faults caught (ric_startup_weak_pulldown, rf_dc_block_narrow and logic_rx_data_not_reset by the receiver's configuration, the layout fault by the offset core's). It stays within the 200 CPU-minutes but not within 30 minutes: signoff starts the own row rx_10dbm after the runs of the locked rows, about 16 minutes into its run, and that run alone then takes about 22 minutes (signoff/pending, ci_wall_time). Before the -10 dBm row, the run on a clean clone of da0c453 took 28 min 33 s (160.3 CPU-minutes), and the runs of 65671a0 and 475a4ca 26 min 37 s and 25 min 47 s; the same deck times here varied by up to 20% from run to run.
 
 ## Files
 
@@ -123,7 +127,7 @@ The trim run is over the plan's one minute by 20% with the extracted core, the m
 | logic/ | The trim logic, its d_cosim wrapper and its testbenches, among them the self-checking bench around the model |
 | model/ | The real-number model, one SystemVerilog module a block, its receiver top, its two testbenches (the chain against the transistors, and the sweeps of the records) and their plusarg reader |
 | flow/ | The stock OpenROAD flow's configuration for the trim logic, its constraints and track script, and the check of its routed design |
-| scripts/ | Tcl measurements that read the benches' waveforms, the model bench's driver, the noise estimate, the plot writer, the layout rule checks and their GDSII reader, and the test runner |
+| scripts/ | Tcl measurements that read the benches' waveforms, the model bench's driver, the noise estimate, the plot writer, the wiring capacitance table of the extracted core's pairs, the layout rule checks and their GDSII reader, and the test runner |
 | tests/ | tcltest files, test inputs (cases/), planted faults (faults/) and the writer of the rule checks' test layouts |
 | signoff/ | The sign-off configurations of the receiver and of the drawn core, the copy of the locked limits, and the pending list |
 | doc/ | Datasheet with its plots, design review, design notes and the crossings of the RF stage |

@@ -2,7 +2,7 @@
 
 cistern-wake is a 2.45 GHz on-off-keyed wake-up receiver for the always-on domain of a low-power microcontroller on IHP SG13G2. It runs from one 1.2 V rail, uses sg13_lv devices only and delivers sliced data at 1 Mb/s on rx_data, one comparator decision per 8 MHz clock.
 
-A cascode RF stage, biased by the common-rail reliability improving circuit (RIC), drives a pair of subthreshold source-follower envelope detectors. The signal detector sees the carrier and the reference detector sees none, so their difference is the envelope. A resistively loaded differential stage amplifies the difference, a 7-bit current DAC cancels the path's offset, and a StrongARM comparator slices it. When en rises, the trim logic searches the DAC code that nulls the offset with no carrier present, then adds the threshold word thr, which sets the slicing level.
+A cascode RF stage, biased by the common-rail reliability improving circuit (RIC), drives a pair of subthreshold source-follower envelope detectors. The signal detector sees the carrier and the reference detector sees none, so their difference is the envelope. A PMOS clamp on each detector output discharges its filter quickly after a strong carrier. A resistively loaded differential stage amplifies the difference, a 7-bit current DAC cancels the path's offset, and a StrongARM comparator slices it. When en rises, the trim logic searches the DAC code that nulls the offset with no carrier present, then adds the threshold word thr, which sets the slicing level.
 
 ```
           off-core coils                                 offset core
@@ -47,7 +47,7 @@ The full threshold holds for offsets up to 16 mV less thr steps, because code pl
 
 ## Characteristics
 
-Min and max are taken over the three sign-off corners, typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs), and over the 20 mismatch samples a corner where the conditions say so; Typ is the typ corner. "CI" is `signoff run signoff/cistern_wake.toml` in the whole CI run of 2026-12-25 on a clean clone of 65671a0, which gave every figure that the run of 43e10c4 on the same netlists gave; the other runs are named in the sections below. "Core extracted" means the offset core extracted from its layout, with the RIC and RF stage from their schematics.
+Min and max are taken over the three sign-off corners, typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs), and over the 20 mismatch samples a corner where the conditions say so; Typ is the typ corner. "CI" is `signoff run signoff/cistern_wake.toml` in the whole CI run of 2026-12-25 on a clean clone of 867c141; the other runs are named in the sections below. "Core extracted" means the offset core extracted from its layout, with the RIC and RF stage from their schematics.
 
 | Characteristic | Conditions | Min | Typ | Max | Unit | Limit | Run, view |
 |---|---|---|---|---|---|---|---|
@@ -57,41 +57,45 @@ Min and max are taken over the three sign-off corners, typ (tt, 1.2 V, 27 C), sl
 | Bit errors in 101100 | -44 dBm, thr 3, typ | | 0 | | bits | 0 | rx, CI, core extracted |
 | Bit errors in 101100 | -46 dBm, thr 3 | 0 | 0 | 0 | bits | stretch | rx, CI, core extracted |
 | Bit errors in 101100 | -40 dBm, 5 mV supply step, typ | | 0 | | bits | 0 | rx, CI, core extracted |
-| Receive power | -40 dBm | 0.970 | 1.595 | 2.553 | mW | at most 3 at typ | rx, CI, core extracted |
-| Noise-limited sensitivity, estimate | thr 3, one decision at 1e-3 | -53.9 | -52.5 | -50.8 | dBm | | noise, core extracted |
-| Lowest level received, noiseless | thr 3 | -55.0 | -54.5 | -52.0 | dBm | | model_records, model |
-| Largest input received without error | thr 3; fast_hot not run above -30 | -36 | -30 | | dBm | | rx, core extracted |
-| RF gain into the detector gate | 2.45 GHz | 25.94 | 26.06 | 26.06 | dB | spread at most 2.5 | rf, CI, core extracted |
-| RF gain peak and its frequency | 1.5 to 3.5 GHz | 27.15 at 2.23 | 27.21 at 2.23 | 27.21 at 2.23 | dB at GHz | | rf_sweep, core extracted |
-| S11 | 2.45 GHz | -21.4 | -20.9 | -19.3 | dB | at most -8 | rf, CI, core extracted |
-| Stability factor mu | least over 0.1 to 10 GHz | 1.075 | 1.084 | 1.092 | | at least 1 | rf, CI, core extracted |
+| Bit errors in 101100 | -10 dBm, thr 3, slow_cold | | | 2 | bits | 0 (own row, pending) | rx, CI, core extracted |
+| Bit errors in 101100 | -10 dBm, thr 3, typ and fast_hot | 0 | 0 | 0 | bits | | rx, outside CI, core extracted |
+| Receive power | -40 dBm | 0.970 | 1.595 | 2.554 | mW | at most 3 at typ | rx, CI, core extracted |
+| Noise-limited sensitivity, estimate | thr 3, one decision at 1e-3 | -55.6 | -54.0 | -52.2 | dBm | | noise, core extracted |
+| Lowest level received, noiseless | thr 3; netlist of 65671a0 | -55.0 | -54.5 | -52.0 | dBm | | model_records, model |
+| Largest input received without error | thr 3 | -30 | -10 | | dBm | | rx, core extracted |
+| Absolute maximum RF input | device voltages within the kit's 1.6 V, fast_hot | | | -20 | dBm | | stress, core extracted |
+| RF gain into the detector gate | 2.45 GHz | 27.23 | 27.33 | 27.33 | dB | spread at most 2.5 | rf, CI, core extracted |
+| RF gain peak and its frequency | 1.5 to 3.5 GHz | 27.34 at 2.40 | 27.42 at 2.38 | 27.42 at 2.38 | dB at GHz | | rf_sweep, core extracted |
+| S11 | 2.45 GHz | -20.1 | -20.1 | -19.0 | dB | at most -8 | rf, CI, core extracted |
+| Stability factor mu | least over 0.1 to 10 GHz | 1.084 | 1.093 | 1.102 | | at least 1 | rf, CI, core extracted |
 | RF stage current settled within 2% | after en | 0.18 | 0.24 | 0.34 | us | at most 5 | start, CI, core extracted |
 | RF stage current settled within 2% | supply ramp from zero, en high | 0.96 | 0.99 | 1.15 | us | at most 5 | start, CI, core extracted |
-| Trim range, lesser direction | at the detector output | 16.93 | 16.93 | 17.93 | mV | at least 16 at typ | dac, CI, core extracted |
-| DAC step | at the detector output, line over the range | 0.269 | 0.269 | 0.284 | mV | design budget 0.31 | dac, CI, core extracted |
+| Trim range, lesser direction | at the detector output | 16.89 | 16.89 | 17.99 | mV | at least 16 at typ | dac, CI, core extracted |
+| DAC step | at the detector output, line over the range | 0.268 | 0.268 | 0.285 | mV | design budget 0.31 | dac, CI, core extracted |
 | Enable to trim done | detectors settled | 13.69 | 13.69 | 13.69 | us | at most 20 | trim, CI, core extracted |
-| Residual offset after trim | nominal | 13.3 | 36.3 | 143.3 | uV | at most 250 | trim, CI, core extracted |
-| Residual offset after trim | 20 mismatch samples a corner, largest | 142.4 | 166.9 | 166.9 | uV | at most 250 | trim, CI, core extracted |
-| Untrimmed offset, sigma | 20 mismatch samples a corner | 1576 | 1658 | 1806 | uV | | make mc, core extracted |
-| Residual with the code found at 27 C held, largest | -40 to 85 C, typ process, 1.2 V, nominal | | 172.3 | | uV | | retrim, core extracted |
-| Residual with the code found at 27 C held, largest | the same, three mismatch samples | | | 685.2 | uV | | retrim, core extracted |
+| Residual offset after trim | nominal | 34.0 | 100.8 | 118.8 | uV | at most 250 | trim, CI, core extracted |
+| Residual offset after trim | 20 mismatch samples a corner, largest | 111.8 | 122.1 | 134.6 | uV | at most 250 | trim, CI, core extracted |
+| Untrimmed offset, mean | 20 mismatch samples a corner | -50 | -50 | -21 | uV | | make mc, core extracted |
+| Untrimmed offset, sigma | 20 mismatch samples a corner | 1382 | 1403 | 1492 | uV | | make mc, core extracted |
+| Residual with the code found at 27 C held, largest | -40 to 85 C, typ process, 1.2 V, nominal; netlist of 65671a0 | | 172.3 | | uV | | retrim, core extracted |
+| Residual with the code found at 27 C held, largest | the same, three mismatch samples; netlist of 65671a0 | | | 685.2 | uV | | retrim, core extracted |
 | Temperature change after which en must be cycled | typ process, 1.2 V | | | 10 | C | | retrim, core extracted |
-| Noise at the detector output, sigma, estimate | 1 kHz to 10 GHz, with the comparator's | 75.4 | 88.2 | 100.2 | uV rms | | noise, core extracted |
-| Model against transistors | baseband output at -40 dBm | 0.50 | 0.50 | 2.32 | % | at most 15 at typ | model, CI at typ; make model-check |
+| Noise at the detector output, sigma, estimate | 1 kHz to 10 GHz, with the comparator's | 73.0 | 85.8 | 97.8 | uV rms | | noise, core extracted |
+| Model against transistors | baseband output at -40 dBm | 3.61 | 3.61 | 8.62 | % | at most 15 at typ | model, CI at typ; make model-check |
 | Trim logic bench | failures; unknowns after reset | | 0; 0 | | | 0 | logic, CI |
 | Trim logic, routed | violations; worst slack slow, fast | | 0; 0.423, 0.178 | | ns | 0; at least 0 | flow, CI |
 
 ![RF gain and S11](rf_sweep.png)
 
-The plot is drawn by scripts/plots.tcl (`make plots`) from `make records-rf` (`signoff sim signoff/cistern_wake.toml rf_sweep --corner typ,slow_cold,fast_hot`, run on 2026-12-25 on the sources of 65671a0, core extracted as the tank's load). The received pattern below is from `make records-rx` (the rx_plot bench, the rx deck with its detector and baseband outputs saved, typ, -40 dBm, thr 3, same run date and sources), which gave 0 bit errors and 1.595 mW, as the rx run of CI did.
+The plot is drawn by scripts/plots.tcl (`make plots`) from `make records-rf` (`signoff sim signoff/cistern_wake.toml rf_sweep --corner typ,slow_cold,fast_hot`, run on 2026-12-25 on the sources of dc50720, core extracted as the tank's load). The received pattern below is from `make records-rx` (the rx_plot bench, the rx deck with its detector and baseband outputs saved, typ, -40 dBm, thr 3, same run date and sources), which gave 0 bit errors and 1.595 mW, as the rx run of CI did.
 
 ![Received pattern at -40 dBm](rx_pattern.png)
 
-The stretch row at -46 dBm gates nothing; it is met at every corner. The RF gain peaks below the carrier (2.21 to 2.23 GHz), as the extracted core's capacitance detunes the tank: at 2.45 GHz the gain is 1.1 to 1.2 dB below the peak (doc/design_notes.md, "RF gain fell with the drawn core").
+The stretch row at -46 dBm gates nothing; it is met at every corner. The RF gain peaks at 2.36 to 2.40 GHz, just below the carrier, and at 2.45 GHz it is 0.06 to 0.18 dB below the peak. The mirrored core places the coupling capacitors above the followers, so the gate node g_sig carries 33 fF of wiring instead of 52 fF, and the gain at 2.45 GHz rose from 25.94 to 26.06 dB with the first drawn core to 27.23 to 27.33 dB, with the load coil still at 24 nH (doc/design_notes.md, "RF gain fell with the drawn core").
 
-All 60 mismatch runs of the trim bench gave a figure. The simulator stop at a clock edge (doc/design_notes.md) did not occur in them, but it did in 2 of 60 runs of an earlier netlist that grounded couplings under 1 fF and in 1 of 60 runs of a second draw on that netlist.
+All 60 mismatch runs of the trim bench in CI gave a figure. The simulator stop at a clock edge (doc/design_notes.md) did not occur in them, but it did in 3 of the 60 runs of a second draw (below, "Offset and trim over mismatch").
 
-On the schematic, before the core was drawn (whole CI run of 97122bb), the gain was 27.47 to 27.57 dB and the finished mismatch samples stayed within 142.5 uV. The drawn core's wiring adds capacitance to the tank and its gate node, which costs 1.5 dB of gain (doc/design_notes.md, "RF gain fell with the drawn core"), and its comparator wiring is not symmetric, which gives the untrimmed offset a mean of -1.0 to -2.2 mV (below).
+On the schematic, before the core was drawn (whole CI run of 97122bb), the gain was 27.47 to 27.57 dB and the finished mismatch samples stayed within 142.5 uV.
 
 The gain over six more crossings of process, supply, temperature and passives is listed in doc/crossings.md, from the schematic. It lies between 26.85 and 27.83 dB there.
 
@@ -103,25 +107,25 @@ model/ holds one SystemVerilog module a block, with real-valued signals (for sim
 
 Its parameters are measured, not typed in. The model bench (`signoff sim signoff/cistern_wake.toml model --corner C`, run by scripts/model.tcl) runs, at the corner it is given and with the netlists that signoff supplies (core extracted): the rf deck for the gain; benches/model_detector.sp, two carrier bursts at gate peaks of about 64 and 127 mV, fitted for n and U_T, with the time constants read from the edges; benches/model_baseband.sp for the gain, the offset at code 64, the pole and the DAC step; and then the transistor chain of benches/model_chain.sp (50 ohm source, coils, RF stage and the extracted core, comparator in precharge) at -40 dBm beside the model in Icarus. model.error_pct is the difference of their baseband differential outputs during the burst, in percent of the chain's. The chain and the detector bench take at most 10 ps a step and reltol 1e-5 (doc/design_notes.md, "Detector output read low with the simulator's own steps" and "Transfer check at -60 dBm read 36 to 46% apart").
 
-Parameters and agreement from `make model-check` run on 2026-12-25 on the sources of 65671a0 (the bench at all three corners; CI runs it at typ):
+Parameters and agreement from `make model-check` run on 2026-12-25 on the sources of 867c141 (the bench at all three corners; CI runs it at typ):
 
 | Parameter | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| RF gain into the detector gate at 2.45 GHz, rf_gain (V/V) | 20.08 | 19.82 | 19.92 | rf deck |
-| Detector n | 1.160 | 1.177 | 1.080 | model_detector |
-| Detector U_T (mV) | 36.48 | 25.11 | 56.61 | model_detector |
-| Detector rise time constant (ns) | 21.24 | 26.80 | 16.75 | model_detector |
-| Detector fall time constant (ns) | 22.58 | 31.76 | 16.93 | model_detector |
-| Baseband gain (V/V) | 12.02 | 11.31 | 12.58 | model_baseband |
-| Baseband input offset at code 64 (uV) | 27.5 | 99.6 | 18.0 | model_baseband |
-| Baseband pole, time constant (ns) | 21.28 | 24.24 | 18.28 | model_baseband |
-| DAC step around code 64, at the detector output (uV) | 258.1 | 244.3 | 275.8 | model_baseband |
-| Half-step cell, at the detector output (uV) | 132.4 | 134.5 | 140.1 | model_baseband |
-| Detector step at -40 dBm, transistors / model (mV) | 18.64 / 18.22 | 23.41 / 22.82 | 14.42 / 14.12 | model_chain, model |
-| Baseband step at -40 dBm, transistors / model (mV) | 220.3 / 219.2 | 253.4 / 258.8 | 173.8 / 177.8 | model_chain, model |
-| model.error_pct (%), limit 15 at typ | 0.50 | 2.10 | 2.32 | model |
+| RF gain into the detector gate at 2.45 GHz, rf_gain (V/V) | 23.24 | 23.13 | 22.99 | rf deck |
+| Detector n | 1.305 | 1.392 | 1.210 | model_detector |
+| Detector U_T (mV) | 27.88 | 15.92 | 44.94 | model_detector |
+| Detector rise time constant (ns) | 21.14 | 27.86 | 16.18 | model_detector |
+| Detector fall time constant (ns) | 22.98 | 35.99 | 16.28 | model_detector |
+| Baseband gain (V/V) | 12.08 | 11.42 | 12.52 | model_baseband |
+| Baseband input offset at code 64 (uV) | 27.4 | 98.7 | 18.0 | model_baseband |
+| Baseband pole, time constant (ns) | 18.26 | 20.76 | 15.75 | model_baseband |
+| DAC step around code 64, at the detector output (uV) | 257.4 | 242.3 | 276.3 | model_baseband |
+| Half-step cell, at the detector output (uV) | 132.1 | 133.4 | 140.3 | model_baseband |
+| Detector step at -40 dBm, transistors / model (mV) | 23.18 / 23.38 | 28.80 / 29.16 | 18.15 / 18.18 | model_chain, model |
+| Baseband step at -40 dBm, transistors / model (mV) | 272.8 / 282.6 | 307.4 / 333.9 | 210.2 / 227.8 | model_chain, model |
+| model.error_pct (%), limit 15 at typ | 3.61 | 8.62 | 8.38 | model |
 
-The fitted U_T is not kT/q and n is not the device's slope factor: the fit takes the followers' softer compression at these levels into the two numbers (doc/design_notes.md, "The detector's fitted U_T is not kT/q"). The DAC step here is read from the baseband deck around code 64 (258 uV at typ); the dac bench's line fit over the whole range gives 269 uV.
+The fitted U_T is not kT/q and n is not the device's slope factor: the fit takes the followers' softer compression at these levels into the two numbers (doc/design_notes.md, "The detector's fitted U_T is not kT/q"). The DAC step here is read from the baseband deck around code 64 (257 uV at typ); the dac bench's line fit over the whole range gives 268 uV. On the netlist of 65671a0, before the clamps and the shorter gate feeds, the agreement was 0.50, 2.10 and 2.32% and the fitted U_T 36.5, 25.1 and 56.6 mV: the follower gate's own rectified shift, which the 50 kohm feeds now remove within 55 ns, was part of the detector's transfer then. The fitted fall time constant moved from 22.6 to 23.0 ns at typ and from 16.9 to 16.3 ns at fast_hot, but from 31.8 to 36.0 ns at slow_cold; that change was not traced further.
 
 ## Detector transfer and sensitivity (model)
 
@@ -209,9 +213,11 @@ The rx bench (thr 3, pattern 101100, core extracted) was run at -10 dBm at every
 | typ | -10 | 11111 00000 11111 11111 00000 00000 | 0 | rx, outside CI |
 | fast_hot | -10 | 11111 00000 11111 11111 00000 00000 | 0 | rx, outside CI |
 | slow_cold | -10 | 11111 10000 11111 11111 10000 00000 | 2 | rx, outside CI; CI row rx_10dbm |
-SLOW_COLD_ROWS
+| slow_cold | -33 | 11111 00000 11111 11111 00000 00000 | 0 | rx, outside CI |
+| slow_cold | -30 | 11111 00000 11111 11111 00000 00000 | 0 | rx, outside CI |
+| slow_cold | -25 | 11111 10000 11111 11111 10000 00000 | 2 | rx, outside CI |
 
-At slow_cold the first decision of each 0 that follows a 1 still reads 1. The sink carries only about 2.1 uA there, so below the clamp's knee the follower falls at about 1 V/us and then with its 31.8 ns small-signal time constant, and the baseband still holds more than the slicing level 250 ns after the carrier stops.
+The slow_cold runs from -33 to -25 dBm were made on the sources of dc50720 (`--at pin_dbm=-33,-30,-25`). The largest input received without error is therefore -10 dBm at typ and fast_hot, and -30 dBm at slow_cold, where it was -36 dBm before the clamps (-33 dBm gave 2 errors then). Above it the first decision of each 0 that follows a 1 still reads 1 at slow_cold. The sink carries only about 2.1 uA there, so below the clamp's knee the follower falls at about 1 V/us and then with its 31.8 ns small-signal time constant, and the baseband still holds more than the slicing level 250 ns after the carrier stops.
 
 ### Device voltages and absolute maximum input
 
@@ -270,7 +276,7 @@ From `make mc SEEDS=20` run on 2026-12-25 on the sources of dc50720 (core extrac
 
 ![Residual offset over the mismatch samples](mc_residual.png)
 
-SEED7_TEXT
+A second draw of 20 samples a corner (seed 7, `signoff sim signoff/cistern_wake.toml trim --corner C --samples 20 --seed 7`, sources of dc50720, core extracted, outside CI) gave untrimmed offset means of -133, -213 and -344 uV (typ, slow_cold, fast_hot), sigmas of 1.65, 1.84 and 1.58 mV, residuals of at most 145.2, 137.6 and 157.4 uV and at least 37 codes to spare. One run at each corner stopped in the simulator with "timestep too small" at a clock edge (typ sample 12 at 14.75 us, slow_cold sample 10 at 20.75 us, fast_hot sample 1 at 13.31 us; doc/design_notes.md, "Mismatch runs stop at a clock edge"). They are counted, not replaced: 57 of the 60 runs gave a figure. The stopped typ run finished at reltol 1e-4 instead of the trim bench's 1e-3, at about 2.5 times the CPU time of the run at 1e-3, which the CI budget does not allow for 63 trim runs.
 
 The range covers every sample's untrimmed offset with 37 codes to spare beyond the largest thr word. The mean is within 50 uV of zero at every corner: the signal path is drawn as mirror halves (below, "Layout of the offset core"). The nominal run at typ leaves -0.17 mV untrimmed (code 65, +100.8 uV left), against -0.02 mV on the schematic (code 64, -24.8 uV left). The sample means are those of one draw of 20: with a sigma of 1.4 to 1.5 mV, the mean of 20 samples has a spread of about 0.33 mV of its own. The first drawn core, whose pairs were wired through shared channels, had means of -1.0 to -2.4 mV over the same kind of draws (doc/design_notes.md, "Systematic offset of the drawn core").
 
@@ -297,19 +303,19 @@ logic/trim_sar.sv is synthesisable SystemVerilog: the 96-clock wait, the search,
 
 ![Offset core layout](offset_core.png)
 
-The offset core (detector pair with its clamps, baseband stage, trim DAC and comparator with its clock gate) is drawn by layout/offset_core.tcl, which places the kit's own device generators in Magic and wires them; `make core-png` draws the picture above from build/core/offset_core.gds. It is 227.2 um by 439.8 um (AREA_UM2 um2 of drawn shapes, as `signoff run signoff/offset_core.toml` measured it in CI_RUN). The DAC array (eight rows), the bias rows and the bias capacitors below it are free rows, wired through channel tracks. Above them every row of the signal path, from the DAC's output cascodes through the comparator, the baseband, the load and feed resistors, the detector and its clamps, is drawn as a left half and its reflection about one vertical axis, with the nets of each pair exchanged, and so are their tracks, trunks and the MIM capacitors of the pairs at the top. The coupling capacitors sit at the axis, above the followers. The RF stage and the RIC are not drawn yet and are simulated from their schematics.
+The offset core (detector pair with its clamps, baseband stage, trim DAC and comparator with its clock gate) is drawn by layout/offset_core.tcl, which places the kit's own device generators in Magic and wires them; `make core-png` draws the picture above from build/core/offset_core.gds. It is 227.2 um by 439.8 um (97,499 um2 of drawn shapes, as `signoff run signoff/offset_core.toml` measured it in the CI run of 867c141). The DAC array (eight rows), the bias rows and the bias capacitors below it are free rows, wired through channel tracks. Above them every row of the signal path, from the DAC's output cascodes through the comparator, the baseband, the load and feed resistors, the detector and its clamps, is drawn as a left half and its reflection about one vertical axis, with the nets of each pair exchanged, and so are their tracks, trunks and the MIM capacitors of the pairs at the top. The coupling capacitors sit at the axis, above the followers. The RF stage and the RIC are not drawn yet and are simulated from their schematics.
 
 - Matching: each half holds a common-centroid group of every matched pair, ABBA on the left and BAAB on the right, between dummies: the detector followers and their sinks, the baseband input pair (eight two-finger units a half) and its cascodes, the load resistors (four bars in series each), and the comparator input pair. The DAC's unit sources form an 8 by 11 array of unit pairs with a dummy unit at each row end: bits 2 to 6 and the bleeds have their centroid at the array's centre, bit 1 (one pair) and the reference diode (15 pairs) lie within half a row of it, and bit 0 and the half-step unit sit at the ends of the two middle rows.
 - Symmetry: the wiring capacitance of each pair of the signal path matches within 1.3 fF, and its couplings to switching nets within 1 fF; the table is in doc/design_notes.md ("Systematic offset of the drawn core"). The untrimmed offset's mean over the sign-off samples is within 50 uV of zero at every corner (below, "Offset and trim over mismatch").
 - Substrate and well ties run the full length of every row; the clamps' wells are tied to their own outputs. The project's LU.b script (every point of an N+ area outside a well within 20 um of a substrate tie) and wide-line spacing script both count 0 violations on this GDS (`make rules`, run by `make test`).
-- `signoff run signoff/offset_core.toml` (CI_RUN) reports no DRC violation in the kit's KLayout deck (density and antenna rules are not run by it), an LVS match, and catches the planted layout fault (one unit of each comparator input device on the other input, in both halves).
+- `signoff run signoff/offset_core.toml` (CI run of 867c141) reports no DRC violation in the kit's KLayout deck (density and antenna rules are not run by it), an LVS match, and catches the planted layout fault (one unit of each comparator input device on the other input, in both halves).
 - The receiver benches simulate the netlist that signoff extracts from this layout (capacitance only, 3.51 pF of wiring capacitance in all), with parallel fingers joined and couplings under 0.1 fF grounded at both ends by scripts/reduce_extracted.tcl; see doc/design_notes.md, "Extracted core four times slower to simulate".
 
 ## Not yet characterised
 
 - The pattern at -10 dBm at slow_cold (2 bit errors, row rx_10dbm pending), and the largest input received without error at slow_cold, which lies between the -40 dBm row and -10 dBm (above, "Largest input").
 - Inputs above -20 dBm, the absolute maximum RF input, take the cascode's drain-source voltage past the kit's 1.6 V; no limit on the tank's swing is built.
-- SEED7_MISS
+- The residual offset of the three samples of the second draw (seed 7) whose trim runs stopped in the simulator at a clock edge; the 60 runs of the sign-off draw all finished.
 - The noise figures are estimates from .noise at one operating point; no transient run with noise was made.
 - The drift of a held trim with temperature, the model's records (detector transfer and lowest level at each thr) and the retrim tables were run on the netlist of 65671a0, before the mirror halves and the clamps, and not again.
 - The RIC and the RF stage are not drawn, so their part of every figure is from their schematics.
@@ -323,4 +329,4 @@ The published circuit (Discrete Modeling and Common Rail Powered Reliability Imp
 - A resistor-fed replica lets its current follow the supply by about 20% over 1.08 to 1.32 V. The replica is therefore closed in a constant-gm loop with an rppd source resistor, so the input device's gm follows 1/R of an rppd of the same kind as the load, and the gain is a ratio of two resistors. The loop needs a start-up branch, which the published circuit did not.
 - The common-gate device's gate no longer sits at the rail. It comes from the replica branch, which is cascoded by a copy of the common-gate device, so the input device's drain follows its replica at every supply instead of the supply itself.
 
-The measured effect is a gain spread of 0.10 dB over the three sign-off corners and 0.98 dB over all nine corners of doc/crossings.md (rf bench, schematic, before the core was drawn), and 0.11 dB over the three sign-off corners with the offset core extracted as the tank's load (rf bench, CI run of 65671a0).
+The measured effect is a gain spread of 0.10 dB over the three sign-off corners and 0.98 dB over all nine corners of doc/crossings.md (rf bench, schematic, before the core was drawn), and 0.10 dB over the three sign-off corners with the mirrored offset core extracted as the tank's load (rf bench, CI run of 867c141).

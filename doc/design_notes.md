@@ -103,6 +103,8 @@ In the second draw the runs that finished gave at most 154.5 uV (typ, 19 runs), 
 - Running the deck a second time after a stop finishes, but the log still holds the aborted analysis, which the sign-off counts as a run with no value.
 - Writing the table with 16 digits (`set numdgt=16`) removed a separate failure, "time does not increase" in the table reader, where XSPICE breakpoints had placed two accepted points closer than ten digits resolve.
 
+On the mirrored core with its clamps (sources of dc50720), all 60 runs of the sign-off draw finished (`make mc SEEDS=20`), and 3 of the 60 runs of the second draw (seed 7) stopped at a clock edge: typ sample 12 at 14.75 us, slow_cold sample 10 at 20.75 us and fast_hot sample 1 at 13.31 us. The typ one, run again by hand with the trim bench's reltol at 1e-4 instead of 1e-3, finished, but took about 2.5 times the CPU time; with 63 trim runs in CI that would take the whole run past its CPU budget, so it was not kept, and no remedy was judged on other draws. The three stopped runs are counted, not replaced.
+
 ## Extracted core four times slower to simulate
 
 What failed: with the drawn core in the receiver benches, the nominal trim run at typ took 218 s wall (one `signoff sim ... --corner typ` with four rx runs beside it on 8 cores) against 53.7 s CPU on the schematic, and the dac deck run by hand took 25 s CPU against 6.5 s. At that rate the 63 trim runs and 8 rx runs of CI would pass the 200 CPU-minute budget.
@@ -120,6 +122,8 @@ What failed: with the extracted core as the tank's load, the rf bench at typ gav
 Cause: the tank node rf_load had 46.8 fF of wiring in the core, most of it a Metal4 trunk that ran 200 um from the coupling capacitor to a port label at the core's lower edge, beside the DAC's code lines (10.2 fF to d3). The gate node g_sig adds 51 fF through the 1 pF coupling capacitor. Against about 180 fF of tank capacitance at 24 nH this moved the resonance below 2.45 GHz: with the load coil swept, the gain peaked at 26.6 dB near 18 nH.
 
 Fix: rf_load is labelled where its track meets its trunk, beside the capacitors, where the RF stage will abut; its wiring fell to 21.3 fF and the gain at 24 nH to 26.10 dB. The short trunk then failed the kit's DRC (M4.d, Metal4 area under 0.144 um2), so a trunk that serves one track only is drawn at least 0.7 um long. The load coil stays at 24 nH: a smaller coil would take back about 0.8 dB, but it lowers the coil's parallel resistance at Q = 10 and would move every corner's figures, and the gain rows hold as it is. The remaining loss is the g_sig wiring, which runs from the capacitor grid at the top to the followers two rows below it.
+
+The mirrored core (sources of dc50720) places the coupling capacitors at the axis, directly above the followers, so g_sig carries 33.2 fF of wiring instead of 52.0 fF, and the gain at 2.45 GHz is 27.33, 27.28 and 27.23 dB (typ, slow_cold, fast_hot; rf bench in the clean-clone CI run of 867c141), with its peak at 2.36 to 2.40 GHz (rf_sweep). The load coil stays at 24 nH.
 
 ## Clock ripple on the detector outputs
 
@@ -172,7 +176,7 @@ After, the mirrored core (extraction of dc50720):
 | dec / xcmp_qd | 8.03 / 8.03 | 0.00 | vss 3.51 / vss 3.51, xcmp_ion 2.27 / xcmp_iop 2.26, vdd 1.24 / vdd 1.25 |
 The pairs of the signal path now match within 1.3 fF in total, and their couplings to a switching net within 1 fF. Two couplings to quiet nets still differ by about 2 fF (det_sig 1.7 fF to vcas against 0.1 fF, bb_p 2.9 fF to the baseband tail against 1.1 fF): the net of a crossing pair on the lower line lies nearer the row below. What remains unequal otherwise lies in the free rows: sump and sumn reach the DAC array's channel tracks (80.1 against 88.0 fF, and 36.7 against 21.5 fF to s6), behind the output cascodes, and the coupling capacitor's top plate on rf_load reaches g_sig only (2.0 fF), as the reflection of that plate is on vdd. The signoff/pending row comparator_symmetry was removed.
 
-MC_RESULTS
+Over the sign-off mismatch samples (`make mc SEEDS=20`, sources of dc50720, core extracted, all 60 runs finished), the untrimmed offset has a mean of -50, -42 and -21 uV (typ, slow_cold, fast_hot) and a sigma of 1.40, 1.49 and 1.38 mV, and the least spare beyond 15 thr steps is 37 codes. A second draw (seed 7) gives means of -133, -213 and -344 uV. With a sigma of about 1.5 mV, the mean of 20 samples spreads by about 0.33 mV on its own, so the two draws agree with a systematic part near the nominal run's -0.17 mV. Each change of the netlist redraws the samples (adding the clamps moved sample 14 of typ from +1.86 to -3.57 mV), so a mean from one draw says little below about 0.3 mV.
 
 ## Detector output read low with the simulator's own steps
 
@@ -240,4 +244,4 @@ Second attempt, kept: the same clamps with the gate feeds shortened from 100 to 
 
 Third attempt, not kept (study deck, slow_cold, -10 dBm): stronger clamps and a limit on the tank. A replica two clamps wide, which doubles the clamps' rest current, left 12.7 mV on the baseband at the judged decision; the replica's drop resistor halved left 16.2 mV; two 10 um PMOS diodes from rf_load to vdd, one each way, left 19.9 mV and rf_load still reached 2.01 V at typ. None reached the 8 mV slicing level, and the stronger clamps double the small-signal conductance that they add at typ (to about 3%), which the detector's time constant and gain would feel.
 
-The row rx_10dbm at slow_cold stays pending with its 2 bit errors. The fall below the clamp's knee at slow_cold is set by the 2.1 uA sink and the 31.8 ns tail, which the specification's small-signal time constant fixes, and by the clamp's weak bias there (vcl at 91 mV leaves the replica's 0.5 uA sink about 70 mV, so each clamp carries 0.86% of its sink against 1.6% at typ). In the study deck the baseband at the judged decision at slow_cold held 13.3 mV at -20 dBm, 17.0 mV at -15 dBm and 1.3 mV at -33 dBm.
+The row rx_10dbm at slow_cold stays pending with its 2 bit errors. The fall below the clamp's knee at slow_cold is set by the 2.1 uA sink and the 31.8 ns tail, which the detector's stated small-signal time constant fixes, and by the clamp's weak bias there (vcl at 91 mV leaves the replica's 0.5 uA sink about 70 mV, so each clamp carries 0.86% of its sink against 1.6% at typ). In the study deck the baseband at the judged decision at slow_cold held 13.3 mV at -20 dBm, 17.0 mV at -15 dBm and 1.3 mV at -33 dBm.
