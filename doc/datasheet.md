@@ -206,7 +206,7 @@ The rx bench received -46 dBm without error at every corner (stretch row), which
 
 A strong carrier charges the signal detector's filter far above its rest level, and when the carrier stops the follower can only fall as fast as its sink discharges the filter. A PMOS clamp on each detector output, in a well on its own output, takes the large part of the fall: at rest it carries about 1.6% of its sink's current at typ, and above about 100 mV it conducts exponentially. The 50 kohm gate feeds let the follower's gate recover from its own shift (about 14 mV after -10 dBm) within 55 ns. doc/design_notes.md ("Strong inputs misread below the plan's -10 dBm") gives the causes and the three attempts.
 
-The rx bench (thr 3, pattern 101100, core extracted) was run at -10 dBm at every corner, `signoff sim signoff/cistern_wake.toml rx --corner typ,slow_cold,fast_hot --at pin_dbm=-10 --at step_mv=0`, on 2026-12-25 on the sources of dc50720 with one empty line beside each crossing pair of the layout (the final layout keeps two). CI runs the same point at slow_cold (row rx_10dbm, pending). Each bit is judged on the five decisions of its middle half, and a bit with any wrong decision is an error.
+The rx bench (thr 3, pattern 101100, core extracted) was run at -10 dBm at every corner, `signoff sim signoff/cistern_wake.toml rx --corner typ,slow_cold,fast_hot --at pin_dbm=-10 --at step_mv=0`, on 2026-12-25 on the sources of dc50720 with one empty line beside each crossing pair of the layout (the final layout keeps two). CI runs the same point at slow_cold on the final layout (row rx_10dbm, pending) and read the same decisions there. Each bit is judged on the five decisions of its middle half, and a bit with any wrong decision is an error.
 
 | Corner | Input (dBm) | Decisions in the six bits (pattern 101100) | Bit errors | Run |
 |---|---|---|---|---|
