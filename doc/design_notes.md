@@ -245,3 +245,11 @@ Second attempt, kept: the same clamps with the gate feeds shortened from 100 to 
 Third attempt, not kept (study deck, slow_cold, -10 dBm): stronger clamps and a limit on the tank. A replica two clamps wide, which doubles the clamps' rest current, left 12.7 mV on the baseband at the judged decision; the replica's drop resistor halved left 16.2 mV; two 10 um PMOS diodes from rf_load to vdd, one each way, left 19.9 mV and rf_load still reached 2.01 V at typ. None reached the 8 mV slicing level, and the stronger clamps double the small-signal conductance that they add at typ (to about 3%), which the detector's time constant and gain would feel.
 
 The row rx_10dbm at slow_cold stays pending with its 2 bit errors. The fall below the clamp's knee at slow_cold is set by the 2.1 uA sink and the 31.8 ns tail, which the detector's stated small-signal time constant fixes, and by the clamp's weak bias there (vcl at 91 mV leaves the replica's 0.5 uA sink about 70 mV, so each clamp carries 0.86% of its sink against 1.6% at typ). In the study deck the baseband at the judged decision at slow_cold held 13.3 mV at -20 dBm, 17.0 mV at -15 dBm and 1.3 mV at -33 dBm.
+
+## CI run past 30 minutes with the -10 dBm row
+
+What failed: the clean-clone CI run of 867c141 took 38 min 44 s on 8 cores (156.8 CPU-minutes), where the runs before the -10 dBm row took 25 to 29 minutes.
+
+Cause: signoff starts the runs of the own rows after those of the locked rows, and the own row rx_10dbm was started about 16 minutes into its run. That run then took about 22 minutes on one core: at -10 dBm the rx deck needs about 91,000 time points for each microsecond of carrier, against 40,000 at -40 dBm.
+
+Fix: not found. The rx deck of slow_cold at -10 dBm, cut at 18.3 us and run by hand on one thread, took 306 s with reltol 3e-3 and 398 s with reltol 2e-3 and trtol 14, while the run at the deck's own reltol 1e-3 had not finished after 430 s. Even the loosest of these would take the whole run to about 31 minutes, and a tolerance three times looser than the one the other rows are judged at was not kept for a row that decides bits a fraction of a millivolt from the slicing level. itl4 = 40 left the run's time unchanged. The row stays in CI, and signoff/pending lists the wall time (ci_wall_time).
