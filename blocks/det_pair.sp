@@ -9,7 +9,7 @@ Xmp1 pg pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 Xmp2 vgb pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 * half-width replica of a follower at half its current, so vgb sits one follower Vgs above x
 Xmr vgb vgb x vss sg13_lv_nmos w=10u l=1u ng=2 as=1.7p ad=1.8p ps=11.4u pd=10.7u
-* this diode sets the output level, about 0.38 V at typ and falling with temperature, which keeps the baseband tail and cascodes in saturation at every corner
+* this diode sets the output level, about 0.45 V at typ (0.45 to 0.48 V over the corners), which keeps the baseband tail and cascodes in saturation at every corner
 Xmd x x vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XCb vgb vss cap_cmim w=18u l=18u
 
@@ -42,7 +42,7 @@ XFr2 det_ref vss cap_cmim w=25.81u l=25.81u
 
 * strong-carrier clamps, one PMOS a side, each in a well on its own output
 * Each turns on exponentially once its output rises above the rest level, and so discharges the filter
-* after a strong carrier far faster than the 4 uA sink. At rest each carries about 1.5% of the sink current,
+* after a strong carrier far faster than the 4 uA sink. At rest each carries about 1.6% of the sink current at typ (0.9% at slow_cold),
 * so it adds about 1% to the output conductance at typ and the same on both sides.
 Xks vss vcl det_sig det_sig sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 Xkf vss vcl det_ref det_ref sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u

@@ -126,10 +126,6 @@ proc and2 {x a b} {
                    [list 1.94 2.7 up $x m1] [list 2.7 0 down vss m1] [list 0.375 3.78 up vdd m1]]
 }
 
-# Repeat one description
-proc times {count item} {
-    lrepeat $count $item
-}
 
 # Mirror one described item about its own centre, with the nets of each pair exchanged.
 # Every generator cell used in a mirrored row is symmetric about its centre, so the same
@@ -500,9 +496,7 @@ slot_take $axis_slot 1
 puts "offset_core: sizing the capacitor grid"
 # Place each grid row's left half from the axis outward, then its reflection
 set caps {}
-set cap_height 0
 set from_top 0
-set grid_index 0
 foreach grid_row $cap_grid {
     set side 0
     foreach cap $grid_row {
@@ -892,63 +886,48 @@ for {set k 0} {$k < $row_count} {incr k} {
 puts "offset_core: placed $count devices in $row_count rows"
 
 puts "offset_core: drawing capacitors"
-set cap_top $height
-foreach cap $caps {
-    lassign $cap top bottom size centre from_top side top_tab bottom_tab
-    set middle [expr {$cap_top - $from_top - $side / 2.0 - 0.6}]
-    set cell [master cap_cmim w $size l $size]
-    getcell $cell child 0 0 parent [fmt $centre]um [fmt $middle]um
-    set plate [expr {$middle - $size / 2.0 - 0.6}]
-
-    # Bottom plate: a Metal5 tab down to the track
-    set via [expr {$plate - 2.0}]
-    rect m5 [expr {$bottom_tab - 0.5}] [expr {$via - 0.4}] [expr {$bottom_tab + 0.5}] [expr {$plate + 0.3}]
+# Run a capacitor's two plate tabs from its edge to their tracks, downward (dir -1) from the lower
+# edge or upward (dir 1) from the upper edge: the bottom plate on a Metal5 tab, the top plate on a
+# TopMetal1 tab and TopVia1 onto Metal5, each then on Metal4 to its track. rf_load's tab stops at
+# Metal5 and carries the port label.
+proc cap_tabs {edge dir top bottom top_tab bottom_tab channel} {
+    set via [expr {$edge + $dir * 2.0}]
+    rect m5 [expr {$bottom_tab - 0.5}] [expr {$edge - $dir * 0.3}] [expr {$bottom_tab + 0.5}] [expr {$via + $dir * 0.4}]
     rect via4 [expr {$bottom_tab - 0.15}] [expr {$via - 0.15}] [expr {$bottom_tab + 0.15}] [expr {$via + 0.15}]
-    set line [track_y {*}$top_channel $bottom]
-    rect m4 [expr {$bottom_tab - 0.15}] [expr {$line - 0.2}] [expr {$bottom_tab + 0.15}] [expr {$via + 0.2}]
+    set line [track_y {*}$channel $bottom]
+    rect m4 [expr {$bottom_tab - 0.15}] [expr {$via - $dir * 0.2}] [expr {$bottom_tab + 0.15}] [expr {$line + $dir * 0.2}]
     rect via3 [expr {$bottom_tab - 0.15}] [expr {$line - 0.15}] [expr {$bottom_tab + 0.15}] [expr {$line + 0.15}]
 
-    # Top plate: a TopMetal1 tab, TopVia1 onto Metal5, then down to the track
-    set upper [expr {$plate - 3.6}]
-    set via [expr {$upper - 1.2}]
-    rect m6 [expr {$top_tab - 1.0}] [expr {$upper - 1.0}] [expr {$top_tab + 1.0}] [expr {$plate + 1.6}]
+    set upper [expr {$edge + $dir * 3.6}]
+    set via [expr {$upper + $dir * 1.2}]
+    rect m6 [expr {$top_tab - 1.0}] [expr {$edge - $dir * 1.6}] [expr {$top_tab + 1.0}] [expr {$upper + $dir * 1.0}]
     rect via5 [expr {$top_tab - 0.5}] [expr {$upper - 0.5}] [expr {$top_tab + 0.5}] [expr {$upper + 0.5}]
-    rect m5 [expr {$top_tab - 0.6}] [expr {$via - 0.4}] [expr {$top_tab + 0.6}] [expr {$upper + 0.6}]
+    rect m5 [expr {$top_tab - 0.6}] [expr {$upper - $dir * 0.6}] [expr {$top_tab + 0.6}] [expr {$via + $dir * 0.4}]
     if {$top eq "rf_load"} {
         box values [fmt [expr {$top_tab - 0.5}]]um [fmt [expr {$via - 0.3}]]um [fmt [expr {$top_tab + 0.5}]]um [fmt [expr {$via + 0.3}]]um
         label rf_load c metal5
-        continue
+        return
     }
     rect via4 [expr {$top_tab - 0.15}] [expr {$via - 0.15}] [expr {$top_tab + 0.15}] [expr {$via + 0.15}]
-    set line [track_y {*}$top_channel $top]
-    rect m4 [expr {$top_tab - 0.15}] [expr {$line - 0.2}] [expr {$top_tab + 0.15}] [expr {$via + 0.2}]
+    set line [track_y {*}$channel $top]
+    rect m4 [expr {$top_tab - 0.15}] [expr {$via - $dir * 0.2}] [expr {$top_tab + 0.15}] [expr {$line + $dir * 0.2}]
     rect via3 [expr {$top_tab - 0.15}] [expr {$line - 0.15}] [expr {$top_tab + 0.15}] [expr {$line + 0.15}]
 }
 
-# Bias capacitors: the same tabs, rising from the top edge
+# Place the pairs' capacitors, tabs down to the top channel
+foreach cap $caps {
+    lassign $cap top bottom size centre from_top side top_tab bottom_tab
+    set middle [expr {$height - $from_top - $side / 2.0 - 0.6}]
+    getcell [master cap_cmim w $size l $size] child 0 0 parent [fmt $centre]um [fmt $middle]um
+    cap_tabs [expr {$middle - $size / 2.0 - 0.6}] -1 $top $bottom $top_tab $bottom_tab $top_channel
+}
+
+# Place the bias capacitors, tabs up to the lowest channel from the row's common top edge
 foreach cap $low_caps {
     lassign $cap top bottom size centre top_tab bottom_tab
-    set plate $bias_top
-    set middle [expr {$plate - $size / 2.0 - 0.6}]
-    set cell [master cap_cmim w $size l $size]
-    getcell $cell child 0 0 parent [fmt $centre]um [fmt $middle]um
-
-    set via [expr {$plate + 2.0}]
-    rect m5 [expr {$bottom_tab - 0.5}] [expr {$plate - 0.3}] [expr {$bottom_tab + 0.5}] [expr {$via + 0.4}]
-    rect via4 [expr {$bottom_tab - 0.15}] [expr {$via - 0.15}] [expr {$bottom_tab + 0.15}] [expr {$via + 0.15}]
-    set line [track_y 0 hi $bottom]
-    rect m4 [expr {$bottom_tab - 0.15}] [expr {$via - 0.2}] [expr {$bottom_tab + 0.15}] [expr {$line + 0.2}]
-    rect via3 [expr {$bottom_tab - 0.15}] [expr {$line - 0.15}] [expr {$bottom_tab + 0.15}] [expr {$line + 0.15}]
-
-    set upper [expr {$plate + 3.6}]
-    set via [expr {$upper + 1.2}]
-    rect m6 [expr {$top_tab - 1.0}] [expr {$plate - 1.6}] [expr {$top_tab + 1.0}] [expr {$upper + 1.0}]
-    rect via5 [expr {$top_tab - 0.5}] [expr {$upper - 0.5}] [expr {$top_tab + 0.5}] [expr {$upper + 0.5}]
-    rect m5 [expr {$top_tab - 0.6}] [expr {$upper - 0.6}] [expr {$top_tab + 0.6}] [expr {$via + 0.4}]
-    rect via4 [expr {$top_tab - 0.15}] [expr {$via - 0.15}] [expr {$top_tab + 0.15}] [expr {$via + 0.15}]
-    set line [track_y 0 hi $top]
-    rect m4 [expr {$top_tab - 0.15}] [expr {$via - 0.2}] [expr {$top_tab + 0.15}] [expr {$line + 0.2}]
-    rect via3 [expr {$top_tab - 0.15}] [expr {$line - 0.15}] [expr {$top_tab + 0.15}] [expr {$line + 0.15}]
+    set middle [expr {$bias_top - $size / 2.0 - 0.6}]
+    getcell [master cap_cmim w $size l $size] child 0 0 parent [fmt $centre]um [fmt $middle]um
+    cap_tabs $bias_top 1 $top $bottom $top_tab $bottom_tab {0 hi}
 }
 
 puts "offset_core: drawing tracks and trunks"

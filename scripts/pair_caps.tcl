@@ -1,24 +1,13 @@
 # Wiring capacitance of the offset path's differential pairs
 
+source [file join [file dirname [file normalize [info script]]] reduce_extracted.tcl]
+
 namespace eval pairs {
     # names as the extraction gives them, inner nets under their instance
     variable pairs {
         det_sig det_ref xdet_g_sig xdet_g_ref bb_p bb_n xbb_da xbb_db xdac_sump xdac_sumn
         xcmp_x1 xcmp_x2 xcmp_on xcmp_op xcmp_ion xcmp_iop xcmp_q xcmp_qb dec xcmp_qd
     }
-    variable scale {m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-}
-
-# Read a capacitor value in farads, with an optional scale suffix
-proc pairs::value {text} {
-    variable scale
-    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([munpfa])?$} $text -> number suffix]} {
-        error "pairs: not a capacitor value: $text"
-    }
-    if {$suffix eq ""} {
-        return [expr {double($number)}]
-    }
-    expr {$number * [dict get $scale [string tolower $suffix]]}
 }
 
 # Read the wiring capacitors of an extracted netlist: a dict from net to a dict from net to farads
@@ -35,7 +24,7 @@ proc pairs::read {path} {
             error "pairs: capacitor line with no value: $line"
         }
         lassign $words name one other value
-        set farads [value $value]
+        set farads [reduce::number $value]
         foreach {a b} [list $one $other $other $one] {
             set old [expr {[dict exists $caps $a $b] ? [dict get $caps $a $b] : 0.0}]
             dict set caps $a $b [expr {$old + $farads}]

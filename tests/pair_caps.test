@@ -29,8 +29,9 @@ test pair_caps-2 {the coupling between the two nets of a pair, in either order} 
 } {1.00 1.00}
 
 test pair_caps-3 {a scale suffix and an exponent give the same farads} {
-    lmap text {1.5f 1.5e-15 2p 2F} {format %.4g [pairs::value $text]}
-} {1.5e-15 1.5e-15 2e-12 2e-15}
+    set mixed [pairs::read [write mixed.spice "Cw0 det_sig vss 1.5f\nCw1 det_ref vss 1.5e-15\nCw2 det_sig vdd 2p\n"]]
+    list [format %.4g [pairs::total $mixed det_sig]] [format %.4g [pairs::total $mixed det_ref]]
+} {2002 1.5}
 
 test pair_caps-4 {the largest couplings come first, each with its mirror on the partner} {
     lmap row [pairs::largest $caps det_sig det_ref 3] {
@@ -59,7 +60,7 @@ test pair_caps-7 {a missing netlist fails} -body {
 
 test pair_caps-8 {a garbled value fails} -body {
     pairs::read [write garbled.spice "Cw0 det_sig vss 1x5f\n"]
-} -returnCodes error -result {pairs: not a capacitor value: 1x5f}
+} -returnCodes error -result {reduce: not a number: 1x5f}
 
 test pair_caps-9 {a netlist with no capacitors fails} -body {
     pairs::read [write empty.spice "Xm1 a b c d sg13_lv_nmos\n"]

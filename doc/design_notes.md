@@ -178,6 +178,16 @@ The pairs of the signal path now match within 1.3 fF in total, and their couplin
 
 Over the sign-off mismatch samples (`make mc SEEDS=20`, sources of dc50720, core extracted, all 60 runs finished), the untrimmed offset has a mean of -50, -42 and -21 uV (typ, slow_cold, fast_hot) and a sigma of 1.40, 1.49 and 1.38 mV, and the least spare beyond 15 thr steps is 37 codes. A second draw (seed 7) gives means of -133, -213 and -344 uV. With a sigma of about 1.5 mV, the mean of 20 samples spreads by about 0.33 mV on its own, so the two draws agree with a systematic part near the nominal run's -0.17 mV. Each change of the netlist redraws the samples (adding the clamps moved sample 14 of typ from +1.86 to -3.57 mV), so a mean from one draw says little below about 0.3 mV.
 
+## Mirrored core: checks that failed while it was drawn
+
+What failed, each time in `signoff run signoff/offset_core.toml` on the first drawings of the mirrored script: LVS found the vbn filter resistor missing and a PMOS well with no tie, DRC found 14 Metal3 pieces under the 0.144 um2 minimum (M3.d), the clamps' bias net came out shorted to the cascode bias's vk, and a clamp drop resistor drawn as eight 19.625 um bars failed the EXTBlock enclosure (Rppd.d).
+
+Cause: the resistor was left out of the new row lists; the tie via of every row was drawn 1.2 um from the x at which its track was taken, so the via landed on a bare Metal3 pad and the comparator PMOS well was left unconnected; the clamp bias was named vk in det_pair.sp, as the cascode bias diode's node is in baseband.sp, and the layout names nets flat; a 19.625 um bar puts the EXTBlock edge off the 5 nm grid.
+
+Fix: the resistor sits in a free row of bias resistors, the tie's track is taken at the via's own x, the clamp bias is named vcl, and the bars are 19.6 um (eight of them make 156.8 um, which det_pair.sp now gives). Each was confirmed by DRC and LVS passing.
+
+The noise bench's check of the kit's rppd noise also failed on the mirrored core, reading 1.41 times 4kTR at every corner. Its test resistor was a 90 um bar, half of a load as the first core drew it, while the check assumed that the bar matches one segment of the load's chain, which the mirrored core draws as four 45 um bars. The test bar is now 45 um, and the ratio is 0.997.
+
 ## Detector output read low with the simulator's own steps
 
 What failed: the first transistor chain of the model bench (source, coils, RF stage and the offset core extracted, comparator held in precharge; benches/model_chain.sp at typ, run by hand with `ngspice -b` in a copy of its run folder) ran with ngspice's own step control, as the rx bench does (trapezoidal, reltol 1e-3, no step limit). At -40 dBm its detector output settled at 13.8 mV and its baseband output at 165 mV. With the step capped at 40, 20 and 10 ps the same deck gave 16.3, 18.4 and 19.2 mV at the detector and 194, 218 and 227 mV at the baseband, while the carrier's peak at the detector gate stayed at 64.6 mV (63.4 mV from the AC gain).
