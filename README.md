@@ -114,7 +114,7 @@ Single-thread CPU time of one run at the typical corner, with the offset core ex
 
 The rx run at -10 dBm takes about 22 minutes, as the RF stage and the detector are driven hard: it needs about 91,000 time points for each microsecond of carrier, against 40,000 at -40 dBm. The model bench is over the plan's two minutes by a factor of 2.4 and the flow by 13%; the plan's budget for every other bench did not foresee a bench that runs several transient decks at 10 ps steps, or a place-and-route flow. CI runs the model bench at typ only (its row is held there) and the flow once.
 
-The whole `.ci/run` on a clean clone of 867c141 took 38 min 44 s on 8 cores and 156.8 CPU-minutes user time, as `time` printed it, and printed 289 passed, 0 failed, with SIGNOFF OPEN for the receiver's configuration (its one failing row, rx_10dbm, is pending) and SIGNOFF PASS for the offset core's, and all four planted faults caught (ric_startup_weak_pulldown, rf_dc_block_narrow and logic_rx_data_not_reset by the receiver's configuration, the layout fault by the offset core's). It stays within the 200 CPU-minutes but not within 30 minutes: signoff starts the own row rx_10dbm after the runs of the locked rows, about 16 minutes into its run, and that run alone then takes about 22 minutes (signoff/pending, ci_wall_time). Before the -10 dBm row, the run on a clean clone of da0c453 took 28 min 33 s (160.3 CPU-minutes), and the runs of 65671a0 and 475a4ca 26 min 37 s and 25 min 47 s; the same deck times here varied by up to 20% from run to run.
+The whole `.ci/run` on a clean clone of ab3b728, which drew the same layout with a shorter script and changed a script's number reader and comments, took 37 min 9 s on 8 cores and 150.8 CPU-minutes, and printed the same 289 passed, 0 failed, the same verdicts and every figure of the run of 867c141. The whole `.ci/run` on a clean clone of 867c141 took 38 min 44 s on 8 cores and 156.8 CPU-minutes user time, as `time` printed it, and printed 289 passed, 0 failed, with SIGNOFF OPEN for the receiver's configuration (its one failing row, rx_10dbm, is pending) and SIGNOFF PASS for the offset core's, and all four planted faults caught (ric_startup_weak_pulldown, rf_dc_block_narrow and logic_rx_data_not_reset by the receiver's configuration, the layout fault by the offset core's). It stays within the 200 CPU-minutes but not within 30 minutes: signoff starts the own row rx_10dbm after the runs of the locked rows, about 16 minutes into its run, and that run alone then takes about 22 minutes (signoff/pending, ci_wall_time). Before the -10 dBm row, the run on a clean clone of da0c453 took 28 min 33 s (160.3 CPU-minutes), and the runs of 65671a0 and 475a4ca 26 min 37 s and 25 min 47 s; the same deck times here varied by up to 20% from run to run.
 
 ## Files
 
