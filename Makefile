@@ -21,14 +21,15 @@ sim: all
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --samples 0
 	$(SIGNOFF) sim $(CONFIG) rx --corner $(CORNER) --at pin_dbm=-40 --at step_mv=0
 
-# Offset before and after trim over the sign-off mismatch samples, outside CI
+# Offset before and after trim over the sign-off mismatch samples (or another draw, MC_SEED), outside CI
 SEEDS ?= 20
+MC_SEED ?=
 MC_JOBS ?=
 MC_CORNERS := typ slow_cold fast_hot
 mc: all
 	rm -rf build/mc
 	for corner in $(MC_CORNERS); do \
-		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples $(SEEDS) $(MC_JOBS) --out build/mc/$$corner/trim; \
+		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples $(SEEDS) $(if $(MC_SEED),--seed $(MC_SEED)) $(MC_JOBS) --out build/mc/$$corner/trim; \
 		$(SIGNOFF) sim $(CONFIG) dac --corner $$corner --samples 0 --out build/mc/$$corner/dac; \
 	done
 	tclsh scripts/mc.tcl build/mc $(MC_CORNERS) | tee build/mc/mc.txt

@@ -8,7 +8,7 @@ cistern-wake receive 101100, with the waveforms for its plot
 .param emf={sqrt(400*1e-3*10^(pin_dbm/10))}
 
 * supply with board decoupling, stepped during bits 1 to 3 when step_mv is set
-Vsupply supply 0 PWL(0 {vdd} 17u {vdd} 17.05u {vdd+step_mv*1m} 19u {vdd+step_mv*1m} 19.05u {vdd})
+Vsupply supply 0 PWL(0 {vdd} 8.5u {vdd} 8.55u {vdd+step_mv*1m} 10.5u {vdd+step_mv*1m} 10.55u {vdd})
 Rsupply supply vdd 0.2
 Cboard vdd 0 10n
 
@@ -16,14 +16,14 @@ Cboard vdd 0 10n
 Vclk clk_drive 0 PULSE(0 {vdd} 125n 0.5n 0.5n 62n 125n)
 Rclk clk_drive clk 50
 
-* enable between clock edges, thr = 3
-Ven en_drive 0 PWL(0 0 0.56u 0 0.562u {vdd})
+* enable between clock edges after a 2 ns reset pulse, as in the trim bench; thr = 3
+Ven en_drive 0 PWL(0 0 10n 0 10.5n {vdd} 12.5n {vdd} 13n 0 0.56u 0 0.562u {vdd})
 Ren en_drive en 1k
 Vthr thr_drive 0 {vdd}
 Rthr thr_drive thr_high 1k
 
-* carrier keyed 101100 from 16 us, bit edges on clock edges, 2 ns envelope edges
-Venv env 0 PWL(0 0 16u 0 16.002u 1 17u 1 17.002u 0 18u 0 18.002u 1 20u 1 20.002u 0)
+* carrier keyed 101100 from 7.5 us, bit edges on clock edges, 2 ns envelope edges
+Venv env 0 PWL(0 0 7.5u 0 7.502u 1 8.5u 1 8.502u 0 9.5u 0 9.502u 1 11.5u 1 11.502u 0)
 Bsource source 0 V = v(env) * {emf} * sin(6.2832 * {f0} * time)
 Rsource source port 50
 Xlin port rf_in coil l={l_in}
@@ -57,9 +57,9 @@ set numdgt=16
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(rx_data) v(env) v(trim_done) v(supply) i(vsupply) v(det_sig) v(det_ref) v(xdut.xcore.bb_p) v(xdut.xcore.bb_n)
-tran 5n 22.2u
-meas tran supply_current avg i(vsupply) from=16u to=22u
-meas tran supply_voltage avg v(supply) from=16u to=22u
+tran 5n 13.7u
+meas tran supply_current avg i(vsupply) from=7.5u to=13.5u
+meas tran supply_voltage avg v(supply) from=7.5u to=13.5u
 let power_mw = -supply_current * supply_voltage * 1e3
 echo "power_mw = $&power_mw"
 let clk = v(clk)

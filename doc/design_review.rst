@@ -141,7 +141,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - After a strong carrier the follower falls at its 4 uA sink, so at -20 and -10 dBm (typ) the first two or three decisions of a 0 that follows a 1 read 1, and rf_load swings past 1.8 V with no check of device voltages.
      - major
      - A PMOS clamp on each detector output, biased from a replica, and gate feeds shortened to 50 kohm (S1 to S7). typ and fast_hot receive -10 dBm without error; at slow_cold the first decision of each 0 after a 1 still reads 1 (2 bit errors), and the row stays pending after three recorded attempts. benches/stress.sp sets the absolute maximum input at -20 dBm.
-     - rx_10dbm (own row at slow_cold, pending); stress bench (datasheet)
+     - recover_10dbm (own row at slow_cold, pending); stress bench (datasheet)
    * - L6
      - The sign-off corners move supply and temperature together, and there the gain spread was 0.11 dB. At crossings of the specification's ranges the gain spanned 2.29 dB, and supply alone moved it 0.87 dB, as the constant-gm loop's own current followed the supply.
      - major
@@ -170,8 +170,8 @@ The architecture was reviewed before design work began, by reviewers who had onl
    * - S4
      - After a -10 dBm one at slow_cold the follower falls at 1.05 V/us below the clamp's knee, then with a 19 to 32 ns tail, and the gate's own recovery adds to it: the output reaches the zero margin only after about 250 ns, past the quarter bit.
      - major
-     - Confirmed: the rx bench at slow_cold and -10 dBm reads the first decision of both zeros after a one as 1 (2 bit errors), while typ and fast_hot receive without error. Three attempts are recorded in the design notes; the row rx_10dbm stays pending with its figure. Shorter feeds (25 kohm) would not mend it, as the gate's recovery is already done by 200 ns at 50 kohm and the follower's tail is what remains.
-     - rx_10dbm (own row at slow_cold, pending); rx runs at typ and fast_hot (design notes)
+     - Confirmed: the rx bench at slow_cold and -10 dBm reads the first decision of both zeros after a one as 1 (2 bit errors), while typ and fast_hot receive without error. Three attempts and a fourth study are recorded in the design notes; the row, now recover_10dbm on the short recover bench (1 bit error), stays pending with its figure. Shorter feeds (25 kohm) would not mend it, as the gate's recovery is already done by 200 ns at 50 kohm and the follower's tail is what remains.
+     - recover_10dbm (own row at slow_cold, pending); recover and rx runs at -10 dBm at typ and fast_hot (datasheet, "Largest input")
    * - S5
      - If the reference coupling capacitor returns to vss, a supply step moves only the signal gate, and a 10 mV step reads wrong for about 140 ns.
      - major

@@ -6,7 +6,8 @@ module tb_reset;
 
     localparam real ClockPeriod = 125.0;
     localparam int ResetClocks = 8;
-    localparam int SearchClocks = 140;
+    localparam int WaitClocks = 28;
+    localparam int SearchClocks = WaitClocks + 44;
 
     logic       clk;
     logic       en;
@@ -90,7 +91,7 @@ module tb_reset;
         #20;
         sample("en low again");
         en = 1'b1;
-        repeat (100) @(negedge clk);
+        repeat (WaitClocks + 5) @(negedge clk);
         #20;
         en = 1'b0;
         #1;

@@ -5,8 +5,8 @@
 module tb_trim_sar;
 
     localparam real ClockPeriod = 125.0;
-    localparam int WaitClocks = 96;
-    localparam int DoneClocks = 110;
+    localparam int WaitClocks = 28;
+    localparam int DoneClocks = WaitClocks + 14;
     localparam int MaxClocks = 200;
 
     logic       clk;
@@ -236,7 +236,7 @@ module tb_trim_sar;
         en = 1'b0;
         #20;
         en = 1'b1;
-        repeat (50) @(posedge clk);
+        repeat (WaitClocks / 2) @(posedge clk);
         #30;
         en = 1'b0;
         check_reset("en low during the wait");

@@ -5,9 +5,11 @@ RECORDS_CORNERS := typ,slow_cold,fast_hot
 RETRIM_TEMPS := -40,-10,0,10,27,45,60,85
 RETRIM_SAMPLE_TEMPS := -40,-10,10,27,45,60,85
 RECORDS_JOBS ?= 2
+RECOVER_CORNERS := typ,fast_hot
+RECOVER_THR := 3
 MC_TRIM := build/mc/typ/trim/spec/trim
 
-.PHONY: records records-noise records-retrim records-retrim-samples records-rf records-rx plots
+.PHONY: records records-noise records-retrim records-retrim-samples records-rf records-rx records-recover records-rx-strong records-wake plots
 
 records: records-noise records-retrim records-rf records-rx
 
@@ -46,6 +48,31 @@ records-rf: all
 # Received pattern with its waveforms, for the plot
 records-rx: all
 	$(SIGNOFF) sim $(CONFIG) rx_plot --corner typ --at pin_dbm=-40 --at step_mv=0 --out $(RECORDS)/rx_plot_typ
+
+# Strong burst and the 0 after it at the corners that CI leaves out, each at the
+# code its own trim finds plus thr
+records-recover: all
+	$(SIGNOFF) sim $(CONFIG) trim --corner $(RECOVER_CORNERS) --samples 0 -j $(RECORDS_JOBS) \
+		--out $(RECORDS)/recover_trim
+	for corner in $$(echo $(RECOVER_CORNERS) | tr , ' '); do \
+		found=$$(tclsh scripts/retrim.tcl code $(RECORDS)/recover_trim/spec/trim/$$corner) || exit 1; \
+		code=$$((found + $(RECOVER_THR))); \
+		echo "records: code $$code at $$corner, $$found found plus thr $(RECOVER_THR)"; \
+		$(SIGNOFF) sim $(CONFIG) recover --corner $$corner --at pin_dbm=-10 --at code=$$code \
+			--out $(RECORDS)/recover_$$corner || exit 1; \
+	done
+
+# Whole receive bench at the strong input, about 26 CPU-minutes a corner
+records-rx-strong: all
+	$(SIGNOFF) sim $(CONFIG) rx --corner $(RECORDS_CORNERS) -j 3 --at pin_dbm=-10 --at step_mv=0 \
+		--out $(RECORDS)/rx_strong
+
+# Offset path settle after en, comparator clock gated: the three corners with 20 mismatch
+# samples each, and the offset path's crossings
+records-wake: all $(CROSS_CONFIG)
+	$(SIGNOFF) sim $(CONFIG) wake --corner $(RECORDS_CORNERS) -j $(RECORDS_JOBS) --out $(RECORDS)/wake
+	$(SIGNOFF) sim $(CONFIG) wake --corner $(RECORDS_CORNERS) --samples 20 -j $(RECORDS_JOBS) --out $(RECORDS)/wake_samples
+	$(SIGNOFF) sim $(CROSS_CONFIG) wake --corner $(CROSS_OFFSET) -j $(RECORDS_JOBS) --out $(RECORDS)/wake_crossings
 
 # Datasheet plots from the record runs and make mc (gnuplot, outside CI)
 plots:

@@ -47,13 +47,21 @@ proc residual::measure {table} {
 
     # judge every logic signal against the clock's midpoint
     set level [wave::threshold $table clk]
-    set enable [lindex [wave::crossings $table en $level rise] 0]
-    if {$enable eq ""} {
+    set rises [wave::crossings $table en $level rise]
+    if {[llength $rises] == 0} {
         error "residual: en never rises"
     }
     set done [lindex [wave::crossings $table done $level rise] 0]
-    if {$done eq "" || $done < $enable} {
+    if {$done eq "" || $done < [lindex $rises 0]} {
         error "residual: trim_done never rises after en"
+    }
+
+    # time from the last rise of en before trim_done, after any reset pulse
+    set enable [lindex $rises 0]
+    foreach rise $rises {
+        if {$rise < $done} {
+            set enable $rise
+        }
     }
 
     set rows [decisions $table $enable $level]

@@ -94,22 +94,22 @@ test residual-11 "fails on a run that stopped during the last ramp, after its fl
 # Shape the bench's ramp: hold, down, then up and down with the turn 63.75 ns after an edge
 proc interleaved_shape {t} {
     set period 125e-9
-    set slope [expr {2.0 / (33 * $period)}]
-    if {$t < 14.75e-6} { return 0.0 }
-    if {$t < 15.25e-6} { return [expr {-($t - 14.75e-6) / 0.5e-6}] }
-    if {$t < 19.43875e-6} { return [expr {-1 + $slope * ($t - 15.25e-6)}] }
-    return [expr {-1 + $slope * (33.51 * $period - ($t - 19.43875e-6))}]
+    set slope [expr {2.0 / (20 * $period)}]
+    if {$t < 6e-6} { return 0.0 }
+    if {$t < 6.25e-6} { return [expr {-($t - 6e-6) / 0.25e-6}] }
+    if {$t < 8.81375e-6} { return [expr {-1 + $slope * ($t - 6.25e-6)}] }
+    return [expr {-1 + $slope * (20.51 * $period - ($t - 8.81375e-6))}]
 }
 
-# Write a settled trim run on that ramp, 0.4 mV a unit, flipping at one threshold both ways.
-# As in the receiver, the node lags the ramp by 18 ns and a decision reads the node 12 ns
-# back, so up-ramp decisions fall at steps of 0.8 mV / 33 less 0.24 of a step from -0.4 mV,
-# and down-ramp decisions half a step from them.
+# Write a settled trim run on that ramp, 0.4 mV a unit, flipping at one threshold both ways,
+# after a reset pulse on en. As in the receiver, the node lags the ramp by 18 ns and a decision
+# reads the node 12 ns back, so up-ramp decisions fall at steps of 0.8 mV / 20 less 0.24 of a
+# step from -0.4 mV, and down-ramp decisions half a step from them.
 proc interleaved_table {name threshold} {
     set body [string map [list @FLIP@ $threshold] {
         set period 125e-9
-        set en [expr {$time > 0.5e-6 ? 1.2 : 0.0}]
-        set done [expr {$time > 14e-6 ? 1.2 : 0.0}]
+        set en [expr {($time > 10e-9 && $time < 12.5e-9) || $time > 0.56e-6 ? 1.2 : 0.0}]
+        set done [expr {$time > 5.75e-6 ? 1.2 : 0.0}]
         set clk [wavegen::clock $time $period]
         set ramp [interleaved_shape $time]
         set sig [expr {0.3 + 0.4e-3 * [interleaved_shape [expr {$time - 18e-9}]]}]
@@ -118,40 +118,45 @@ proc interleaved_table {name threshold} {
         set dec [expr {0.4e-3 * $seen > @FLIP@ ? 1.2 : 0.0}]
         list $en $done $clk $sig 0.3 $dec $ramp
     }]
-    wavegen::write [file join $::scratch $name] {en done clk sig ref dec ramp} 23.6275e-6 5e-9 $body
+    wavegen::write [file join $::scratch $name] {en done clk sig ref dec ramp} 11.3775e-6 2.5e-9 $body
 }
 
-# Give an offset in steps of 0.8 mV / 33 above -0.4 mV (16.5 steps is zero)
+# Give an offset in steps of 0.8 mV / 20 above -0.4 mV (10 steps is zero)
 proc interleaved_threshold {steps} {
-    expr {-0.4e-3 + $steps * 0.8e-3 / 33}
+    expr {-0.4e-3 + $steps * 0.8e-3 / 20}
 }
 
 # Up-ramp decisions at k - 0.24 steps and down-ramp ones at k + 0.26: the mean of the two
 # flips is exact for an offset a quarter step below either grid and off by f - 0.25 or
 # f - 0.75 steps otherwise, where f is how far the first up decision lies above the offset.
 test residual-12 "resolves the offset on the interleaved ramp, a quarter step below an up decision" -body {
-    set flip [interleaved_threshold 16.51]
+    set flip [interleaved_threshold 10.51]
     set figures [residual::measure [wave::read [interleaved_table quarter1.txt $flip]]]
     expr {abs([dict get $figures signed_uv] - $flip * 1e6) < 1}
 } -result 1
 
 test residual-13 "resolves the offset on the interleaved ramp, below zero" -body {
-    set flip [interleaved_threshold 16.01]
+    set flip [interleaved_threshold 9.01]
     set figures [residual::measure [wave::read [interleaved_table quarter2.txt $flip]]]
     expr {abs([dict get $figures signed_uv] - $flip * 1e6) < 1}
 } -result 1
 
 test residual-14 "reads 0.21 of a step high between the grids, within a quarter step" -body {
-    set flip [interleaved_threshold 16.3]
+    set flip [interleaved_threshold 10.3]
     set figures [residual::measure [wave::read [interleaved_table quarter3.txt $flip]]]
     set error [expr {[dict get $figures signed_uv] - $flip * 1e6}]
-    list [expr {abs($error - 0.21 * 800.0 / 33) < 1}] \
+    list [expr {abs($error - 0.21 * 800.0 / 20) < 1}] \
         [expr {abs([dict get $figures hysteresis_uv]) < 25}]
 } -result {1 1}
 
 test residual-15 "fails when the decision flips up but never back down" -body {
     residual::measure [wave::read [trim_table oneway.txt 120e-6 -2e-3]]
 } -returnCodes error -match glob -result "*no flip from 1 to 0*"
+
+test residual-16 "times trim_done from the rise of en after its reset pulse" -body {
+    set figures [residual::measure [wave::read [interleaved_table pulse.txt [interleaved_threshold 10.3]]]]
+    expr {abs([dict get $figures done_us] - 5.19) < 0.01}
+} -result 1
 
 removeDirectory residual_scratch
 cleanupTests

@@ -38,7 +38,7 @@ en must be held low until vdd is within its range. The trim logic has no power-o
 ## Operation
 
 1. Raise en between two clock edges, with the RF input quiet (no carrier).
-2. The RIC starts within about 1.2 us. The logic waits 96 clocks (12 us) for the bias and the detectors to settle. The comparator is not clocked while en is low or during the wait, so it makes no decisions and draws no clock power then.
+2. The RIC starts within 0.38 us. The logic waits 28 clocks (3.5 us) for the bias and the detectors to settle (below, "Wake after enable"). The comparator is not clocked while en is low or during the wait, so it makes no decisions and draws no clock power then.
 3. On the falling clock edge after the wait the logic enables the comparator clock, and it stays enabled until en falls, which stops it at once. The search takes 14 clocks, two per bit, MSB first. A half-step cell is on during the search, so the found code is the rounded one.
 4. The logic applies the found code plus thr, saturated to 127, and raises trim_done. It stays in this state until en falls.
 5. rx_data then follows the comparator with a latency of one clock.
@@ -102,6 +102,23 @@ On the schematic, before the core was drawn (whole CI run of 97122bb), the gain 
 The gain over all 81 crossings of process, supply, temperature and passives (below, "Gain over supply and temperature") lies between 26.73 and 27.69 dB, a spread of 0.96 dB.
 
 The start-up sense branch of the RIC (Xsu and Xsk) keeps drawing 4 to 7 uA after start-up, depending on the corner. The start-up injection itself (Xss) is off once the loop has started.
+
+## Wake after enable
+
+When en rises, the RIC starts within 0.38 us, and the detectors' gate bias vgb then charges its own capacitor and, through the gate feeds, both coupling capacitors (about 2.5 pF) on the 1 to 2 uA of its mirror. The detector difference and the baseband difference settle well before vgb does, because both detectors follow vgb alike. The trim logic waits 28 clocks before it applies the first trial code, 3.44 us after en when en rises 63 ns before an edge, as in the benches, and the comparator makes its first decision one clock later, 3.56 us after en.
+
+benches/wake.sp runs the whole receiver with the clock held low, so the logic stays in its wait with code 64 and the comparator in precharge, and reads how long after en det_sig - det_ref and bb_p - bb_n stay within 20 uV of their final values, the baseband difference referred to the detector output by a current step at the end of the run (scripts/wake.tcl). Bias nodes are timed to 1 mV. From `make records-wake` (`signoff sim signoff/cistern_wake.toml wake`, run on 2026-12-25 on this release's sources, core extracted):
+
+| Figure | typ | slow_cold | fast_hot | Eight offset-path crossings |
+|---|---|---|---|---|
+| Offset path settled (slower of the two differences), nominal (us) | 1.40 | 1.92 | 0.85 | 0.78 to 1.70 |
+| The same, largest of 20 mismatch samples (us) | 1.91 | 3.14 | 1.48 | |
+| Detector difference alone, nominal (us) | 0.59 | 0.41 | 0.54 | 0.31 to 0.78 |
+| vgb within 1 mV, nominal (us) | 2.44 | 3.42 | 1.85 | 1.82 to 3.15 |
+| vgb within 1 mV, largest of 20 samples (us) | 2.61 | 3.81 | 1.94 | |
+| Baseband gain, nominal | 11.97 | 12.24 | 12.27 | 4.16 to 12.94 |
+
+vgb is the slowest node at every corner and crossing (the clamp bias vcl follows it within 40 ns); the RIC's own outputs settle within 0.51 us. The wait is 1.8 times the longest nominal settle (1.92 us, slow_cold), and the first decision comes 0.42 us after the slowest mismatch sample has settled. A search decision misread by a few tens of microvolts only costs that much residual, since each later trial corrects within the remaining range. The residual_offset row over 60 mismatch runs in CI holds the result. The baseband gain falls to 4.2 to 7.5 at the three crossings at 1.08 V and 85 C, where the trim and receive runs still met their rows (doc/crossings.md); this is not studied further here.
 
 ## Gain over supply and temperature
 
@@ -231,17 +248,22 @@ The rx bench received -46 dBm without error at every corner (stretch row), which
 
 A strong carrier charges the signal detector's filter far above its rest level, and when the carrier stops the follower can only fall as fast as its sink discharges the filter. A PMOS clamp on each detector output, in a well on its own output, takes the large part of the fall: at rest it carries about 1.6% of its sink's current at typ, and above about 100 mV it conducts exponentially. The 50 kohm gate feeds let the follower's gate recover from its own shift (about 14 mV after -10 dBm) within 55 ns. doc/design_notes.md ("Strong inputs misread below the plan's -10 dBm") gives the causes and the three attempts.
 
-The rx bench (thr 3, pattern 101100, core extracted) was run at -10 dBm at every corner, `signoff sim signoff/cistern_wake.toml rx --corner C --at pin_dbm=-10 --at step_mv=0`, on 2026-12-25 on the sources of 7a8c297, and at slow_cold also at -30 and -25 dBm. The fast_hot run took longer than the bench's 45-minute time-out on a loaded machine and was run from a copy of the configuration with a 120-minute time-out. CI runs the -10 dBm point at slow_cold (row rx_10dbm, pending). Each bit is judged on the five decisions of its middle half, and a bit with any wrong decision is an error.
+CI judges the strong carrier on the short recover bench (benches/recover.sp): the RIC, the RF stage and the extracted core with the trim code held at the nominal trim plus thr 3 and the comparator clocked, one 1 us burst at -10 dBm, then the 0 after it. The 1 and the 0 are each judged on the five comparator decisions of their middle half, as the rx bench judges a bit, and a bit with any wrong decision is an error (row recover_10dbm, slow_cold, pending). A run takes 2.5 to 3.2 CPU-minutes against about 26 for the whole rx run at -10 dBm. Before the burst the detector difference holds within 0.3 uV over the eight clocks from the start.
 
-| Corner | Input (dBm) | Decisions in the six bits (pattern 101100) | Bit errors | Run |
+| Corner | Held code | Decisions, 1 then 0 | Bit errors | Run |
 |---|---|---|---|---|
-| typ | -10 | 11111 00000 11111 11111 00000 00000 | 0 | rx, outside CI |
-| fast_hot | -10 | 11111 00000 11111 11111 00000 00000 | 0 | rx, outside CI |
-| slow_cold | -10 | 11111 10000 11111 11111 10000 00000 | 2 | rx, outside CI; CI row rx_10dbm |
-| slow_cold | -30 | 11111 00000 11111 11111 00000 00000 | 0 | rx, outside CI |
-| slow_cold | -25 | 11111 10000 11111 11111 10000 00000 | 2 | rx, outside CI |
+| typ | 68 | 11111 00000 | 0 | recover, outside CI (make records-recover) |
+| slow_cold | 68 | 11111 10000 | 1 | recover, CI row recover_10dbm |
+| fast_hot | 67 | 11111 00000 | 0 | recover, outside CI (make records-recover) |
+| slow_cold, -40 dBm | 68 | 11111 00000 | 0 | recover, outside CI |
 
-The largest input received without error is therefore -10 dBm at typ and fast_hot, and -30 dBm at slow_cold, where it was -36 dBm before the clamps. Above it the first decision of each 0 that follows a 1 still reads 1 at slow_cold. The sink's current is lowest there (about 2.1 uA with the uncascoded mirror, whose bias output to the core was 7.6% lower at slow_cold), so below the clamp's knee the follower falls at about 1 V/us and then with its 33 ns small-signal time constant, and the baseband still holds more than the slicing level 250 ns after the carrier stops.
+These runs (`signoff sim signoff/cistern_wake.toml recover --corner C --at pin_dbm=-10 --at code=N`) were made on 2026-12-25 on this release's sources, core extracted; the held codes are those that the nominal trim finds (65, 65 and 64) plus 3. The whole rx bench at -10 dBm (`make records-rx-strong`) reads the same decisions:
+
+@RXSTRONG@
+
+The largest input received without error is therefore -10 dBm at typ and fast_hot, and -30 dBm at slow_cold, where it was -36 dBm before the clamps. Above it the first decision of each 0 that follows a 1 still reads 1 at slow_cold. The sink's current is lowest there (about 2.1 uA), so below the clamp's knee the follower falls at about 1 V/us and then with its 33 ns small-signal time constant, and the baseband still holds more than the slicing level 250 ns after the carrier stops. A study on the schematic with the follower sinks held at typ's current read the 0 without error (doc/design_notes.md, "Strong inputs misread below the plan's -10 dBm"); no such bias is built.
+
+Earlier rx runs at slow_cold (sources of 7a8c297, core extracted) received -30 dBm without error and made 2 bit errors at -25 dBm (decisions 11111 10000 11111 11111 10000 00000).
 
 ### Device voltages and absolute maximum input
 
@@ -330,7 +352,7 @@ On the schematic (make mc of 2026-12-24, with kit buffers at the logic's clk and
 
 ## Trim logic
 
-logic/trim_sar.sv is synthesisable SystemVerilog: the 96-clock wait, the search, the code plus thr, the comparator clock gate and the registered rx_data.
+logic/trim_sar.sv is synthesisable SystemVerilog: the 28-clock wait, the search, the code plus thr, the comparator clock gate and the registered rx_data.
 
 - Self-checking bench: logic/tb_receiver.sv drives the trim logic inside the real-number model (model/receiver.sv) in Icarus through enable, search and receive, over a spread of offsets and thr words, and counts every wrong code, late done and wrongly received bit; logic/tb_reset.sv checks that no output is unknown after reset. `signoff sim signoff/cistern_wake.toml logic` run on 2026-12-25 on the sources of 65671a0 printed failures = 0 (92 cases over five parameter sets: each an offset and a thr word, with the code, the time of trim_done, the pattern received above the slicing level and no bit read high below it checked, some of them with en dropped mid-search) and unknowns = 0. The logic bench of the CI run of 7a8c297 printed the same. The bench's model parameters are five stimulus sets around and past what the model bench measures at the three corners, with U_T = kT/q; they test the logic, not the analog figures. Its baseband pole is held at or under 20 ns, below the 24.2 ns measured at slow_cold, because the bench expects the nearest code and the search gives each trial one clock: with a 24.2 ns pole a trial that moves the code 32 steps is still about 0.18 of a step from its final level at the next decision, by the single-pole estimate, which may cost a code near a rounding boundary. The transistor trim runs at slow_cold (residual_offset, all 20 samples within 142.4 uV) cover that pole.
 - Flow: `make flow` takes logic/trim_sar.sv through the kit's stock OpenROAD flow on sg13g2_stdcell at 8 MHz (flow/config.mk, flow/trim_sar.sdc), and flow/check.tcl reads the routed design: the router's DRC report, the antenna check, placement, slew, capacitance and fanout, the kit's KLayout DRC of the final GDS, and setup and hold slack with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate. `signoff sim signoff/cistern_wake.toml flow` run on 2026-12-25 on the sources of 65671a0 printed violations = 0 (router DRC 0, antennas 0, placement 0, slew, capacitance and fanout 0, kit DRC 0), worst slack 0.423 ns at the slow corner (setup 36.733 ns, hold 0.423 ns) and 0.178 ns at the fast corner (setup 37.174 ns, hold 0.179 ns to three decimals; flow/check.tcl rounds the slack figure down to the picosecond, so that a slack just under zero never prints as zero). The routed block is 150 um by 150 um with 3603 um2 of cells (30% of its core), and OpenSTA's power report gives 16.5 uW at the slow corner and 24.8 uW at the fast one at the default activity. `make flow` on the sources of 65671a0 gave the same figures again in 2 min 20 s (2 min 16 s user). The flow bench of the CI run of 7a8c297 printed the same violations and slack. Nothing it writes is committed.
@@ -349,7 +371,7 @@ The offset core (detector pair with its clamps, baseband stage, trim DAC and com
 
 ## Not yet characterised
 
-- The pattern at -10 dBm at slow_cold (2 bit errors, row rx_10dbm pending), and the largest input received without error at slow_cold, which lies between the -40 dBm row and -10 dBm (above, "Largest input").
+- The 0 after a -10 dBm burst at slow_cold (1 bit error, row recover_10dbm pending), and the largest input received without error at slow_cold, which lies between the -40 dBm row and -10 dBm (above, "Largest input").
 - Inputs above -20 dBm, the absolute maximum RF input, take the cascode's drain-source voltage past the kit's 1.6 V; no limit on the tank's swing is built.
 - The residual offset of the one run of the second draw (seed 7, fast_hot sample 70017) that stopped in the simulator at a clock edge; the 60 runs of the sign-off draw all finished.
 - The noise figures are estimates from .noise at one operating point; no transient run with noise was made.

@@ -261,7 +261,9 @@ Second attempt, kept: the same clamps with the gate feeds shortened from 100 to 
 
 Third attempt, not kept (study deck, slow_cold, -10 dBm): stronger clamps and a limit on the tank. A replica two clamps wide, which doubles the clamps' rest current, left 12.7 mV on the baseband at the judged decision; the replica's drop resistor halved left 16.2 mV; two 10 um PMOS diodes from rf_load to vdd, one each way, left 19.9 mV and rf_load still reached 2.01 V at typ. None reached the 8 mV slicing level, and the stronger clamps double the small-signal conductance that they add at typ (to about 3%), which the detector's time constant and gain would feel.
 
-The row rx_10dbm at slow_cold stays pending with its 2 bit errors. The fall below the clamp's knee at slow_cold is set by the 2.1 uA sink and the 31.8 ns tail, which the detector's stated small-signal time constant fixes, and by the clamp's weak bias there (vcl at 91 mV leaves the replica's 0.5 uA sink about 70 mV, so each clamp carries 0.86% of its sink against 1.6% at typ). In the study deck the baseband at the judged decision at slow_cold held 13.3 mV at -20 dBm, 17.0 mV at -15 dBm and 1.3 mV at -33 dBm.
+Fourth attempt, a study only (schematic, slow_cold, -10 dBm, the recover bench with code 68 held, from a copy of the deck and configuration with ideal current sinks added beside the followers and the clamp replica to stand in for a bias that does not fall at slow_cold; four runs). With the follower sinks raised from 2.05 uA to about typ's 3.9 uA, the 0 after the burst read 00000: det_sig - det_ref fell below 0.8 mV 191 ns after the carrier stopped (254 ns before), and the baseband held 4.7 mV above its rest level at the first judged decision (26.2 mV before), against the 11.6 mV to the slicing level. The output level fell 15 mV and the clamps' rest current halved (37 to 20 nA). An extra 0.24 uA in the clamp replica changed nothing (10000, 26.5 mV): the replica's own sink went deeper into triode and the level node fell 12 mV, taking vcl with it. Both together read as the sinks alone. A sink bias that holds its current at slow_cold is therefore the remedy, but it was not built: the sinks and their bias are in the drawn core, the change moves the detector's level and time constant at every corner, and its gain, noise and layout were not studied.
+
+The row, now recover_10dbm on the short recover bench (1 us burst at -10 dBm and the 0 after it, code held), stays pending with 1 bit error at slow_cold. The row rx_10dbm at slow_cold had stood pending with its 2 bit errors. The fall below the clamp's knee at slow_cold is set by the 2.1 uA sink and the 31.8 ns tail, which the detector's stated small-signal time constant fixes, and by the clamp's weak bias there (vcl at 91 mV leaves the replica's 0.5 uA sink about 70 mV, so each clamp carries 0.86% of its sink against 1.6% at typ). In the study deck the baseband at the judged decision at slow_cold held 13.3 mV at -20 dBm, 17.0 mV at -15 dBm and 1.3 mV at -33 dBm.
 
 ## CI run past 30 minutes with the -10 dBm row
 
@@ -315,3 +317,19 @@ What failed: `make model-records` on 7a8c297 read the detector step at -20 dBm 4
 Cause: the detector clamps and the shorter gate feeds came after the model's detector law, and the model has no clamp, so it misses the clamps' limiting of a strong step.
 
 Fix: none yet. The datasheet states the model's transfer above about -30 dBm as an upper bound. model_agreement at -40 dBm is met (3.57% at typ).
+
+## Trim logic held code 0 through its wait in simulation
+
+What failed: the first wake runs (benches/wake.sp, clock held low) showed 0.20 V across the baseband outputs for the whole wait, 16.9 mV at the detector output, where the DAC should sit at code 64 and leave only the path's own offset.
+
+Cause: the trim logic resets asynchronously on a falling en. In silicon the reset holds while en is low, but the cosimulated logic sees only edges, and every bench started with en already low, so no falling edge ever came. The registers kept Verilator's initial zeros, and the DAC ran at code 0 until the search set code 64. In the trim and rx benches the search's first trial then had to settle a 0.2 V baseband step within two clocks.
+
+Fix: every bench that runs the logic (trim, rx, rx_plot, wake) pulses en high for 2 ns at 10 ns, so the logic is reset before the wake. residual.tcl times trim_done from the last rise of en before it, not from the pulse (the first run of the new trim bench read 5.74 us instead of 5.19 us).
+
+## Trim run still took 80 s after the shorter wait
+
+What failed: with the wait cut from 96 to 28 clocks and the ramp moved up by the same 8.5 us, the trim run at typ still took 80 s of CPU (one thread, `ngspice -b` on the run folder's deck), against 116.5 s before and the 0.8 minutes the budget allows.
+
+Cause: the wait is cheap, since the comparator is not clocked then (about 590 time points a microsecond against 1,800 with the comparator clocked). The ramp after trim_done held 74% of the run's points: a hold and a first fall of 1 us, then 33 clocks a direction.
+
+Fix: the ramp starts two clocks after trim_done, falls in two clocks, and sweeps each direction in 20 clocks, with the turn still 63.75 ns after an edge so that the two directions interleave. ramp_gain went from 46 to 40 nA a unit, which sweeps +-0.28 mV at fast_hot, where the followers' conductance is highest, and +-0.34 mV at typ, so that the steps are 28 to 41 uV a clock and the mean of the two flips is within about 10 uV. The run at typ takes 60.5 s. The nominal residuals moved from 101.7, 47.4 and 132.5 uV to 91.4, 45.5 and 131.5 uV (typ, slow_cold, fast_hot) with the same codes. A still shorter ramp was not taken, as the steps would pass 50 uV at slow_cold.
