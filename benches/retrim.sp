@@ -30,9 +30,9 @@ Xlin port rf_in coil l={l_in}
 Xlload vdd rf_load coil l={l_load}
 
 * current into det_sig: hold, down, then up and down at about 50 uV a clock
-* The turns keep the trim bench's phase to the clock (shifted by 104 clocks), so the
-* points of the two ramps interleave. The swing is twice the trim bench's, as the
-* residual drifts well past 0.4 mV over temperature.
+* The turn sits 63.75 ns after an edge, as in the trim bench, so the points of the two
+* ramps interleave. The swing is about twice the trim bench's, as the residual drifts
+* well past 0.4 mV over temperature.
 Vramp ramp 0 PWL(0 0 1.75u 0 2.25u -1 6.43875u 1.03091 10.6275u -1)
 Ginj 0 det_sig ramp 0 {ramp_gain}
 

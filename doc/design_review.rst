@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work began, by reviewers who had only the specification, the locked limits and the plan. Each finding below is a failing case they worked through the plan. The fix is in the design, and the last column names the run or test that covers it. A second reading of the plan later added cases R1 to R3. A change to the plan, the comparator clock gated by the trim logic and the trim ramp's two directions interleaved, was reviewed the same way, by a reviewer with only the specification and the changed plan, and added cases C1 to C7. A review of the first landing of the whole receiver added L1 and L2. A later change to the plan, a strong-carrier clamp on each detector output with shorter gate feeds, was reviewed by a reviewer with only the specification and the changed plan, and added cases S1 to S7; where a case rests on words of the reviewed text that the design does not share, the fix column says so. A review of the drawn core, which read its extraction, its layout script and its runs, added L3 to L7. A change to the RIC and the RF stage's load for the gain over supply and temperature (a wide-swing cascoded mirror, and an rsil in the tank's de-Q resistor) was reviewed by a reviewer with only the specification and the changed plan, who sized a loop of their own, and added G1 to G4.
+The architecture was reviewed before design work began, by reviewers who had only the specification, the locked limits and the plan. Each finding below is a failing case they worked through the plan. The fix is in the design, and the last column names the run or test that covers it. A second reading of the plan later added cases R1 to R3. A change to the plan, the comparator clock gated by the trim logic and the trim ramp's two directions interleaved, was reviewed the same way, by a reviewer with only the specification and the changed plan, and added cases C1 to C7. A review of the first landing of the whole receiver added L1 and L2. A later change to the plan, a strong-carrier clamp on each detector output with shorter gate feeds, was reviewed by a reviewer with only the specification and the changed plan, and added cases S1 to S7; where a case rests on words of the reviewed text that the design does not share, the fix column says so. A review of the drawn core, which read its extraction, its layout script and its runs, added L3 to L7. A change to the RIC and the RF stage's load for the gain over supply and temperature (a wide-swing cascoded mirror, and an rsil in the tank's de-Q resistor) was reviewed by a reviewer with only the specification and the changed plan, who sized a loop of their own, and added G1 to G4. A later change to the plan, a wake from power-down set by a measured settle, listening in windows and address correlation, was reviewed by a reviewer with only the specification, the changed plan and the datasheet's figures, and added W1 to W5; W5, the CI budget of the shorter wake, is built and listed here, and the others come with the listening modes.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@ The architecture was reviewed before design work began, by reviewers who had onl
    * - DR9
      - A 64-clock wait leaves no margin for a slow RIC start at slow_cold, and a wrong MSB is never undone.
      - major
-     - The logic waits 96 clocks. The detector gate feed time constant is at most 1 us. The trim bench counts trim done only once the detectors have settled.
-     - trim_time; residual_offset at slow_cold; tests/residual.test (late settling)
+     - The logic waited 96 clocks, and now waits 28 (3.44 us), 1.8 times the offset path's longest measured settle after en (1.92 us at slow_cold, wake bench), with the first decision after the slowest mismatch sample's settle (3.14 us). The RIC starts within 0.38 us. The detector gate feed time constant is 55 ns. The trim bench counts trim done only once the detectors have settled.
+     - trim_time, trim_time_wake; residual_offset at slow_cold; tests/residual.test (late settling); make records-wake
    * - DR10
      - The CPU budget did not close with 15-minute rx runs and faults aimed at long rows.
      - major
@@ -207,3 +207,8 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - minor
      - Not confirmed. From -40 to 85 C at 1.2 V the gain rises 0.05 to 0.09 dB at tt, 0.04 to 0.08 dB at ss and 0.11 to 0.15 dB at ff, over the three passives.
      - make crossings
+   * - W5
+     - CI already spent about 190 CPU-minutes on 63 trim runs and 8 rx runs, and a strong-carrier bench and a listening bench at three corners each would take it near 290 CPU-minutes, past the 200 that a 2-core machine can run in 120 minutes.
+     - major
+     - CI is budgeted by row as runs times CPU-minutes (README, "CPU time"). The wait after en is 28 clocks, from the offset path's measured settle (1.92 us nominal, 3.14 us in mismatch samples), and the trim ramp sweeps 20 clocks a direction, so a trim run takes 64 to 84 s against 116.5 s. The -10 dBm row runs on the short recover bench at slow_cold only (154 s against about 26 minutes), and typ and fast_hot are recorded outside CI. The clean-clone CI run of e722121 took 26 min 1 s and 151.7 CPU-minutes.
+     - .ci/run on a clean clone of e722121; README's table of runs in CI; make records-wake

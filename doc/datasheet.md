@@ -47,7 +47,7 @@ The full threshold holds for offsets up to 16 mV less thr steps, because code pl
 
 ## Characteristics
 
-Min and max are taken over the three sign-off corners, typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs), and over the 20 mismatch samples a corner where the conditions say so; Typ is the typ corner. "CI" is `signoff run signoff/cistern_wake.toml` in the whole CI run of 2026-12-25 on a clean clone of 7a8c297; the other runs are named in the sections below. "Core extracted" means the offset core extracted from its layout, with the RIC and RF stage from their schematics.
+Min and max are taken over the three sign-off corners, typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs), and over the 20 mismatch samples a corner where the conditions say so; Typ is the typ corner. "CI" is `signoff run signoff/cistern_wake.toml` in the whole CI run of 2026-12-25 on a clean clone of e722121; the other runs are named in the sections below. "Core extracted" means the offset core extracted from its layout, with the RIC and RF stage from their schematics.
 
 | Characteristic | Conditions | Min | Typ | Max | Unit | Limit | Run, view |
 |---|---|---|---|---|---|---|---|
@@ -57,8 +57,9 @@ Min and max are taken over the three sign-off corners, typ (tt, 1.2 V, 27 C), sl
 | Bit errors in 101100 | -44 dBm, thr 3, typ | | 0 | | bits | 0 | rx, CI, core extracted |
 | Bit errors in 101100 | -46 dBm, thr 3 | 0 | 0 | 0 | bits | stretch | rx, CI, core extracted |
 | Bit errors in 101100 | -40 dBm, 5 mV supply step, typ | | 0 | | bits | 0 | rx, CI, core extracted |
-| Bit errors in 101100 | -10 dBm, thr 3, slow_cold | | | 2 | bits | 0 (own row, pending) | rx, CI, core extracted |
-| Bit errors in 101100 | -10 dBm, thr 3, typ and fast_hot | 0 | 0 | 0 | bits | | rx, outside CI, core extracted |
+| Bit errors in a 1 us burst and the 0 after it | -10 dBm, code held at the nominal trim plus 3, slow_cold | | | 1 | bits | 0 (own row, pending) | recover, CI, core extracted |
+| Bit errors in a 1 us burst and the 0 after it | -10 dBm, code held, typ and fast_hot | 0 | 0 | 0 | bits | | recover, outside CI, core extracted |
+| Bit errors in 101100 | -10 dBm, thr 3 | 0 | 0 | 2 | bits | | rx, outside CI (make records-rx-strong), core extracted |
 | Receive power | -40 dBm | 1.001 | 1.591 | 2.493 | mW | at most 3 at typ | rx, CI, core extracted |
 | Noise-limited sensitivity, estimate | thr 3, one decision at 1e-3 | -55.4 | -53.9 | -52.3 | dBm | | noise, core extracted |
 | Lowest level received, noiseless | thr 3 | -57.25 | -55.00 | -53.25 | dBm | | model_records, model |
@@ -74,9 +75,11 @@ Min and max are taken over the three sign-off corners, typ (tt, 1.2 V, 27 C), sl
 | RF stage current settled within 2% | supply ramp from zero, en high | 0.85 | 0.97 | 1.19 | us | at most 5 | start, CI, core extracted |
 | Trim range, lesser direction | at the detector output | 16.87 | 16.91 | 18.03 | mV | at least 16 at typ | dac, CI, core extracted |
 | DAC step | at the detector output, line over the range | 0.268 | 0.269 | 0.285 | mV | design budget 0.31 | dac, CI, core extracted |
-| Enable to trim done | detectors settled | 13.69 | 13.69 | 13.69 | us | at most 20 | trim, CI, core extracted |
-| Residual offset after trim | nominal | 47.4 | 101.7 | 132.5 | uV | at most 250 | trim, CI, core extracted |
-| Residual offset after trim | 20 mismatch samples a corner, largest | 126.5 | 126.5 | 162.9 | uV | at most 250 | trim, CI, core extracted |
+| Enable to trim done | detectors settled | 5.19 | 5.19 | 5.19 | us | at most 20; at most 6 (own row) | trim, CI, core extracted |
+| Offset path settled after en | within 20 uV at the detector output, nominal | 0.85 | 1.40 | 1.92 | us | | wake, make records-wake, core extracted |
+| Offset path settled after en | the same, largest of 20 mismatch samples a corner | 1.48 | 1.91 | 3.14 | us | | wake, make records-wake, core extracted |
+| Residual offset after trim | nominal | 45.5 | 91.4 | 131.5 | uV | at most 250 | trim, CI, core extracted |
+| Residual offset after trim | 20 mismatch samples a corner, largest | 127.3 | 127.3 | 160.7 | uV | at most 250 | trim, CI, core extracted |
 | Untrimmed offset, mean | 20 mismatch samples a corner | 163 | 187 | 191 | uV | | make mc, core extracted |
 | Untrimmed offset, sigma | 20 mismatch samples a corner | 993 | 993 | 1040 | uV | | make mc, core extracted |
 | Residual with the code found at 27 C held, largest | -40 to 85 C, typ process, 1.2 V, nominal | | 173.5 | | uV | | retrim, core extracted |
@@ -85,17 +88,17 @@ Min and max are taken over the three sign-off corners, typ (tt, 1.2 V, 27 C), sl
 | Noise at the detector output, sigma, estimate | 1 kHz to 10 GHz, with the comparator's | 72.4 | 86.0 | 98.5 | uV rms | | noise, core extracted |
 | Model against transistors | baseband output at -40 dBm | 3.57 | 3.57 | 8.12 | % | at most 15 at typ | model, CI at typ; make model-check |
 | Trim logic bench | failures; unknowns after reset | | 0; 0 | | | 0 | logic, CI |
-| Trim logic, routed | violations; worst slack slow, fast | | 0; 0.423, 0.178 | | ns | 0; at least 0 | flow, CI |
+| Trim logic, routed | violations; worst slack slow, fast | | 0; 0.420, 0.177 | | ns | 0; at least 0 | flow, CI |
 
 ![RF gain and S11](rf_sweep.png)
 
-The plot is drawn by scripts/plots.tcl (`make plots`) from `make records-rf` (`signoff sim signoff/cistern_wake.toml rf_sweep --corner typ,slow_cold,fast_hot`, run on 2026-12-25 on the sources of 7a8c297, core extracted as the tank's load). The received pattern below is from `make records-rx` (the rx_plot bench, the rx deck with its detector and baseband outputs saved, typ, -40 dBm, thr 3, same run date and sources), which gave 0 bit errors and 1.591 mW.
+The plot is drawn by scripts/plots.tcl (`make plots`) from `make records-rf` (`signoff sim signoff/cistern_wake.toml rf_sweep --corner typ,slow_cold,fast_hot`, run on 2026-12-25 on the sources of 7a8c297, core extracted as the tank's load). The received pattern below is from `make records-rx` (the rx_plot bench, the rx deck with its detector and baseband outputs saved, typ, -40 dBm, thr 3, same run date and sources), which gave 0 bit errors and 1.591 mW. It was drawn with the 96-clock wait, when the pattern started at 16 us; with the 28-clock wait the pattern starts at 7.5 us, and the plot was not drawn again.
 
 ![Received pattern at -40 dBm](rx_pattern.png)
 
 The stretch row at -46 dBm gates nothing; it is met at every corner. The RF gain peaks at 2.36 to 2.40 GHz, just below the carrier, and at 2.45 GHz it is 0.07 to 0.16 dB below the peak. The mirrored core places the coupling capacitors above the followers, so the gate node g_sig carries 33 fF of wiring instead of 52 fF, and the gain at 2.45 GHz rose from 25.94 to 26.06 dB with the first drawn core to 27.23 to 27.33 dB, with the load coil still at 24 nH (doc/design_notes.md, "RF gain fell with the drawn core").
 
-All 60 mismatch runs of the trim bench in CI gave a figure. The trim bench now runs at the header's reltol of 1e-4, because at 1e-3 the simulator stop at a clock edge (doc/design_notes.md) took 1 of the 60 runs of this draw and 1 of the second draw (below, "Offset and trim over mismatch").
+All 60 mismatch runs of the trim bench in CI gave a figure. The trim bench runs at the header's reltol of 1e-4, because at 1e-3 the simulator stop at a clock edge (doc/design_notes.md) took 1 of the 60 runs of this draw; with the 28-clock wait all 60 runs of the second draw finished as well (below, "Offset and trim over mismatch").
 
 On the schematic, before the core was drawn (whole CI run of 97122bb), the gain was 27.47 to 27.57 dB and the finished mismatch samples stayed within 142.5 uV.
 
@@ -107,7 +110,7 @@ The start-up sense branch of the RIC (Xsu and Xsk) keeps drawing 4 to 7 uA after
 
 When en rises, the RIC starts within 0.38 us, and the detectors' gate bias vgb then charges its own capacitor and, through the gate feeds, both coupling capacitors (about 2.5 pF) on the 1 to 2 uA of its mirror. The detector difference and the baseband difference settle well before vgb does, because both detectors follow vgb alike. The trim logic waits 28 clocks before it applies the first trial code, 3.44 us after en when en rises 63 ns before an edge, as in the benches, and the comparator makes its first decision one clock later, 3.56 us after en.
 
-benches/wake.sp runs the whole receiver with the clock held low, so the logic stays in its wait with code 64 and the comparator in precharge, and reads how long after en det_sig - det_ref and bb_p - bb_n stay within 20 uV of their final values, the baseband difference referred to the detector output by a current step at the end of the run (scripts/wake.tcl). Bias nodes are timed to 1 mV. From `make records-wake` (`signoff sim signoff/cistern_wake.toml wake`, run on 2026-12-25 on this release's sources, core extracted):
+benches/wake.sp runs the whole receiver with the clock held low, so the logic stays in its wait with code 64 and the comparator in precharge, and reads how long after en det_sig - det_ref and bb_p - bb_n stay within 20 uV of their final values, the baseband difference referred to the detector output by a current step at the end of the run (scripts/wake.tcl). Bias nodes are timed to 1 mV. From `make records-wake` (`signoff sim signoff/cistern_wake.toml wake`, run on 2026-12-25 on the sources of e722121, core extracted):
 
 | Figure | typ | slow_cold | fast_hot | Eight offset-path crossings |
 |---|---|---|---|---|
@@ -257,9 +260,15 @@ CI judges the strong carrier on the short recover bench (benches/recover.sp): th
 | fast_hot | 67 | 11111 00000 | 0 | recover, outside CI (make records-recover) |
 | slow_cold, -40 dBm | 68 | 11111 00000 | 0 | recover, outside CI |
 
-These runs (`signoff sim signoff/cistern_wake.toml recover --corner C --at pin_dbm=-10 --at code=N`) were made on 2026-12-25 on this release's sources, core extracted; the held codes are those that the nominal trim finds (65, 65 and 64) plus 3. The whole rx bench at -10 dBm (`make records-rx-strong`) reads the same decisions:
+These runs (`signoff sim signoff/cistern_wake.toml recover --corner C --at pin_dbm=-10 --at code=N`) were made on 2026-12-25 on the sources of e722121, core extracted; the held codes are those that the nominal trim finds (65, 65 and 64) plus 3. The whole rx bench at -10 dBm (`make records-rx-strong`) reads the same decisions:
 
-@RXSTRONG@
+| Corner | Decisions in the six bits (pattern 101100) | Bit errors | Run |
+|---|---|---|---|
+| typ | 11111 00000 11111 11111 00000 00000 | 0 | rx, -10 dBm, outside CI |
+| slow_cold | 11111 10000 11111 11111 10000 00000 | 2 | rx, -10 dBm, outside CI |
+| fast_hot | 11111 00000 11111 11111 00000 00000 | 0 | rx, -10 dBm, outside CI |
+
+These three runs (`signoff sim signoff/cistern_wake.toml rx --corner typ,slow_cold,fast_hot --at pin_dbm=-10 --at step_mv=0`, 2026-12-25, sources of e722121, core extracted, thr 3) took 75.6 CPU-minutes together. The target exits non-zero, as signoff holds the slow_cold run to the rx rows that read the same figure. Each 0 that follows a 1 reads 10000 at slow_cold in the whole pattern, as the 0 after the burst does on the recover bench.
 
 The largest input received without error is therefore -10 dBm at typ and fast_hot, and -30 dBm at slow_cold, where it was -36 dBm before the clamps. Above it the first decision of each 0 that follows a 1 still reads 1 at slow_cold. The sink's current is lowest there (about 2.1 uA), so below the clamp's knee the follower falls at about 1 V/us and then with its 33 ns small-signal time constant, and the baseband still holds more than the slicing level 250 ns after the carrier stops. A study on the schematic with the follower sinks held at typ's current read the 0 without error (doc/design_notes.md, "Strong inputs misread below the plan's -10 dBm"); no such bias is built.
 
@@ -322,19 +331,19 @@ From `make mc SEEDS=20` run on 2026-12-25 on the sources of 7a8c297 (core extrac
 
 ![Residual offset over the mismatch samples](mc_residual.png)
 
-A second draw of 20 samples a corner (seed 7, `signoff sim signoff/cistern_wake.toml trim --corner C --samples 20 --seed 7` and the dac bench, read by scripts/mc.tcl, sources of 7a8c297 from a copy of the configuration with patience 4, core extracted, outside CI) gave:
+A second draw of 20 samples a corner (seed 7, `make mc SEEDS=20 MC_SEED=7`, which runs `signoff sim signoff/cistern_wake.toml trim --corner C --samples 20 --seed 7` and the dac bench and reads them with scripts/mc.tcl, on 2026-12-25 on the sources of e722121, core extracted, outside CI) gave:
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| Untrimmed offset, mean (uV) | -178 | -132 | -253 |
-| Untrimmed offset, sigma (uV) | 1570 | 1613 | 1522 |
-| Untrimmed offset, largest (uV) | 3110 | 3465 | 3075 |
-| Residual after trim, largest (uV) | 231.6 | 145.5 | 144.2 |
-| Residual after trim, sigma (uV) | 91.5 | 78.6 | 75.1 |
+| Untrimmed offset, mean (uV) | -180 | -133 | -156 |
+| Untrimmed offset, sigma (uV) | 1569 | 1614 | 1547 |
+| Untrimmed offset, largest (uV) | 3109 | 3479 | 3092 |
+| Residual after trim, largest (uV) | 239.8 | 139.0 | 147.9 |
+| Residual after trim, sigma (uV) | 93.3 | 75.0 | 73.7 |
 | Codes to spare after 15 thr steps, least | 36 | 35 | 38 |
-| Samples that stopped in the simulator | 0 | 0 | 1 |
+| Samples that stopped in the simulator | 0 | 0 | 0 |
 
-One run stopped with "timestep too small" at a clock edge (fast_hot sample 70017 at 12.56 us, at the search's first decisions; doc/design_notes.md, "Mismatch runs stop at a clock edge"). It is counted, not replaced: 59 of the 60 runs gave a figure. The largest residual, 231.6 uV at typ sample 70004, is within the 250 uV row but a step from the nearest code: its offset of 37.1 uV was trimmed to code 63.
+All 60 runs gave a figure; on the sources of 7a8c297, with the 96-clock wait and the longer ramp, one of them (fast_hot sample 70017) had stopped at a clock edge. The largest residual, 239.8 uV at typ sample 70004, is within the 250 uV row but a step from the nearest code: its offset of 28.9 uV (on the DAC's line) was trimmed to code 63, as it was with the 96-clock wait (231.6 uV then, the difference being the ramp's coarser steps). Why the search keeps code 63 for this sample was not traced; the untrimmed figure assumes the DAC's line, which its actual step at the MSB need not follow.
 
 The range covers every sample's untrimmed offset with 41 codes to spare beyond the largest thr word. The mean lies within 0.2 mV of zero at every corner, as the signal path is drawn as mirror halves (below, "Layout of the offset core"). The nominal run at typ leaves -0.17 mV untrimmed (code 65, +101.7 uV left), against -0.02 mV on the schematic (code 64, -24.8 uV left). The sample means are those of one draw of 20: with a sigma of about 1 mV, the mean of 20 samples has a spread of about 0.22 mV of its own, and the RIC's new devices, which come before the offset core in the netlist, drew every sample's mismatch afresh. The first drawn core, whose pairs were wired through shared channels, had means of -1.0 to -2.4 mV over the same kind of draws (doc/design_notes.md, "Systematic offset of the drawn core").
 
@@ -354,8 +363,8 @@ On the schematic (make mc of 2026-12-24, with kit buffers at the logic's clk and
 
 logic/trim_sar.sv is synthesisable SystemVerilog: the 28-clock wait, the search, the code plus thr, the comparator clock gate and the registered rx_data.
 
-- Self-checking bench: logic/tb_receiver.sv drives the trim logic inside the real-number model (model/receiver.sv) in Icarus through enable, search and receive, over a spread of offsets and thr words, and counts every wrong code, late done and wrongly received bit; logic/tb_reset.sv checks that no output is unknown after reset. `signoff sim signoff/cistern_wake.toml logic` run on 2026-12-25 on the sources of 65671a0 printed failures = 0 (92 cases over five parameter sets: each an offset and a thr word, with the code, the time of trim_done, the pattern received above the slicing level and no bit read high below it checked, some of them with en dropped mid-search) and unknowns = 0. The logic bench of the CI run of 7a8c297 printed the same. The bench's model parameters are five stimulus sets around and past what the model bench measures at the three corners, with U_T = kT/q; they test the logic, not the analog figures. Its baseband pole is held at or under 20 ns, below the 24.2 ns measured at slow_cold, because the bench expects the nearest code and the search gives each trial one clock: with a 24.2 ns pole a trial that moves the code 32 steps is still about 0.18 of a step from its final level at the next decision, by the single-pole estimate, which may cost a code near a rounding boundary. The transistor trim runs at slow_cold (residual_offset, all 20 samples within 142.4 uV) cover that pole.
-- Flow: `make flow` takes logic/trim_sar.sv through the kit's stock OpenROAD flow on sg13g2_stdcell at 8 MHz (flow/config.mk, flow/trim_sar.sdc), and flow/check.tcl reads the routed design: the router's DRC report, the antenna check, placement, slew, capacitance and fanout, the kit's KLayout DRC of the final GDS, and setup and hold slack with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate. `signoff sim signoff/cistern_wake.toml flow` run on 2026-12-25 on the sources of 65671a0 printed violations = 0 (router DRC 0, antennas 0, placement 0, slew, capacitance and fanout 0, kit DRC 0), worst slack 0.423 ns at the slow corner (setup 36.733 ns, hold 0.423 ns) and 0.178 ns at the fast corner (setup 37.174 ns, hold 0.179 ns to three decimals; flow/check.tcl rounds the slack figure down to the picosecond, so that a slack just under zero never prints as zero). The routed block is 150 um by 150 um with 3603 um2 of cells (30% of its core), and OpenSTA's power report gives 16.5 uW at the slow corner and 24.8 uW at the fast one at the default activity. `make flow` on the sources of 65671a0 gave the same figures again in 2 min 20 s (2 min 16 s user). The flow bench of the CI run of 7a8c297 printed the same violations and slack. Nothing it writes is committed.
+- Self-checking bench: logic/tb_receiver.sv drives the trim logic inside the real-number model (model/receiver.sv) in Icarus through enable, search and receive, over a spread of offsets and thr words, and counts every wrong code, late done and wrongly received bit; logic/tb_reset.sv checks that no output is unknown after reset. `signoff sim signoff/cistern_wake.toml logic` run on 2026-12-25 on the sources of 65671a0 printed failures = 0 (92 cases over five parameter sets: each an offset and a thr word, with the code, the time of trim_done, the pattern received above the slicing level and no bit read high below it checked, some of them with en dropped mid-search) and unknowns = 0. With the 28-clock wait, the logic bench of the CI run of e722121 printed the same, its edges of trim_done and of the pattern following the shorter wait. logic/tb_trim_sar.sv drops en in the wait at half its length and in the search five clocks after it. The bench's model parameters are five stimulus sets around and past what the model bench measures at the three corners, with U_T = kT/q; they test the logic, not the analog figures. Its baseband pole is held at or under 20 ns, below the 24.2 ns measured at slow_cold, because the bench expects the nearest code and the search gives each trial one clock: with a 24.2 ns pole a trial that moves the code 32 steps is still about 0.18 of a step from its final level at the next decision, by the single-pole estimate, which may cost a code near a rounding boundary. The transistor trim runs at slow_cold (residual_offset, all 20 samples within 142.4 uV) cover that pole.
+- Flow: `make flow` takes logic/trim_sar.sv through the kit's stock OpenROAD flow on sg13g2_stdcell at 8 MHz (flow/config.mk, flow/trim_sar.sdc), and flow/check.tcl reads the routed design: the router's DRC report, the antenna check, placement, slew, capacitance and fanout, the kit's KLayout DRC of the final GDS, and setup and hold slack with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate. `signoff sim signoff/cistern_wake.toml flow` run on 2026-12-25 on the sources of 65671a0 printed violations = 0 (router DRC 0, antennas 0, placement 0, slew, capacitance and fanout 0, kit DRC 0), worst slack 0.423 ns at the slow corner (setup 36.733 ns, hold 0.423 ns) and 0.178 ns at the fast corner (setup 37.174 ns, hold 0.179 ns to three decimals; flow/check.tcl rounds the slack figure down to the picosecond, so that a slack just under zero never prints as zero). The routed block is 150 um by 150 um with 3603 um2 of cells (30% of its core), and OpenSTA's power report gives 16.5 uW at the slow corner and 24.8 uW at the fast one at the default activity. `make flow` on the sources of 65671a0 gave the same figures again in 2 min 20 s (2 min 16 s user). With the 28-clock wait (sources of e722121), `make flow` and the flow bench of CI printed violations = 0 and worst slack 0.420 ns slow (hold) and 0.177 ns fast (hold); the routed block's size and power were not read again. Nothing it writes is committed.
 
 ## Layout of the offset core
 
@@ -366,14 +375,13 @@ The offset core (detector pair with its clamps, baseband stage, trim DAC and com
 - Matching: each half holds a common-centroid group of every matched pair, ABBA on the left and BAAB on the right, between dummies: the detector followers and their sinks, the baseband input pair (eight two-finger units a half) and its cascodes, the load resistors (four bars in series each), and the comparator input pair. The DAC's unit sources form an 8 by 11 array of unit pairs with a dummy unit at each row end: bits 2 to 6 and the bleeds have their centroid at the array's centre, bit 1 (one pair) and the reference diode (15 pairs) lie within half a row of it, and bit 0 and the half-step unit sit at the ends of the two middle rows.
 - Symmetry: the wiring capacitance of each pair of the signal path matches within 1.3 fF, and its couplings to switching nets within 1 fF; the table is in doc/design_notes.md ("Systematic offset of the drawn core"). The untrimmed offset's mean over the sign-off samples is within 0.2 mV of zero at every corner (below, "Offset and trim over mismatch").
 - Substrate and well ties run the full length of every row; the clamps' wells are tied to their own outputs. The project's LU.b script (every point of an N+ area outside a well within 20 um of a substrate tie) and wide-line spacing script both count 0 violations on this GDS (`make rules`, run by `make test`).
-- `signoff run signoff/offset_core.toml` (CI run of 7a8c297) reports no DRC violation in the kit's KLayout deck (density and antenna rules are not run by it), an LVS match, and catches the planted layout fault (one unit of each comparator input device on the other input, in both halves).
+- `signoff run signoff/offset_core.toml` (CI runs of 7a8c297 and e722121) reports no DRC violation in the kit's KLayout deck (density and antenna rules are not run by it), an LVS match, and catches the planted layout fault (one unit of each comparator input device on the other input, in both halves).
 - The receiver benches simulate the netlist that signoff extracts from this layout (capacitance only, 3.51 pF of wiring capacitance in all), with parallel fingers joined and couplings under 0.1 fF grounded at both ends by scripts/reduce_extracted.tcl; see doc/design_notes.md, "Extracted core four times slower to simulate".
 
 ## Not yet characterised
 
 - The 0 after a -10 dBm burst at slow_cold (1 bit error, row recover_10dbm pending), and the largest input received without error at slow_cold, which lies between the -40 dBm row and -10 dBm (above, "Largest input").
 - Inputs above -20 dBm, the absolute maximum RF input, take the cascode's drain-source voltage past the kit's 1.6 V; no limit on the tank's swing is built.
-- The residual offset of the one run of the second draw (seed 7, fast_hot sample 70017) that stopped in the simulator at a clock edge; the 60 runs of the sign-off draw all finished.
 - The noise figures are estimates from .noise at one operating point; no transient run with noise was made.
 - The model's detector has no clamp, so its transfer reads 43 to 44% above the transistors at -20 dBm (above, "Detector transfer and sensitivity"). Its -40 dBm figure, which model_agreement holds, is within 3.6 to 8.1%.
 - The drift of a held trim with temperature at the slow_cold and fast_hot corners.

@@ -111,7 +111,7 @@ With the RIC's cascoded mirror (sources of 7a8c297 before the bench change below
 - Setting reltol to 1e-4 with `option` in the control section at 11.9 us, before the first decision, and resuming. It finished, but so did the same run with the option left at 1e-3: both gave the same 19,950 time points, so the option does not reach a running analysis, and the breakpoint alone moved the attempts. Not kept.
 - The trim bench at the header's reltol of 1e-4 from the start. Sample 7 finished. On sample 8, run side by side on the same loaded machine, the run took 108.4 s against 63.2 s at 1e-3 (1.72 times). The frozen case and the 18 earlier stopped samples, on which this was not tuned, had stopped about six times less often at 1e-4. Kept: the trim bench now runs at the header's 1e-4. The 63 trim runs of CI cost about 37 CPU-minutes more.
 
-On 7a8c297, with the trim bench at 1e-4, all 60 runs of the sign-off draw finished (`make mc SEEDS=20` and CI), and so did slow_cold sample 70014 of the second draw. But the second draw (seed 7), on which the change was not tuned, still stopped 1 of its 60 runs (fast_hot sample 70017 at 12.56 us, at the search's first decisions), as many as at 1e-3. So the tighter tolerance is not shown to lower the stop's rate on a new draw, and it costs CI about 71 CPU-minutes, which takes the whole run over its 200 (signoff/pending, ci_cpu_time). It stays for now because without it CI's sign-off draw meets the stop and residual_offset fails. At 1e-4 the operating point at the start, with en low and every block powered down, converged only through ngspice's transient fallback in 2 of the 63 trim runs of CI (7a8c297, slow_cold samples 14 and 18), which signoff notes. The RIC starts only at en, and the logic waits 96 clocks before the search. The tighter tolerance also reads the offset more closely: typ sample 10 found code 62 at 1e-3, a step past the nearest, and was left at -174 uV, while at 1e-4 it found 63 and was left at 73 uV (make mc of both netlists). Its untrimmed offset read 363.5 uV at 1e-3 and 341.7 uV at 1e-4.
+On 7a8c297, with the trim bench at 1e-4, all 60 runs of the sign-off draw finished (`make mc SEEDS=20` and CI), and so did slow_cold sample 70014 of the second draw. But the second draw (seed 7), on which the change was not tuned, still stopped 1 of its 60 runs (fast_hot sample 70017 at 12.56 us, at the search's first decisions), as many as at 1e-3. So the tighter tolerance is not shown to lower the stop's rate on a new draw, and it costs CI about 71 CPU-minutes, which takes the whole run over its 200 (signoff/pending, ci_cpu_time). It stays for now because without it CI's sign-off draw meets the stop and residual_offset fails. At 1e-4 the operating point at the start, with en low and every block powered down, converged only through ngspice's transient fallback in 2 of the 63 trim runs of CI (7a8c297, slow_cold samples 14 and 18), which signoff notes. The RIC starts only at en, and the logic waited 96 clocks before the search. With the 28-clock wait the same two runs took the fallback in the CI run of e722121 and were trimmed to 0.3 and 97.8 uV, so the powered-down state at the start does not reach the search. The tighter tolerance also reads the offset more closely: typ sample 10 found code 62 at 1e-3, a step past the nearest, and was left at -174 uV, while at 1e-4 it found 63 and was left at 73 uV (make mc of both netlists). Its untrimmed offset read 363.5 uV at 1e-3 and 341.7 uV at 1e-4.
 ## Extracted core four times slower to simulate
 
 What failed: with the drawn core in the receiver benches, the nominal trim run at typ took 218 s wall (one `signoff sim ... --corner typ` with four rx runs beside it on 8 cores) against 53.7 s CPU on the schematic, and the dac deck run by hand took 25 s CPU against 6.5 s. At that rate the 63 trim runs and 8 rx runs of CI would pass the 200 CPU-minute budget.
@@ -272,6 +272,8 @@ What failed: the clean-clone CI run of 867c141 took 38 min 44 s on 8 cores (156.
 Cause: signoff starts the runs of the own rows after those of the locked rows, and the own row rx_10dbm was started about 16 minutes into its run. That run then took about 22 minutes on one core: at -10 dBm the rx deck needs about 91,000 time points for each microsecond of carrier, against 40,000 at -40 dBm.
 
 Fix: not found. The rx deck of slow_cold at -10 dBm, cut at 18.3 us and run by hand on one thread, took 306 s with reltol 3e-3 and 398 s with reltol 2e-3 and trtol 14, while the run at the deck's own reltol 1e-3 had not finished after 430 s. Even the loosest of these would take the whole run to about 31 minutes, and a tolerance three times looser than the one the other rows are judged at was not kept for a row that decides bits a fraction of a millivolt from the slicing level. itl4 = 40 left the run's time unchanged. The row stays in CI, and signoff/pending lists the wall time (ci_wall_time).
+
+Later fix: the row moved to the short recover bench (one 1 us burst at -10 dBm and the 0 after it, with the code held), which reads the same decisions as the whole rx run at every corner and takes 154 s at slow_cold, and the wait after en fell from 96 to 28 clocks. The clean-clone CI run of e722121 took 26 min 1 s and 151.7 CPU-minutes.
 
 ## Gain moved with supply and temperature at the crossings
 
