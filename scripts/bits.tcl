@@ -17,6 +17,19 @@ namespace eval bits {
     variable settle_band 20e-6
 }
 
+# Read the clock's level, rising edges and period, and the carrier's first rise
+proc bits::timing {table} {
+    set level [wave::threshold $table clk]
+    set envelope [wave::threshold $table env]
+    set start [lindex [wave::crossings $table env $envelope rise] 0]
+    if {$start eq ""} {
+        error "bits: the carrier never starts"
+    }
+    set edges [wave::crossings $table clk $level rise]
+    set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
+    return [list $level $envelope $start $edges $period]
+}
+
 # Judge each bit on the decisions in its middle half; -output names the decision
 # column and -done the column that must rise before the carrier, or none
 proc bits::measure {table pattern bit_time latency args} {
@@ -34,18 +47,13 @@ proc bits::measure {table pattern bit_time latency args} {
     set gate [dict get $options -done]
 
     # judge every logic signal against the clock's midpoint
-    set level [wave::threshold $table clk]
+    lassign [timing $table] level envelope start edges period
     set done {}
     if {$gate ne ""} {
         set done [lindex [wave::crossings $table $gate $level rise] 0]
         if {$done eq ""} {
             error "bits: trim_done never rises"
         }
-    }
-    set envelope [wave::threshold $table env]
-    set start [lindex [wave::crossings $table env $envelope rise] 0]
-    if {$start eq ""} {
-        error "bits: the carrier never starts"
     }
     if {$done ne "" && $start < $done} {
         error "bits: the carrier never starts after trim_done"
@@ -60,8 +68,6 @@ proc bits::measure {table pattern bit_time latency args} {
         }
     }
 
-    set edges [wave::crossings $table clk $level rise]
-    set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
     set errors 0
     set report {}
     for {set b 0} {$b < $length} {incr b} {
@@ -96,14 +102,7 @@ proc bits::main {path} {
 
 # Find how far det_sig - det_ref moves over the last four clocks before the burst
 proc bits::drift {table} {
-    set level [wave::threshold $table clk]
-    set envelope [wave::threshold $table env]
-    set start [lindex [wave::crossings $table env $envelope rise] 0]
-    if {$start eq ""} {
-        error "bits: the carrier never starts"
-    }
-    set edges [wave::crossings $table clk $level rise]
-    set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
+    lassign [timing $table] level envelope start edges period
     set before {}
     foreach edge $edges {
         if {$edge < $start - 0.1 * $period} {
