@@ -330,8 +330,8 @@ Fix: every bench that runs the logic (trim, rx, rx_plot, wake) pulses en high fo
 
 ## Trim run still took 80 s after the shorter wait
 
-What failed: with the wait cut from 96 to 28 clocks and the ramp moved up by the same 8.5 us, the trim run at typ still took 80 s of CPU (one thread, `ngspice -b` on the run folder's deck), against 116.5 s before and the 0.8 minutes the budget allows.
+What failed: with the wait cut from 96 to 28 clocks and the ramp moved up by the same 8.5 us, the trim run at typ still took 80 s of CPU (one thread, `ngspice -b` on the run folder's deck of `signoff sim signoff/cistern_wake.toml trim --corner typ`, core extracted, on the working sources that became e722121), against 116.5 s before and the 0.8 minutes the budget allows.
 
 Cause: the wait is cheap, since the comparator is not clocked then (about 590 time points a microsecond against 1,800 with the comparator clocked). The ramp after trim_done held 74% of the run's points: a hold and a first fall of 1 us, then 33 clocks a direction.
 
-Fix: the ramp starts two clocks after trim_done, falls in two clocks, and sweeps each direction in 20 clocks, with the turn still 63.75 ns after an edge so that the two directions interleave. ramp_gain went from 46 to 40 nA a unit, which sweeps +-0.28 mV at fast_hot, where the followers' conductance is highest, and +-0.34 mV at typ, so that the steps are 28 to 41 uV a clock and the mean of the two flips is within about 10 uV. The run at typ takes 60.5 s. The nominal residuals moved from 101.7, 47.4 and 132.5 uV to 91.4, 45.5 and 131.5 uV (typ, slow_cold, fast_hot) with the same codes. A still shorter ramp was not taken, as the steps would pass 50 uV at slow_cold.
+Fix: the ramp starts two clocks after trim_done, falls in two clocks, and sweeps each direction in 20 clocks, with the turn still 63.75 ns after an edge so that the two directions interleave. ramp_gain went from 46 to 40 nA a unit, which sweeps +-0.28 mV at fast_hot, where the followers' conductance is highest, and +-0.34 mV at typ, so that the steps are 28 to 41 uV a clock and the mean of the two flips is within about 10 uV. The run at typ took 60.5 s alone on the machine, and 64 s with four other runs beside it (README, "CPU time"). The nominal residuals moved from 101.7, 47.4 and 132.5 uV to 91.4, 45.5 and 131.5 uV (typ, slow_cold, fast_hot) with the same codes. A still shorter ramp was not taken, as the steps would pass 50 uV at slow_cold.
