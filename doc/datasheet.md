@@ -23,8 +23,8 @@ Every figure below names the run that made it and says what was simulated: the s
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V rail and ground |
-| rf_in | input | RF input. The off-chip input coil (8 nH, Q = 10) joins it to the 50 ohm antenna port. A 5 pF DC block inside the IP separates it from the gate |
-| rf_load | inout | RF stage output. The off-chip load coil (24 nH, Q = 10) joins it to vdd |
+| rf_in | input | RF input. The off-chip input coil (8 nH, Q = 10) joins it to the 50 ohm antenna port. A 5 pF DC block inside the IP separates it from the gate. The coil value holds with nothing else at the pin. A pad's or package's capacitance at rf_in detunes the match, and the coil must then be retuned for it |
+| rf_load | inout | RF stage output. The off-chip load coil (24 nH, Q = 10) joins it to vdd. The coil value holds with nothing else at the pin. A pad's or package's capacitance at rf_load detunes the tank, and the coil must then be retuned for it |
 | en | input | Enable. Low powers every block down and resets the trim logic |
 | clk | input | 8 MHz clock for the trim logic, and for the comparator from the start of the search |
 | thr[3:0] | input | Slicing threshold in DAC steps above the found code |
@@ -43,7 +43,7 @@ en must be held low until vdd is within its range. The trim logic has no power-o
 4. The logic applies the found code plus thr, saturated to 127, and raises trim_done. It stays in this state until en falls.
 5. rx_data then follows the comparator with a latency of one clock.
 
-The full threshold holds for offsets up to 16 mV less thr steps, because code plus thr saturates at 127. Use thr 3 or more: the benches and the noise estimate below are made at thr 3, and at thr 0 the slicing level sits on the no-carrier level itself, and whether a part then reads zeros or ones with no carrier depends on the sign of its residual. A trim made at one temperature drifts as the chip warms or cools: cycle en, with the input quiet, whenever the die temperature has moved more than 10 C since the last trim (below, "Temperature after trim").
+The full threshold holds for offsets up to 16 mV less thr steps, because code plus thr saturates at 127. Use thr 3 or more: the benches and the noise estimate below are made at thr 3, and at thr 0 the slicing level sits on the no-carrier level itself, and whether a part then reads zeros or ones with no carrier depends on the sign of its residual. A trim made at one temperature drifts as the chip warms or cools: cycle en, with the input quiet, whenever the die temperature has moved more than 10 C since the last trim (below, "Temperature after trim"). The trim also drifts with the supply, because the DAC step follows the supply while a threshold offset does not. The drift is largest in a part with a large untrimmed offset, and in such a part a code found at 1.32 V and held at 1.08 V leaves more than the specification's 250 uV. Cycle en as well whenever the supply has moved since the last trim.
 
 ## Characteristics
 
@@ -80,8 +80,8 @@ Min and max are taken over the three sign-off corners, typ (tt, 1.2 V, 27 C), sl
 | Offset path settled after en | the same, largest of 20 mismatch samples a corner | 1.48 | 1.91 | 3.14 | us | | wake, make records-wake, core extracted |
 | Residual offset after trim | nominal | 45.5 | 91.4 | 131.5 | uV | at most 250 | trim, CI, core extracted |
 | Residual offset after trim | 20 mismatch samples a corner, largest | 127.3 | 127.3 | 160.7 | uV | at most 250 | trim, CI, core extracted |
-| Untrimmed offset, mean | 20 mismatch samples a corner | 163 | 187 | 191 | uV | | make mc, core extracted |
-| Untrimmed offset, sigma | 20 mismatch samples a corner | 993 | 993 | 1040 | uV | | make mc, core extracted |
+| Untrimmed offset, mean | two draws of 20 mismatch samples a corner | -180 | 187 and -180 | 191 | uV | | make mc (7a8c297) and make mc MC_SEED=7 (e722121), core extracted |
+| Untrimmed offset, sigma | two draws of 20 mismatch samples a corner | 993 | 993 and 1569 | 1614 | uV | | make mc (7a8c297) and make mc MC_SEED=7 (e722121), core extracted |
 | Residual with the code found at 27 C held, largest | -40 to 85 C, typ process, 1.2 V, nominal | | 173.5 | | uV | | retrim, core extracted |
 | Residual with the code found at 27 C held, largest | the same, three mismatch samples | | | 346.1 | uV | | retrim, core extracted |
 | Temperature change after which en must be cycled | typ process, 1.2 V | | | 10 | C | | retrim, core extracted |
@@ -345,7 +345,7 @@ A second draw of 20 samples a corner (seed 7, `make mc SEEDS=20 MC_SEED=7`, whic
 
 All 60 runs gave a figure; on the sources of 7a8c297, with the 96-clock wait and the longer ramp, one of them (fast_hot sample 70017) had stopped at a clock edge. The largest residual, 239.8 uV at typ sample 70004, is within the 250 uV row but a step from the nearest code: its offset of 28.9 uV (on the DAC's line) was trimmed to code 63, as it was with the 96-clock wait (231.6 uV then, the difference being the ramp's coarser steps). Why the search keeps code 63 for this sample was not traced; the untrimmed figure assumes the DAC's line, which its actual step at the MSB need not follow.
 
-The range covers every sample's untrimmed offset with 41 codes to spare beyond the largest thr word. The mean lies within 0.2 mV of zero at every corner, as the signal path is drawn as mirror halves (below, "Layout of the offset core"). The nominal run at typ leaves -0.17 mV untrimmed (code 65, +101.7 uV left), against -0.02 mV on the schematic (code 64, -24.8 uV left). The sample means are those of one draw of 20: with a sigma of about 1 mV, the mean of 20 samples has a spread of about 0.22 mV of its own, and the RIC's new devices, which come before the offset core in the netlist, drew every sample's mismatch afresh. The first drawn core, whose pairs were wired through shared channels, had means of -1.0 to -2.4 mV over the same kind of draws (doc/design_notes.md, "Systematic offset of the drawn core").
+The range covers every sample's untrimmed offset in both draws with at least 35 codes to spare beyond the largest thr word. The mean lies within 0.2 mV of zero at every corner in both draws, as the signal path is drawn as mirror halves (below, "Layout of the offset core"). The nominal run at typ leaves -0.17 mV untrimmed (code 65, +101.7 uV left), against -0.02 mV on the schematic (code 64, -24.8 uV left). With a sigma of 1.0 to 1.6 mV, the mean of a draw of 20 samples has a spread of 0.22 to 0.36 mV of its own, and the RIC's new devices, which come before the offset core in the netlist, drew every sample's mismatch afresh. The first drawn core, whose pairs were wired through shared channels, had means of -1.0 to -2.4 mV over the same kind of draws (doc/design_notes.md, "Systematic offset of the drawn core").
 
 On the schematic (make mc of 2026-12-24, with kit buffers at the logic's clk and dec inputs that were withdrawn afterwards because they moved a simulator stop into the slow_cold rx run):
 
