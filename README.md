@@ -103,7 +103,7 @@ signoff sim signoff/cistern_wake.toml trim --corner typ --samples 0
 
 ## CPU time
 
-CI must finish within 30 minutes on 8 cores and within 200 CPU-minutes (user time as `time` prints it), which a 2-core machine would need in 120 minutes. The whole `.ci/run` on a clean clone of e722121, with an empty HOME and the machine otherwise idle, took 26 min 1 s and 151.7 CPU-minutes, and printed 336 passed, 0 failed. The receiver's configuration ended SIGNOFF OPEN (its one failing row, recover_10dbm, is pending) and the offset core's SIGNOFF PASS, with all four planted faults caught. A run's CPU time has moved by about a third with the machine's load before (269.2 against 200.7 CPU-minutes for one commit), so the table below is kept with that margin in view.
+CI must finish within 30 minutes on 8 cores and within 200 CPU-minutes (user time as `time` prints it), which a 2-core machine would need in 120 minutes. The whole `.ci/run` on a clean clone of e722121, with an empty HOME and the machine otherwise idle, took 26 min 1 s and 151.7 CPU-minutes, and printed 336 passed, 0 failed. The receiver's configuration ended SIGNOFF OPEN (its one failing row, recover_10dbm, is pending) and the offset core's SIGNOFF PASS, with all four planted faults caught. A run's CPU time has moved by about a third with the machine's load before (269.2 against 200.7 CPU-minutes for one commit), so the table below is kept with that margin in view. The same `.ci/run` on a clean clone of a4eafd4, which changed only the datasheet, took 43 min 42 s and 212.9 CPU-minutes on another machine, over both limits, with the same 336 passed, 0 failed, verdicts and caught faults. On that machine the typ trim deck of the run, run again by hand on one thread with the machine otherwise idle, took 83.9 and 86.4 s of user time against the 64 s of the table, and the hypervisor's steal time over the machine's first 48 minutes, 43.7 of which were the run, came to 67 CPU-minutes (/proc/stat). The budget's margin is thus smaller than the spread of a run's CPU time between machines (signoff/pending, ci_wall_time and ci_cpu_time).
 
 Runs in CI, by row, with the single-thread CPU time of one run. The trim, rx and recover decks of that CI run (run.sp and cells.spice from its run folders) were run again by hand with `ngspice -b` and `set num_threads=1`, five at a time, their user time read from /usr/bin/time. The flow was timed with `make flow` on the same sources. rf, start, dac, ric_loop, rf_far, logic and model were not timed again: their figures are from the earlier runs named in the last column. The budget column is the plan's (cistern-wake architecture, section Budgets).
 
