@@ -103,19 +103,19 @@ signoff sim signoff/cistern_wake.toml trim --corner typ --samples 0
 
 ## CPU time
 
-CI must finish within 30 minutes on 8 cores and within 200 CPU-minutes (user time as `time` prints it), which a 2-core machine would need in 120 minutes. The whole `.ci/run` on a clean clone of e722121, with an empty HOME and the machine otherwise idle, took 26 min 1 s and 151.7 CPU-minutes, and printed 336 passed, 0 failed. The receiver's configuration ended SIGNOFF OPEN (its one failing row, recover_10dbm, is pending) and the offset core's SIGNOFF PASS, with all four planted faults caught. A run's CPU time has moved by about a third with the machine's load before (269.2 against 200.7 CPU-minutes for one commit), so the table below is kept with that margin in view. The same `.ci/run` on a clean clone of a4eafd4, which changed only the datasheet, took 43 min 42 s and 212.9 CPU-minutes on another machine, over both limits, with the same 336 passed, 0 failed, verdicts and caught faults. On that machine the typ trim deck of the run, run again by hand on one thread with the machine otherwise idle, took 83.9 and 86.4 s of user time against the 64 s of the table, and the hypervisor's steal time over the machine's first 48 minutes, 43.7 of which were the run, came to 67 CPU-minutes (/proc/stat). The budget's margin is thus smaller than the spread of a run's CPU time between machines (signoff/pending, ci_wall_time and ci_cpu_time).
+CI must finish within 30 minutes on 8 cores and within 200 CPU-minutes (user time as `time` prints it), which a 2-core machine would need in 120 minutes. The whole `.ci/run` on a clean clone of e722121, with an empty HOME and the machine otherwise idle, took 26 min 1 s and 151.7 CPU-minutes, and printed 336 passed, 0 failed. The receiver's configuration ended SIGNOFF OPEN (its one failing row, recover_10dbm, is pending) and the offset core's SIGNOFF PASS, with all four planted faults caught. A run's CPU time has moved by about a third with the machine's load before (269.2 against 200.7 CPU-minutes for one commit), so the table below is kept with that margin in view. The same `.ci/run` on a clean clone of a4eafd4, which changed only the datasheet, took 43 min 42 s and 212.9 CPU-minutes on another machine, over both limits, with the same 336 passed, 0 failed, verdicts and caught faults. On that machine the trim, rx and recover decks of that run, run again by hand as below but one to four at a time with the machine otherwise idle, took 1.25 to 1.43 times the CPU time of the e722121 timings (the table's last column against its third), and the hypervisor's steal time over the machine's first 48 minutes, 43.7 of which were the run, came to 67 CPU-minutes (/proc/stat). The budget's margin is thus smaller than the spread of a run's CPU time between machines (signoff/pending, ci_wall_time and ci_cpu_time).
 
-Runs in CI, by row, with the single-thread CPU time of one run. The trim, rx and recover decks of that CI run (run.sp and cells.spice from its run folders) were run again by hand with `ngspice -b` and `set num_threads=1`, five at a time, their user time read from /usr/bin/time. The flow was timed with `make flow` on the same sources. rf, start, dac, ric_loop, rf_far, logic and model were not timed again: their figures are from the earlier runs named in the last column. The budget column is the plan's (cistern-wake architecture, section Budgets).
+Runs in CI, by row, with the single-thread CPU time of one run. The trim, rx and recover decks of that CI run (run.sp and cells.spice from its run folders) were run again by hand with `ngspice -b` and `set num_threads=1`, five at a time, their user time read from /usr/bin/time. The flow was timed with `make flow` on the same sources. rf, start, dac, ric_loop, rf_far, logic and model were not timed again: their figures are from the earlier runs named in the Timed on column. The budget column is the plan's (cistern-wake architecture, section Budgets).
 
-| Bench (rows) | Runs in CI | CPU time a run | CPU-minutes in CI | Plan | Timed on |
-|---|---|---|---|---|---|
-| trim (trim_time, trim_time_wake, residual_offset): nominal and 20 samples at three corners | 63 | 64 s typ, 67 s slow_cold, 84 s fast_hot | about 75 | 63 x 0.8 | e722121 |
-| rx (rx_typ, rx_40dbm, rx_44dbm, rx_46dbm, rx_power, rx_supply_step): -40 and -46 dBm at three corners, -44 dBm and the supply step at typ | 8 | 444 s at -40 dBm, typ | about 60 | 8 x 7 | e722121 |
-| recover (recover_10dbm): -10 dBm, slow_cold | 1 | 154 s | 2.6 | 1 x 9 | e722121 |
-| model (model_agreement), typ | 1 | 286 s | 4.8 | | 867c141 |
-| flow (flow rows) | 1 | 172 s | 2.9 | | e722121 |
-| rf, start, dac, ric_loop, rf_far at three corners; logic; the faults' reruns of start, rf and logic | 23 | 1.6 to 11.4 s; rf_far 7 s a corner | about 2 | | 7a8c297, 43e10c4, 65671a0 |
-| Build, layout and its checks, the offset core's configuration, tcltest and the logic tests | | | about 4 | | e722121 (the rest of the CI run) |
+| Bench (rows) | Runs in CI | CPU time a run | CPU-minutes in CI | Plan | Timed on | CPU time a run, a4eafd4's machine |
+|---|---|---|---|---|---|---|
+| trim (trim_time, trim_time_wake, residual_offset): nominal and 20 samples at three corners | 63 | 64 s typ, 67 s slow_cold, 84 s fast_hot | about 75 | 63 x 0.8 | e722121 | 83.9 and 86.4 s typ, 84.0 s slow_cold, 116.7 s fast_hot |
+| rx (rx_typ, rx_40dbm, rx_44dbm, rx_46dbm, rx_power, rx_supply_step): -40 and -46 dBm at three corners, -44 dBm and the supply step at typ | 8 | 444 s at -40 dBm, typ | about 60 | 8 x 7 | e722121 | 632.7 s at -40 dBm, typ |
+| recover (recover_10dbm): -10 dBm, slow_cold | 1 | 154 s | 2.6 | 1 x 9 | e722121 | 204.5 s |
+| model (model_agreement), typ | 1 | 286 s | 4.8 | | 867c141 | not timed |
+| flow (flow rows) | 1 | 172 s | 2.9 | | e722121 | not timed |
+| rf, start, dac, ric_loop, rf_far at three corners; logic; the faults' reruns of start, rf and logic | 23 | 1.6 to 11.4 s; rf_far 7 s a corner | about 2 | | 7a8c297, 43e10c4, 65671a0 | not timed |
+| Build, layout and its checks, the offset core's configuration, tcltest and the logic tests | | | about 4 | | e722121 (the rest of the CI run) | not timed |
 
 The wait after en was cut from 96 to 28 clocks and the trim bench's ramp to 20 clocks a direction, so a trim run takes 64 s at typ where it took 116.5 s on 7a8c297, and an rx run 444 s where it took 499 s; the -10 dBm row moved from the whole rx run (about 26 CPU-minutes) to the recover bench. The trim bench stays at the header's reltol of 1e-4 (doc/design_notes.md, "Mismatch runs stop at a clock edge"). signoff starts the own rows' runs after the locked rows', so the recover run and the rx supply step came last; in this CI run they ended about 25 minutes in. The model bench exceeds the plan's two minutes a bench, as it runs several transient decks at 10 ps steps; CI runs it at typ only.
 

@@ -43,7 +43,7 @@ en must be held low until vdd is within its range. The trim logic has no power-o
 4. The logic applies the found code plus thr, saturated to 127, and raises trim_done. It stays in this state until en falls.
 5. rx_data then follows the comparator with a latency of one clock.
 
-The full threshold holds for offsets up to 16 mV less thr steps, because code plus thr saturates at 127. Use thr 3 or more: the benches and the noise estimate below are made at thr 3, and at thr 0 the slicing level sits on the no-carrier level itself, and whether a part then reads zeros or ones with no carrier depends on the sign of its residual. A trim made at one temperature drifts as the chip warms or cools: cycle en, with the input quiet, whenever the die temperature has moved more than 10 C since the last trim (below, "Temperature after trim"). The trim also drifts with the supply, because the DAC step follows the supply while a threshold offset does not. The drift is largest in a part with a large untrimmed offset, and in such a part a code found at 1.32 V and held at 1.08 V leaves more than the specification's 250 uV. Cycle en as well whenever the supply has moved since the last trim.
+The full threshold holds for offsets up to 16 mV less thr steps, because code plus thr saturates at 127. Use thr 3 or more: the benches and the noise estimate below are made at thr 3, and at thr 0 the slicing level sits on the no-carrier level itself, and whether a part then reads zeros or ones with no carrier depends on the sign of its residual. A trim made at one temperature drifts as the chip warms or cools: cycle en, with the input quiet, whenever the die temperature has moved more than 10 C since the last trim (below, "Temperature after trim"). The trim also drifts with the supply, because the DAC step follows the supply while a threshold offset does not. The drift is largest in a part with a large untrimmed offset, and in such a part a code found at 1.32 V and held at 1.08 V leaves more than the specification's 250 uV (342 uV in a sample with about 3.2 mV untrimmed, whole receiver with the core extracted, typ, 27 C, thr 0, runs outside the make targets). Cycle en as well whenever the supply has moved since the last trim.
 
 ## Characteristics
 
